@@ -1,0 +1,154 @@
+from didcam.layout import Drawing
+from didcam.schematic import NMOS, PMOS, Device, Schematic
+
+NAME = "tcam_store"
+PORTS = ["WL", "D1", "D1B", "D2", "D2B", "O1", "O1B", "O2", "O2B", "VDD", "VSS"]
+
+# SIZES (um)
+W_PULLDOWN = 0.30
+W_ACCESS = 0.30
+W_PULLUP = 0.15
+LENGTH = 0.13
+
+
+def latch_devices(index):
+    q, qb = f"O{index}", f"O{index}B"
+    d, db = f"D{index}", f"D{index}B"
+    return [
+        Device(f"NA{index}", NMOS, d, "WL", q, "VSS", W_ACCESS, LENGTH),
+        Device(f"ND{index}", NMOS, q, qb, "VSS", "VSS", W_PULLDOWN, LENGTH),
+        Device(f"NDB{index}", NMOS, qb, q, "VSS", "VSS", W_PULLDOWN, LENGTH),
+        Device(f"NAB{index}", NMOS, db, "WL", qb, "VSS", W_ACCESS, LENGTH),
+        Device(f"PU{index}", PMOS, q, qb, "VDD", "VDD", W_PULLUP, LENGTH),
+        Device(f"PUB{index}", PMOS, qb, q, "VDD", "VDD", W_PULLUP, LENGTH),
+    ]
+
+
+def schematic():
+    return Schematic(NAME, PORTS, latch_devices(1) + latch_devices(2))
+
+
+# FRAME (nm): origin at the VSS rail centre, VDD rail centre on the top edge
+WIDTH = 5760
+HEIGHT = 2650
+LATCH_PITCH = 2880
+LATCH_MARGIN = 105
+STRIP = 870  # bottom of the nMOS diffusion
+
+# column centres within one latch, from its diffusion's west edge
+COLUMNS = {"c0": 150, "g0": 405, "c1": 660, "g1": 1050, "c2": 1335,
+           "g2": 1620, "c3": 2010, "g3": 2265, "c4": 2520}
+LATCH_LENGTH = 2670
+
+# track centres used by the bit cell above this one
+O1_TRACK = LATCH_MARGIN + COLUMNS["c1"]
+O2B_TRACK = LATCH_MARGIN + LATCH_PITCH + COLUMNS["c3"]
+D_TRACKS = {
+    "D1": LATCH_MARGIN + COLUMNS["c0"],
+    "D1B": LATCH_MARGIN + COLUMNS["c4"],
+    "D2": LATCH_MARGIN + LATCH_PITCH + COLUMNS["c0"],
+    "D2B": LATCH_MARGIN + LATCH_PITCH + COLUMNS["c4"],
+}
+WL_Y = STRIP - 425
+
+
+def draw_rails(drawing, width, vss_y, vdd_y=None):
+    """VSS rail over a substrate tie, and optionally VDD over an n-well tie."""
+    drawing.rect("activ", LATCH_MARGIN, vss_y - 150, width - LATCH_MARGIN, vss_y + 150)
+    drawing.rect("psd", 0, vss_y - 180, width, vss_y + 180)
+    drawing.contact_row(LATCH_MARGIN + 70, width - LATCH_MARGIN - 70, vss_y)
+    drawing.rect("metal1", 0, vss_y - 120, width, vss_y + 120)
+    if vdd_y is None:
+        return
+    drawing.rect("activ", 240, vdd_y - 150, width - 240, vdd_y + 150)
+    drawing.contact_row(310, width - 310, vdd_y)
+    drawing.rect("metal1", 0, vdd_y - 120, width, vdd_y + 120)
+
+
+def draw_latch(drawing, x0, jumper, wl_contact):
+    """One 6T latch. jumper names the storage column tied up to metal2 (c1 or c3)."""
+    col = {key: x0 + value for key, value in COLUMNS.items()}
+    n0, n1 = STRIP, STRIP + 300
+    p0 = STRIP + 1120
+
+    # DIFFUSION
+    drawing.rect("activ", x0, n0, x0 + LATCH_LENGTH, n1)
+    drawing.rect("activ", col["c1"] - 150, p0, col["c3"] + 150, p0 + 150)
+    for key in ("c1", "c2", "c3"):
+        drawing.rect("activ", col[key] - 150, p0, col[key] + 150, p0 + 300)
+    drawing.rect("psd", col["c1"] - 330, STRIP + 710, col["c3"] + 330, STRIP + 1600)
+
+    # GATES
+    for key in ("g1", "g2"):
+        drawing.rect("gatpoly", col[key] - 65, n0 - 180, col[key] + 65, p0 + 150 + 180)
+    for key in ("g0", "g3"):
+        drawing.rect("gatpoly", col[key] - 65, n0 - 490, col[key] + 65, n1 + 180)
+    drawing.rect("gatpoly", col["g0"] - 65, n0 - 490, col["g3"] + 65, n0 - 360)
+
+    # CONTACTS ON DIFFUSION
+    for key in ("c0", "c1", "c2", "c3", "c4"):
+        drawing.contact(col[key], n0 + 150)
+    for key in ("c1", "c2", "c3"):
+        drawing.contact(col[key], p0 + 150)
+
+    # STORAGE NODES AND CROSS-COUPLING
+    for key in ("c1", "c3"):
+        drawing.rect("metal1", col[key] - 80, n0 + 20, col[key] + 80, p0 + 280)
+    drawing.rect("metal1", col["c1"] - 80, n0 + 470 + 330, col["g2"] + 130, n0 + 470 + 490)
+    drawing.rect("metal1", col["g1"] - 130, n0 + 460, col["c3"] + 80, n0 + 620)
+    drawing.contact(col["g2"], n0 + 880)
+    drawing.rect("gatpoly", col["g2"] - 150, n0 + 730, col["g2"] + 150, n0 + 1030)
+    drawing.contact(col["g1"], n0 + 540)
+    drawing.rect("gatpoly", col["g1"] - 150, n0 + 390, col["g1"] + 150, n0 + 690)
+
+    # SUPPLY STRAPS
+    drawing.rect("metal1", col["c2"] - 80, 0, col["c2"] + 80, n0 + 280)
+    drawing.rect("metal1", col["c2"] - 80, p0 + 20, col["c2"] + 80, HEIGHT)
+
+    # DATA LINE CONTACTS
+    for key in ("c0", "c4"):
+        drawing.rect("metal1", col[key] - 105, n0 - 135, col[key] + 105, n1 - 5)
+        drawing.via(1, col[key], n0 + 150)
+
+    # STORAGE NODE UP TO METAL2
+    drawing.rect("metal1", col[jumper] - 105, n0 - 45, col[jumper] + 105, n0 + 280)
+    drawing.via(1, col[jumper], n0 + 100)
+    drawing.rect("metal2", col[jumper] - 100, 0, col[jumper] + 100, n1 - 5 + 50)
+
+    # WORD LINE CONTACT, POLY PAD MERGED INTO THE NEAREST ACCESS GATE
+    x = x0 + wl_contact
+    drawing.contact(x, WL_Y)
+    if x > col["g2"]:
+        drawing.rect("gatpoly", x - 150, WL_Y - 150, col["g3"] + 65, WL_Y + 150)
+    else:
+        drawing.rect("gatpoly", col["g0"] - 65, WL_Y - 150, x + 150, WL_Y + 150)
+    drawing.rect("metal1", x - 160, WL_Y - 145, x + 160, WL_Y + 145)
+    drawing.via(1, x, WL_Y)
+    drawing.rect("metal2", x - 145, WL_Y - 250, x + 145, WL_Y + 250)
+    drawing.via(2, x, WL_Y)
+    return col
+
+
+def draw(layout):
+    drawing = Drawing(layout, NAME)
+    draw_rails(drawing, WIDTH, 0, HEIGHT)
+    drawing.rect("nwell", 0, STRIP + 710, WIDTH, HEIGHT + 390)
+
+    first = draw_latch(drawing, LATCH_MARGIN, "c1", 2000)
+    second = draw_latch(drawing, LATCH_MARGIN + LATCH_PITCH, "c3", 665)
+    drawing.rect("metal3", 0, WL_Y - 100, WIDTH, WL_Y + 100)
+
+    # DATA LINES
+    for name, x in D_TRACKS.items():
+        drawing.rect("metal2", x - 100, 0, x + 100, HEIGHT)
+        drawing.pin("metal2", name, x - 100, HEIGHT - 200, x + 100, HEIGHT)
+
+    # PINS
+    drawing.pin("metal3", "WL", 0, WL_Y - 100, 200, WL_Y + 100)
+    drawing.pin("metal1", "VSS", 0, -120, 240, 120)
+    drawing.pin("metal1", "VDD", 0, HEIGHT - 120, 240, HEIGHT + 120)
+    drawing.pin("metal2", "O1", O1_TRACK - 100, 0, O1_TRACK + 100, 200)
+    drawing.pin("metal2", "O2B", O2B_TRACK - 100, 0, O2B_TRACK + 100, 200)
+    drawing.pin("metal1", "O1B", first["c3"] - 80, STRIP + 700, first["c3"] + 80, STRIP + 860)
+    drawing.pin("metal1", "O2", second["c1"] - 80, STRIP + 700, second["c1"] + 80, STRIP + 860)
+    return drawing.cell

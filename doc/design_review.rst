@@ -1,0 +1,214 @@
+Design review findings
+======================
+
+This table holds every fault found in the design reviews of the didcam plan.
+Each row gives the case that fails, its severity, the change made to the plan
+or the reason for none, and the bench, row, planted fault or record that will
+hold the fix. Rows R1 to R11 are the findings of the design review of the first
+plan, where some cases were worked with small ngspice runs on the PDK models.
+Rows S1 to S4 come from a second review, which read the plan and the
+specification and simulated nothing. The figures are those of the reviews and
+of the first-cut budget, and no project bench has reproduced them yet.
+
+The parts built so far are the leaf cells ``tcam_store``, ``tcam_compare``,
+``tcam_bit`` and ``tcam_bit_2x2``, drawn and taken through DRC, LVS and
+extraction by ``signoff run``, and the butterfly bench of ``tcam_store`` (row
+``hold_snm``). Every other bench, check, planted fault and record named below
+is not built yet, and the last column names the part that will carry it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An nMOS precharge leaves every ML at VDD − V\ :sub:`Tn`, below the
+       VDD-tracking VREF (0.48 V against 0.86 V at ss, 1.08 V, −40 °C), so
+       every word reads as a miss.
+     - high
+     - The nMOS precharge is rejected and the pMOS precharge to VDD stays. Any
+       other precharge level needs a VREF that tracks it and a design review
+       of its own.
+     - Not built yet: the search bench (row ``ternary_search``) at all ten
+       corners of ``signoff/tcam_full.toml``, and the sensing scheme study in
+       ``doc/``.
+   * - R2
+     - The energy levers of the first plan cannot reach 3.0 fJ/bit. A footer
+       that keeps the search lines up recharges its virtual ground through the
+       stacks of every missing word (about 157 fJ, more than the search lines
+       save), and the replica row (22 fJ) and VREF divider (29 fJ) were
+       under-counted.
+     - high
+     - The footer is rejected and the first-cut budget is corrected to
+       1022 fJ, 4.0 fJ/bit. Three sensing schemes (full swing, charge sharing
+       with a per-row CFOOT node, current race) are measured at tt on a 16-bit
+       row with its periphery, and the lowest that meets every other row is
+       taken. If none reaches 3.0 fJ/bit, the row stays in
+       ``signoff/pending`` with its best figure and the three records.
+     - Not built yet: the energy bench (row ``search_energy``) and the three
+       scheme records in ``doc/``.
+   * - R3
+     - Pseudo-random keys are the best case for a scheme whose search lines
+       stay up, and a stream of complementary keys draws about 18% more. The
+       sizer's energy sum left out the stack foot node, and nothing held the
+       energy model to simulation.
+     - medium
+     - The complementary-key figure is printed as a stretch row. The foot node
+       is part of the sizer's energy sum, and the energy prediction is
+       compared with the energy bench once.
+     - Not built yet: the energy bench, row ``search_energy`` and stretch row
+       ``search_energy_worst``, and the prediction check.
+   * - R4
+     - The planted fault ``compare_nfet_min`` cannot fail ``search_delay``.
+       The SL device is already at minimum width, and cutting the data-gated
+       device to minimum gives about 0.69 ns against the 1.0 ns limit.
+     - medium
+     - The fault is kept and its miss is listed in ``signoff/pending`` with
+       the measured figure. didcam's size check, which holds every device of
+       the netlist to the sizing report, is a second entry that must catch it.
+       The design is not weakened to make the fault fail.
+     - Not built yet: the ``compare_nfet_min`` patch against the
+       ``tcam_compare`` generator, the faults check and the size check test.
+   * - R5
+     - The prediction check compared only at the sizer's worst corner and at
+       tt, so a wrong worst-corner pick passes. The ratio is worst at ff,
+       125 °C and 1.08 V rather than 1.32 V, and the ss hot and cold delays
+       differ by only 3 ps.
+     - medium
+     - Delay and ratio predictions are compared at every corner and supply at
+       which their rows are held. A worst-corner pick fails only when the
+       simulated figure at that corner lies more than 5% from the simulated
+       worst, so near-ties do not decide CI.
+     - Not built yet: the prediction check and its tests, which feed unequal
+       values in both orders.
+   * - R6
+     - A 3 sigma figure taken about the mean lets 40 samples with a mean of
+       +30 mV and a sigma of 10 mV pass at 30 mV while one comparator trips at
+       60 mV. An ideal VREF source also hides the kickback of all comparators
+       onto the shared VREF node.
+     - medium
+     - The offset bench prints the signed trip point, and row
+       ``sense_offset_worst`` holds every sample within 45 mV. VREF is driven
+       through the divider's source resistance and decoupling, with W − 1
+       companion comparators kicking it back.
+     - Not built yet: the offset bench (row ``sense_offset_worst``) and the
+       ``sense_pair`` fault.
+   * - R7
+     - A comparator sized for exactly 45 mV fails the row about half the time,
+       because a sigma estimated from 40 samples scatters by about 11%. An
+       offset model fitted from one input pair under-sizes it.
+     - high
+     - The sizer targets 33 mV at 3 sigma, with the Pelgrom coefficients fitted
+       from a fixed-seed Monte Carlo of the whole comparator.
+     - Not built yet: the sizer's offset model, the offset bench and
+       ``make mc-full`` (1000 samples).
+   * - R8
+     - One or two search cycles cannot show all nine cases. Bit 0 takes one
+       key value per search, so key X in the far bit may never be applied.
+     - high
+     - The search bench runs three searches with keys 0, 1 and X in bits 0
+       and 15, against words that hold the three stored values there. Energy
+       is measured on its own bench at tt.
+     - Not built yet: the search bench (row ``ternary_search``) and the
+       ``ml_open`` fault.
+   * - R9
+     - CI cannot finish. Seven corners of a 16x16 search with eight energy
+       cycles and a 100 ns write pattern come to about 600 core-minutes, which
+       is 75 minutes on 8 cores and 300 minutes on 2.
+     - high
+     - CI holds the table at tt, ss_hot and ff_hot, with the 40-sample Monte
+       Carlo at tt. The ten-corner table is run outside CI
+       (``make signoff-full``) before the corners count as closed. The budget
+       is 100 core-minutes for the whole run, measured on 2 cores.
+     - Not built yet: the CI timing in the README with the run that measured
+       it, the core-seconds recorded by every bench, and the signoff-full
+       summary in ``doc/``.
+   * - R10
+     - The standby leakage figure is mostly the VREF divider (13 µA, about 52 nA per
+       bit against about 10 nA of cell leakage).
+     - medium
+     - The EN port turns the divider and the clocks off. Leakage is measured
+       with EN low, and the divider energy is charged over the real search
+       period.
+     - Not built yet: the leakage bench (EN low, against the SRAM bit cell of
+       the PDK), the EN switching in ``tcam_ctrl`` and the energy bench.
+   * - R11
+     - After a write or a miss, mid nodes at 0 V share charge with a matching
+       ML as its search lines rise. With contacted mid nodes the droop is
+       150 mV at ff, 1.32 V, 125 °C, which leaves 44 mV above VREF.
+     - medium
+     - The mid nodes are uncontacted. The sizer's match-side margin carries
+       the droop term B C\ :sub:`mid` (VDD − V\ :sub:`T`) / C\ :sub:`ML`, and
+       the VREF ratio k is chosen between 0.7 and 0.8 from both margins.
+     - The uncontacted mid nodes are drawn in ``tcam_compare``, with DRC, LVS
+       and extraction by ``signoff run``. Not built yet: the droop term in
+       the sizer, the match-after-miss word of the search bench, and the
+       truth bench, which writes before it searches.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - KEY, WE, WSEL and DIN are not latched while CLK is high. Inputs driven
+       from flops on the same clock change just after the rising edge, which
+       shortens a write, writes the next word a cycle early, or lets a changed
+       key discharge a matching ML before SAE.
+     - high
+     - Input latches for KEY, WE, WSEL and DIN close when CLK rises, and their
+       energy is counted in the budget. The truth and search benches change
+       their inputs just after the rising edge.
+     - Not built yet: ``sl_driver``, ``dl_driver``, ``wl_driver`` and
+       ``tcam_ctrl``, and the truth and search benches.
+   * - S2
+     - Nothing measures the sense margins on the extracted array. The search
+       bench prints only misses and delay and runs without mismatch, while
+       kickback on the floating ML can take most of the match-side margin at
+       ff_hot. A comparator whose offset is within the offset row can then
+       still give false misses.
+     - high
+     - The search bench prints ML − VREF at SAE, with its sign, for the
+       match-after-miss word and for a word that misses in one bit. A project
+       row fails when either margin is below the 3 sigma offset plus 30 mV at
+       any corner.
+     - Not built yet: the search bench and ``ml_sense``.
+   * - S3
+     - When EN rises, the VREF divider (about 16 kΩ source resistance and
+       1 pF decoupling, a time constant near 16 ns) has not settled, so the
+       first searches compare against a wrong VREF. No wake-up time is
+       defined.
+     - medium
+     - A wake-up time from EN rising to the first search is stated in the
+       datasheet, the Verilog model and the Liberty files. A bench searches
+       at exactly that time after a settled standby, at every corner.
+     - Not built yet: ``tcam_ctrl``, the datasheet, Verilog and Liberty
+       views, and a wake-up bench.
+   * - S4
+     - Key code (1,0) raises both SL1 and SLB2. On a word stored all X whose
+       mid nodes were left at 0 V by earlier writes of all 0 and all 1, both
+       mid nodes of every bit share charge with the ML. The droop doubles to
+       about 330 mV against the 164 mV or so that the match margin allows at
+       ff_hot with k = 0.8, while the Verilog model and the datasheet promise
+       a match.
+     - medium
+     - The discharge equation of didcam architecture, section The bit cell,
+       stays, and the Verilog model still matches key (1,0) against a stored
+       X. The sizer's match-side margin takes 2 B C\ :sub:`mid` for this
+       case, and the search bench gets an all-X word searched with key (1,0)
+       after writes of all 0 and all 1.
+     - Not built yet: the sizer and the search bench.
