@@ -1,0 +1,154 @@
+Bit cell
+========
+
+A bit is the storage cell ``tcam_store`` above the compare cell ``tcam_compare``. The storage
+cell holds two 6T latches side by side (O1 to the west, O2 to the east) on one word line, and
+the compare cell holds the two series pairs that discharge ML. Both are drawn in klayout.db by
+the generators in didcam/cells/, which also write the schematics, and ``make`` builds them into
+build/gds/ and build/schematic/.
+
+Floorplan
+---------
+
+The bit is 5.76 um wide and 4.34 um tall. Rows are mirrored in pairs so that two rows share the
+VDD rail and its n-well tie. The VSS rail with its substrate tie sits between the storage and
+compare halves of each bit, and both halves draw it, so each cell can be signed off alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - direction
+     - nets
+   * - Metal1
+     - east-west
+     - VDD, VSS and CFOOT rails, local wiring and the latch cross-coupling
+   * - Metal2
+     - north-south
+     - D1, D1B, D2, D2B, SL1, SLB2, and the two short straps that carry O1 and O2B to the
+       compare gates
+   * - Metal3
+     - east-west
+     - WL and ML
+
+Each latch is one nMOS diffusion (D, access, Q, pull-down, VSS, pull-down, QB, access, DB) under
+one pMOS diffusion, with the cross-coupling on two Metal1 tracks between them. The word line
+runs in poly under each latch and reaches Metal3 through one via stack per latch.
+
+The compare cell has one diffusion per stack: the CFOOT contact, the data gate, the uncontacted
+mid node, the search gate and the ML contact. The two ML contacts are joined on Metal1 and taken
+to the Metal3 match line through one via stack.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W / L (um)
+     - reason
+   * - latch pull-down
+     - 0.30 / 0.13
+     - hold SNM with the pull-up below
+   * - latch access
+     - 0.30 / 0.13
+     - there is no read port, so the access device needs no ratio to the pull-down and is sized
+       for write
+   * - latch pull-up
+     - 0.15 / 0.13
+     - weak pull-up for write margin and low leakage
+   * - compare search device (SL1, SLB2)
+     - 0.15 / 0.13
+     - minimum, to keep ML and search-line capacitance low
+   * - compare data device (O1, O2B)
+     - 0.30 / 0.13
+     - more stack current, loading only the latch node
+
+These are the first-cut sizes. The sizer will set them from the gm/ID lookup, and where it
+differs, the next layout change follows the sizing report.
+
+Note that the data device costs mid-node capacitance in this kit. The layout rules require any
+diffusion edge that faces a gate to be at least 0.23 um from it (Act.c in the SG13G2 layout rules,
+section Activ), so the step from the 0.30 um data device to the 0.15 um search device cannot sit
+in a minimum 0.18 um gap. The mid node is therefore 0.30 um long, about twice the diffusion area
+of a straight 0.15 um stack. A data device of 0.15 um would give the smallest mid node and the
+smallest droop after a miss, at the cost of stack current. The sizer decides this trade.
+
+Hold SNM
+--------
+
+The butterfly bench (benches/butterfly.sp) forces O1 in one copy of the extracted cell and O1B in
+another, with WL low and the data lines at VDD, and benches/butterfly_post.py finds the largest
+square in each lobe by a direct search on the two curves. Signoff runs it on the extracted
+``tcam_store`` at 1.08 V. The figures below are from ``signoff run signoff/tcam_full.toml`` on the
+cells of commit d1984df (the CI corners are the first three).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold SNM (mV)
+   * - tt
+     - 449.0
+   * - ss_hot
+     - 442.1
+   * - ff_hot
+     - 389.9
+   * - ss_cold
+     - 487.2
+   * - ff_cold
+     - 441.3
+   * - sf_low
+     - 447.2
+   * - fs_low
+     - 435.7
+   * - ff_hot_low
+     - 389.9
+   * - ss_cold_bcs
+     - 487.2
+   * - ff_hot_wcs
+     - 389.9
+
+The limit is 200 mV, and ff at 125 C is the worst corner, as the pull-downs leak most there.
+
+The figure is held once to a second, independent simulation: Seevinck's rotated-axes method
+(E. Seevinck, F. List, J. Lohstroh, "Static-noise margin analysis of MOS SRAM cells", IEEE JSSC,
+1987), with the latch loop opened in a deck written by didcam/snm_check.py from the same device
+list, one DC sweep along the rotated axis and the SNM taken as the largest diagonal of each lobe.
+On the schematic netlist at 1.08 V the two methods gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - butterfly bench (mV)
+     - rotated axes (mV)
+   * - tt, 27 C
+     - 449.01
+     - 449.00
+   * - ss, 125 C
+     - 442.05
+     - 442.04
+   * - ff, 125 C
+     - 389.87
+     - 389.87
+
+The test tests/test_snm.py runs both at tt and holds them within 5 %. The schematic and extracted
+figures agree to the printed digit, because the extraction adds capacitance only and the hold
+curves are DC.
+
+Area
+----
+
+Signoff measures ``tcam_bit`` at 27.2 um2, the bounding box of the cell drawn alone. The tiling
+pitch is 5.76 um x 4.34 um, or 25.0 um2; the rest is n-well that encloses the VDD tie by 0.24 um
+past the cell edge, which the neighbouring row shares in an array. The kit's SRAM bit cell takes
+2.81 um x 1.07 um, or 3.0 um2, in the kit's own arrays (read from its GDS by didcam/peer.py and
+printed by ``make peer``), so the TCAM bit is about 8.3 SRAM bits at the pitch.
+
+The stretch row cell_area (18 um2) is missed, and the row stands in signoff/pending. Most of the
+area is in the compare cell (5.76 um x 1.69 um for four devices), whose gate contacts, foot rail
+and match-line via stack are stacked vertically below the diffusion, and in the latch pitch
+(2.88 um), which is set by the Metal1 spacing between the storage-node straps and the
+cross-coupling contacts. Both are the first places to look when the area is taken up again.
