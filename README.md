@@ -35,4 +35,4 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. The last measured run of `.ci/run` on a clean clone took 0 s of wall time on 8 cores.
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME took 38 s of wall time on 8 cores at commit d1984df (67 core-seconds, about 1.1 core-minutes), and 38 s on 2 cores at commit 3297a03 (under `taskset -c 0,1`).
