@@ -1,0 +1,5 @@
+import sys
+
+from didcam.cli import main
+
+sys.exit(main())

@@ -1,0 +1,6 @@
+name = "tcam_16x16"
+kit = "ihp-sg13g2"
+words = 16
+bits = 16
+temp = {min = -40, max = 125}
+search_period_ns = 2.0

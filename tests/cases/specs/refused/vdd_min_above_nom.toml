@@ -1,0 +1,7 @@
+name = "tcam_16x16"
+kit = "ihp-sg13g2"
+words = 16
+bits = 16
+vdd = {min = 1.25, nom = 1.2, max = 1.32}
+temp = {min = -40, max = 125}
+search_period_ns = 2.0

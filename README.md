@@ -16,6 +16,10 @@ This installs what the project uses (a Python venv in .venv with numpy, scipy, k
 
 which is pytest followed by `signoff run signoff/tcam.toml`, the whole CI configuration. `make signoff-full` runs the ten-corner table of signoff/tcam_full.toml outside CI.
 
+A compile starts from a spec file in specs/. It is checked, with nothing written, by
+
+    didcam check-spec specs/tcam_16x16.toml
+
 ## Tools
 
 The project needs these tools of the machine, which no package registry serves: `signoff`, ngspice, Magic, Netgen and KLayout, with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk). `.ci/run` stops with a message when one is missing.
