@@ -138,6 +138,48 @@ The test tests/test_snm.py runs both at tt and holds them within 5 %. The schema
 figures agree to the printed digit, because the extraction adds capacitance only and the hold
 curves are DC.
 
+Match line after a miss
+-----------------------
+
+benches/droop.sp puts 16 extracted compare cells on one ML with a fixed 2 fF for the periphery,
+precharges ML through a testbench switch, leaves the mid nodes at 0 V and raises the search lines
+with a 50 ps edge. It reads ML 1 ns later against VREF = 0.8 VDD. Signoff runs it as two project
+rows, each at least 75 mV (the 45 mV offset limit plus 30 mV). The figures below are from
+``signoff run signoff/tcam.toml`` with the cells of commit d1984df.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt (mV)
+     - ss_hot (mV)
+     - ff_hot (mV)
+   * - key 1 on stored 1, one mid node per bit
+     - 263
+     - 236
+     - 258
+   * - key (1,0) on stored X, two mid nodes per bit
+     - 321
+     - 287
+     - 294
+
+The margins are larger than the first-cut budget promises, because the Metal3 match line crosses
+the Metal2 search lines in every bit. As a search line rises it couples 0.10 to 0.15 fF per bit
+onto ML, which nearly cancels the charge taken by the mid nodes. A charge balance per bit
+(C_mid about 0.34 fF, C_ML about 26 fF for 16 bits and the load) gives a sharing term of 106 mV
+and a coupling term of 130 mV at tt against 102 mV and 125 mV simulated, so a net of -23 mV
+against -23.2 mV. At ff_hot the two terms are 153 mV and 142 mV and the small net (14 mV against
+5.8 mV) does not agree to better than a factor of 2.3. On the schematic netlist, which has no
+wiring, the key (1,0) margin with the same total load is 2 mV at ff_hot, so the rows fail if a
+layout change shields ML from the search lines. Note that the coupling works the other way for a
+search line that falls during evaluate, which the current-race scheme would allow.
+
+The same extraction shows that 16 compare cells hold 24 fF of ML capacitance on their own (about
+1.5 fF per bit, 1.2 fF of it wiring), against 15 fF for the whole line in the first-cut budget.
+Most of it is the Metal1 strap that joins the two ML contacts across 2.9 um of the cell, and the
+Metal3 line over the search and data tracks. This costs search energy directly, and a compare cell
+with one shared ML contact is the first change to weigh when the energy study starts.
+
 Area
 ----
 

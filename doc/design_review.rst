@@ -148,9 +148,12 @@ First review
        the droop term B C\ :sub:`mid` (VDD − V\ :sub:`T`) / C\ :sub:`ML`, and
        the VREF ratio k is chosen between 0.7 and 0.8 from both margins.
      - The uncontacted mid nodes are drawn in ``tcam_compare``, with DRC, LVS
-       and extraction by ``signoff run``. Not built yet: the droop term in
-       the sizer, the match-after-miss word of the search bench, and the
-       truth bench, which writes before it searches.
+       and extraction by ``signoff run``. The mid node is 0.30 um long
+       because of the width step to the data device (doc/bitcell.rst). The
+       project row ``match_margin_after_miss`` holds 16 extracted compare
+       cells after a miss (236 mV at ss_hot, 258 mV at ff_hot). Not built
+       yet: the droop term in the sizer, the match-after-miss word of the
+       search bench, and the truth bench, which writes before it searches.
 
 Second review
 -------------
@@ -211,4 +214,12 @@ Second review
        X. The sizer's match-side margin takes 2 B C\ :sub:`mid` for this
        case, and the search bench gets an all-X word searched with key (1,0)
        after writes of all 0 and all 1.
-     - Not built yet: the sizer and the search bench.
+     - benches/droop.sp on 16 extracted ``tcam_compare`` cells, project rows
+       ``match_margin_after_miss`` and ``match_margin_key10`` (at least
+       75 mV above 0.8 VDD). On the drawn cell the case does not hold,
+       because the search lines couple onto ML as they rise (0.10 to 0.15 fF
+       per bit and line) and cancel the sharing: the key (1,0) margin is
+       287 mV at ss_hot and 294 mV at ff_hot. On the schematic netlist with
+       the same total load it falls to 2 mV at ff_hot, so the rows fail if a
+       layout change shields ML from the search lines. Not built yet: the
+       sizer's term and the all-X word of the search bench.
