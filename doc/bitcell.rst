@@ -176,8 +176,8 @@ search line that falls during evaluate, which the current-race scheme would allo
 
 The same extraction shows that 16 compare cells hold 24 fF of ML capacitance on their own (about
 1.5 fF per bit, 1.2 fF of it wiring), against 15 fF for the whole line in the first-cut budget.
-Most of it is the Metal1 strap that joins the two ML contacts across 2.9 um of the cell, and the
-Metal3 line over the search and data tracks. This costs search energy directly, and a compare cell
+The wiring is the Metal1 strap that joins the two ML contacts across 2.9 um of the cell and the
+Metal3 line over the search and data tracks, and it has not been split between them. This costs search energy directly, and a compare cell
 with one shared ML contact is the first change to weigh when the energy study starts.
 
 Area

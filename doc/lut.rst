@@ -80,24 +80,25 @@ voltages in V. The metadata (``meta``, a JSON string) names the generator, the f
 We store the terminal current rather than PSP's channel current ids, because the off currents
 include junction leakage, GIDL and gate current at the drain. For the pMOS at ss, 1.08 V and
 125 C, ids gives 0.29 nA/um and the terminal 0.39 nA/um. At VDS = 0 only leakage remains, and
-it takes either sign (-3.1 nA to +0.27 nA in the nMOS table). In nine pMOS points at VDS = 20 mV
-the gate current outweighs the channel and id is about -2e-16 A. gm and gds are PSP's channel
-derivatives and go slightly negative (down to -6 pS) near VGS = 0.
+it takes either sign (-3.1 nA to +0.27 nA in the nMOS table). In nine pMOS points at VDS of 20
+and 40 mV the gate current outweighs the channel and id is about -2e-16 A. gm and gds are PSP's
+channel derivatives, and gm goes slightly negative near VGS = 0 and at VDS = 0.
 
 Capacitances
 ------------
 
 PSP reports its intrinsic charges apart from the overlap (cgsol, cgdol) and junction (cjd, cjs)
 capacitances. Its cross terms follow cxy = -dQx/dVy, so cgd is positive in normal operation. In
-saturation the intrinsic cgd can turn slightly negative (-4.1 aF for the pMOS at VSG = VSD =
-1.2 V, VBS = 0.3 V), and we add its magnitude to cgdol.
+saturation the intrinsic cgd can turn slightly negative (a few aF in the pMOS with body bias),
+and we add its magnitude to cgdol.
 
 The build checks the stored values against AC currents at 1 MHz. For each device at tt, 27 C,
 W = 1 um, L = 0.13 um and VSB = 0, one copy is driven on the gate and one on the drain at VGS =
 1.2 V with VDS = 0.1 V and 1.2 V. cgg is taken from the gate current with the gate driven, cgd
 from the gate current with the drain driven (this fixes the sign of PSP's cgd), and cdd from
 the drain current with the drain driven. A stored cgg or cgd more than 0.5 % off, or a cdd more
-than 10 % off, fails the build. The last build gave these deviations (stored over AC, minus one).
+than 10 % off, fails the build. The last build gave these deviations of the stored values from
+the AC ones.
 
 .. list-table::
    :header-rows: 1
@@ -107,16 +108,16 @@ than 10 % off, fails the build. The last build gave these deviations (stored ove
      - cgd
      - cdd
    * - nMOS, 0.1 V
-     - +3e-8
-     - +2e-8
-     - -1.4 %
+     - 0.00 %
+     - 0.00 %
+     - -1.38 %
    * - nMOS, 1.2 V
-     - +1e-8
-     - +1e-8
-     - -5.6 %
+     - 0.00 %
+     - 0.00 %
+     - -5.57 %
    * - pMOS, 0.1 V
      - -0.14 %
-     - +4e-10
+     - 0.00 %
      - -0.02 %
    * - pMOS, 1.2 V
      - -0.16 %
@@ -125,7 +126,7 @@ than 10 % off, fails the build. The last build gave these deviations (stored ove
 
 Note that the stored nMOS cdd is low in inversion. The AC drain current carries a
 drain-to-source term that grows with VDS and vanishes at VDS = 0 and in the off state, and no
-opvar reports it. At VGS = VDS = 1.2 V it is 55 aF against 0.98 fF in total.
+opvar reports it. In the check at VGS = VDS = 1.2 V it is 55 aF of the 0.98 fF seen by AC.
 
 Reading a table
 ---------------
@@ -200,17 +201,19 @@ with direct ngspice operating points. It sorts the points by VGS - vth (subthres
      - 10.5 % / +1301 %
      - +3.0 %
 
-The largest errors sit at widths between 0.15 and 0.3 um and lengths between 0.13 and 0.18 um.
-The current per um at W = 0.15 um is far above that at 0.3 um (548 against 390 uA/um for the
-nMOS at tt, VGS = VDS = 1.2 V), and the threshold rolls off steeply below L = 0.18 um, so no
-interpolation space bridges these cells well. Between temperature points the subthreshold
-current is off by up to about 20 %. The gm worst case in subthreshold is a point where gm is
-close to zero. On the grid values of W, L and temperature the error comes from the 20 mV steps
-only, and it stays below 0.7 % for id and gm apart from the first VDS step (4.7 %).
+The largest errors in strong inversion sit at widths between 0.15 and 0.3 um and lengths
+between 0.13 and 0.18 um. The table's current per um at W = 0.15 um is far above that at 0.3 um
+(548 against 390 uA/um for the nMOS at tt, 27 C, L = 0.13 um, VGS = VDS = 1.2 V), and the
+threshold rolls off steeply below L = 0.18 um, so no interpolation space bridges these cells
+well. Below threshold the three temperature points add to this. The gm worst case in
+subthreshold is a point where gm is close to zero. A sizer that keeps W and L on grid values
+(the bit cell uses 0.15 and 0.3 um at L = 0.13 um) avoids most of the error, and a denser grid
+near the minimum size (W = 0.2 um, L = 0.15 um) would cost about 40 % more ngspice time.
 
 The pytest point (tt, 60 C, L = 0.35 um, W = 0.6 um, VSB = 0.1 V, VGS = 0.91 V, VDS = 0.65 V)
-gives id -1.75 % and gm -1.83 % for the nMOS, and id +0.30 % and gm +0.67 % for the pMOS. The
-same point at L = 0.15 um gives +2.88 % and +3.04 % for the pMOS.
+gives id -1.75 % and gm -1.83 % for the nMOS, and id +0.30 % and gm +0.67 % for the pMOS
+against ``lut_build.operating_point``. The same comparison at L = 0.15 um gives +2.88 % and
++3.04 % for the pMOS, and at L = 0.13 um +2.49 % and +1.57 % for the nMOS.
 
 The quoted device figures (W = 1 um, L = 0.13 um unless given, VGS = VDS = VDD for the on
 current, VGS = 0 for the off current) come out of the table as follows.
@@ -259,8 +262,8 @@ Build time and CI
 -----------------
 
 ``python -m didcam.lut_build build/lut`` took 20.1 s of wall time with 6 workers on 8 cores,
-and its 152 ngspice runs used 116.0 core-seconds. On a 2-core machine this is about one minute
-of wall time. CI builds the full grid, about 2 of its 100 core-minutes.
+and its 152 ngspice runs used 116.0 core-seconds. On a 2-core machine we expect about one
+minute of wall time. CI builds the full grid, about 2 of its 100 core-minutes.
 
 The build fails with a message and a non-zero exit, and leaves no table, when:
 
