@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CELL_SOURCES := $(wildcard didcam/*.py didcam/cells/*.py)
 
-.PHONY: all cells test pytest signoff signoff-full peer clean
+.PHONY: all cells lut test pytest signoff signoff-full peer clean
 
 all: cells
 
@@ -12,9 +12,16 @@ build/cells.stamp: $(CELL_SOURCES)
 	$(PYTHON) -m didcam.build_cells build
 	touch $@
 
+LUT_TABLES := build/lut/sg13_lv_nmos.npz build/lut/sg13_lv_pmos.npz
+
+lut: $(LUT_TABLES)
+
+$(LUT_TABLES) &: didcam/lut_build.py didcam/lut.py
+	$(PYTHON) -m didcam.lut_build build/lut
+
 test: pytest signoff
 
-pytest: cells
+pytest: cells lut
 	$(PYTHON) -m pytest -q
 
 signoff: cells

@@ -78,8 +78,8 @@ voltages in V. The metadata (``meta``, a JSON string) names the generator, the f
      - PSP vth, positive for both devices
 
 We store the terminal current rather than PSP's channel current ids, because the off currents
-include junction leakage, GIDL and gate current at the drain. For the pMOS at ss, 1.08 V and
-125 C, ids gives 0.29 nA/um and the terminal 0.39 nA/um. At VDS = 0 only leakage remains, and
+include junction leakage, GIDL and gate current at the drain, and the quoted pMOS off current at
+ss, 1.08 V and 125 C only comes out with them. At VDS = 0 only leakage remains, and
 it takes either sign (-3.1 nA to +0.27 nA in the nMOS table). In nine pMOS points at VDS of 20
 and 40 mV the gate current outweighs the channel and id is about -2e-16 A. gm and gds are PSP's
 channel derivatives, and gm goes slightly negative near VGS = 0 and at VDS = 0.
@@ -207,13 +207,17 @@ between 0.13 and 0.18 um. The table's current per um at W = 0.15 um is far above
 threshold rolls off steeply below L = 0.18 um, so no interpolation space bridges these cells
 well. Below threshold the three temperature points add to this. The gm worst case in
 subthreshold is a point where gm is close to zero. A sizer that keeps W and L on grid values
-(the bit cell uses 0.15 and 0.3 um at L = 0.13 um) avoids most of the error, and a denser grid
-near the minimum size (W = 0.2 um, L = 0.15 um) would cost about 40 % more ngspice time.
+(the bit cell uses 0.15 and 0.3 um at L = 0.13 um) avoids most of this error.
 
 The pytest point (tt, 60 C, L = 0.35 um, W = 0.6 um, VSB = 0.1 V, VGS = 0.91 V, VDS = 0.65 V)
 gives id -1.75 % and gm -1.83 % for the nMOS, and id +0.30 % and gm +0.67 % for the pMOS
 against ``lut_build.operating_point``. The same comparison at L = 0.15 um gives +2.88 % and
-+3.04 % for the pMOS, and at L = 0.13 um +2.49 % and +1.57 % for the nMOS.
++3.04 % for the pMOS, and at L = 0.13 um +2.49 % and +1.57 % for the nMOS. These two points were
+tried first and miss the 2 % bound, so they stay in tests/test_lut.py as expected failures and in
+signoff/pending. Adding W = 0.2 um and L = 0.15 um to the grid brought the worst strong-inversion
+error down to 5.6 % (nMOS) and 9.5 % (pMOS) for 167 core-seconds in a trial build with the grid
+changed in a script outside the repository. The grid stays as the architecture sets it until the
+sizer shows that it needs more.
 
 The quoted device figures (W = 1 um, L = 0.13 um unless given, VGS = VDS = VDD for the on
 current, VGS = 0 for the off current) come out of the table as follows.
@@ -261,9 +265,11 @@ current, VGS = 0 for the off current) come out of the table as follows.
 Build time and CI
 -----------------
 
-``python -m didcam.lut_build build/lut`` took 20.1 s of wall time with 6 workers on 8 cores,
-and its 152 ngspice runs used 116.0 core-seconds. On a 2-core machine we expect about one
-minute of wall time. CI builds the full grid, about 2 of its 100 core-minutes.
+Three runs of ``python -m didcam.lut_build build/lut`` on this 8-core machine with the default
+6 workers took 16.1 to 20.1 s of wall time, and their 152 ngspice runs used 91.9 to 116.0
+core-seconds. With ``--jobs 2``, as on a 2-core machine, it took 48.9 s. The nMOS tables of the
+first and the last of these runs are identical bit for bit. CI builds the full grid, about 2 of
+its 100 core-minutes.
 
 The build fails with a message and a non-zero exit, and leaves no table, when:
 

@@ -16,6 +16,8 @@ This installs what the project uses (a Python venv in .venv with numpy, scipy, k
 
 which is pytest followed by `signoff run signoff/tcam.toml`, the whole CI configuration. `make signoff-full` runs the ten-corner table of signoff/tcam_full.toml outside CI.
 
+`make lut` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice into the gm/ID lookup in build/lut (doc/lut.rst). It took 16 to 20 s of wall time on 8 cores with 6 workers and 49 s with 2 workers, about 2 core-minutes either way, so CI builds the whole grid before the tests.
+
 A compile starts from a spec file in specs/. It is checked, with nothing written, by
 
     didcam check-spec specs/tcam_16x16.toml
