@@ -1,0 +1,130 @@
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from didcam import energy, sizer
+from didcam.cells import tcam_compare, tcam_store
+
+UNITS = {"c_ml": ("fF", 1e15), "c_mid": ("fF", 1e15), "c_sl": ("fF", 1e15), "c_foot": ("fF", 1e15),
+         "i_on": ("uA", 1e6), "i_keeper": ("uA", 1e6), "i_discharge": ("uA", 1e6), "i_leak": ("nA", 1e9),
+         "ratio": ("", 1), "delay": ("ns", 1e9), "precharge_time": ("ns", 1e9), "offset_3sigma": ("mV", 1e3),
+         "mismatch_margin": ("mV", 1e3), "match_margin": ("mV", 1e3), "match_margin_key10": ("mV", 1e3),
+         "energy_per_bit": ("fJ", 1e15)}
+DRAWN = {"w_access": tcam_store.W_ACCESS, "w_pulldown": tcam_store.W_PULLDOWN, "w_pullup": tcam_store.W_PULLUP,
+         "w_search": tcam_compare.W_SEARCH, "w_data": tcam_compare.W_DATA}
+
+
+def devices(sizes):
+    """W and L (um) of every sized device, by cell."""
+    return [
+        ("tcam_store", "access", sizes.w_access, sizer.L_LATCH),
+        ("tcam_store", "pull-down", sizes.w_pulldown, sizer.L_LATCH),
+        ("tcam_store", "pull-up", sizes.w_pullup, sizer.L_LATCH),
+        ("tcam_compare", "search (SL1, SLB2)", sizes.w_search, sizer.L_STACK),
+        ("tcam_compare", "data (O1, O2B)", sizes.w_data, sizer.L_STACK),
+        ("ml_precharge", "precharge pMOS", sizes.w_precharge, sizer.L_PRECHARGE),
+        ("ml_precharge", "keeper pMOS", sizes.w_keeper, sizes.l_keeper),
+        ("ml_sense", "input pair", sizes.w_pair, sizes.l_pair),
+    ]
+
+
+def preferred(result):
+    """Scheme with the least typical energy among those that meet every margin, or None."""
+    met = {scheme: figures for scheme, (_, figures, missed) in result["schemes"].items() if not missed}
+    if not met:
+        return None
+    typical = next(iter(next(iter(result["schemes"].values()))[1]))
+    energies = {scheme: figures[typical].energy_per_bit[scheme] for scheme, figures in met.items()}
+    return sizer.worst(energies, "min")
+
+
+def to_json(spec, result, sources):
+    schemes = {}
+    for scheme, (sizes, figures, missed) in result["schemes"].items():
+        typical = next(iter(figures))
+        terms = energy.search_energy(scheme, figures[typical].energy_inputs)
+        schemes[scheme] = {
+            "sizes": asdict(sizes),
+            "devices": [{"cell": cell, "device": name, "w_um": w, "l_um": l} for cell, name, w, l in devices(sizes)],
+            "missed": missed,
+            "worst": sizer.summarise(figures, scheme),
+            "energy_terms_typical_fj": {name: value * 1e15 for name, value in terms.items() if name != "per_bit"},
+            "conditions": {name: {key: sizer.figure(item, key, scheme) for key in sizer.SENSES}
+                           | {"leak_state": item.leak_state}
+                           for name, item in figures.items()},
+        }
+    choice = preferred(result)
+    sizes = result["schemes"][choice or "full_swing"][0]
+    return {
+        "generator": "didcam size",
+        "spec": asdict(spec),
+        "sources": sources,
+        "assumed_periphery": sizer.ASSUMED,
+        "targets": {"delay_s": sizer.DELAY_TARGET, "ratio": sizer.RATIO_TARGET, "offset_3sigma_v": sizer.OFFSET_TARGET,
+                    "sense_extra_v": sizer.SENSE_EXTRA, "hold_snm_v": sizer.HOLD_SNM_TARGET,
+                    "write_level_vdd": sizer.WRITE_LEVEL},
+        "latch": {"hold_snm_v": result["latch_snm"], "write_level_vdd": result["latch_write"]},
+        "schemes": schemes,
+        "preferred": choice,
+        "drawn_differs": {name: {"drawn_um": value, "sized_um": getattr(sizes, name)}
+                          for name, value in DRAWN.items() if abs(getattr(sizes, name) - value) > 1e-9},
+    }
+
+
+def _value(name, value):
+    unit, scale = UNITS[name]
+    return f"{value * scale:.3g}" + (f" {unit}" if unit else "")
+
+
+def to_markdown(report):
+    spec = report["spec"]
+    lines = [f"# Sizing of {spec['name']}", "",
+             f"{spec['words']} words x {spec['bits']} bits, {spec['vdd']['min']} to {spec['vdd']['max']} V, "
+             f"{spec['temp']['min']} to {spec['temp']['max']} C, search period {spec['search_period_ns']} ns. "
+             f"Written by `didcam size` from the lookup in {report['sources']['lookup']} and the comparator model "
+             f"{report['sources']['comparator']}.", ""]
+    choice = report["preferred"]
+    lines += [f"Preferred scheme: **{choice}**, the least energy at the typical corner among the schemes that meet "
+              "every margin." if choice else "No scheme meets every margin; the figures below say which are missed.", ""]
+
+    lines += ["## Latch", "", "| condition | hold SNM (mV) |", "|---|---|"]
+    lines += [f"| {name} | {1e3 * value:.0f} |" for name, value in report["latch"]["hold_snm_v"].items()]
+    lines += ["", f"Write level at most {max(report['latch']['write_level_vdd'].values()):.2f} VDD "
+              f"(target {report['targets']['write_level_vdd']}).", ""]
+
+    for scheme, data in report["schemes"].items():
+        lines += [f"## {scheme}", "", "| cell | device | W (um) | L (um) |", "|---|---|---|---|"]
+        lines += [f"| {item['cell']} | {item['device']} | {item['w_um']:g} | {item['l_um']:g} |" for item in data["devices"]]
+        lines += ["", f"VREF = {data['sizes']['k']} VDD. " + ("Every margin is met." if not data["missed"] else
+                  "Missed: " + ", ".join(f"{name} by {100 * value:.0f} %" for name, value in data["missed"].items()) + "."),
+                  "", "| figure | worst | condition |", "|---|---|---|"]
+        lines += [f"| {name} | {_value(name, item['value'])} | {item['condition']} |" for name, item in data["worst"].items()]
+        lines += ["", "Energy at the typical corner, term by term (fJ per search):", "",
+                  "| term | fJ |", "|---|---|"]
+        lines += [f"| {name} | {value:.1f} |" for name, value in data["energy_terms_typical_fj"].items()]
+        names = list(sizer.SENSES)
+        lines += ["", "| condition | " + " | ".join(f"{name} ({UNITS[name][0]})" if UNITS[name][0] else name
+                                                   for name in names) + " |",
+                  "|---|" + "---|" * len(names)]
+        for condition, values in data["conditions"].items():
+            lines.append(f"| {condition} | " + " | ".join(f"{values[name] * UNITS[name][1]:.3g}" for name in names) + " |")
+        lines.append("")
+
+    lines += ["## Drawn cells", ""]
+    if report["drawn_differs"]:
+        lines += ["The drawn cells differ from the sizing of the preferred scheme; the next layout change follows "
+                  "the sizing:", "", "| size | drawn (um) | sized (um) |", "|---|---|---|"]
+        lines += [f"| {name} | {item['drawn_um']:g} | {item['sized_um']:g} |" for name, item in report["drawn_differs"].items()]
+    else:
+        lines.append("The drawn tcam_store and tcam_compare have the sizes above.")
+    lines += ["", "## Assumed figures", "",
+              "The periphery is not drawn yet, so these figures of the first-cut budget stand in for it:", ""]
+    lines += [f"- {name} = {value:g}" for name, value in report["assumed_periphery"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def write(report, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizing.json").write_text(json.dumps(report, indent=1) + "\n")
+    (folder / "sizing.md").write_text(to_markdown(report))

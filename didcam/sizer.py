@@ -1,0 +1,570 @@
+import itertools
+import math
+from dataclasses import asdict, dataclass, replace
+
+import numpy as np
+from scipy import optimize
+
+from didcam import energy
+from didcam.cells import tcam_bit, tcam_compare, tcam_store
+from didcam.comparator_model import ComparatorModel
+from didcam.lut import LutError, load_device
+from didcam.snm import SnmError, curve, hold_snm
+from didcam.spec import DELAY_TARGET_NS
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+UM = 1e-6
+
+# DESIGN MARGINS OF THE SIZER
+DELAY_TARGET = DELAY_TARGET_NS * 1e-9
+RATIO_TARGET = 200
+OFFSET_TARGET = 33e-3  # 3 sigma
+SENSE_EXTRA = 30e-3  # beyond the offset, on both sense margins
+HOLD_SNM_TARGET = 0.30  # V at the lowest supply, 1.5 times the 200 mV row
+WRITE_LEVEL = 0.25  # storage node after a write, share of VDD
+PRECHARGE_SHARE = 0.5  # of the low clock phase
+KEEPER_DROOP = 0.02  # V of ML droop at which the keeper must supply the all-match leakage
+
+# FIXED BY THE CELL (um)
+W_SEARCH = tcam_compare.W_SEARCH
+L_STACK = tcam_compare.LENGTH
+L_LATCH = tcam_store.LENGTH
+W_PULLUP = tcam_store.W_PULLUP
+W_KEEPER = 0.15
+L_PRECHARGE = 0.13
+
+# CANDIDATES (um)
+W_DATA = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
+K_VALUES = tuple(round(0.70 + 0.01 * step, 2) for step in range(11))
+W_PRECHARGE = (0.3, 0.5, 0.8, 1.0, 1.5, 2.0, 3.0)
+L_KEEPER = (0.13, 0.18, 0.26, 0.5, 1.0)
+LATCH_WIDTHS = (0.15, 0.3)
+
+# WIRE, F per um of a minimum line: area and fringe to substrate from the kit's Magic extraction
+# rules (nominal style). Coupling to neighbouring lines is left out.
+C_METAL1 = (35.015 * 0.16 + 2 * 39.585) * 1e-18
+C_METAL2 = (18.180 * 0.20 + 2 * 34.798) * 1e-18
+C_METAL3 = (11.994 * 0.20 + 2 * 31.352) * 1e-18
+ML_METAL3_UM = tcam_bit.WIDTH / 1000
+ML_METAL1_UM = (tcam_compare.WIDTH - 2 * tcam_compare.ML_CONTACT_X + 260) / 1000
+SL_METAL2_UM = tcam_bit.HEIGHT / 1000
+FOOT_METAL1_UM = tcam_bit.WIDTH / 1000
+
+# Search-line to ML wiring coupling per bit and line in the drawn cell (Metal2 search tracks over the
+# Metal1 ML strap), the smaller of the two lines from Magic's extraction of tcam_compare
+C_SL_ML_WIRE = 0.10e-15
+
+# PERIPHERY NOT DRAWN YET: first-cut figures of the plan, reported as assumed
+T_SEARCH_LINE = 50e-12
+T_MARGIN = 150e-12
+C_LATCH = 2.8e-15  # per row and search
+C_CLOCK = 80e-15  # per search
+R_DIVIDER = 100e3
+C_FOOT_SWITCH = 0.5e-15
+ASSUMED = {
+    "t_search_line_s": T_SEARCH_LINE, "t_margin_s": T_MARGIN, "c_latch_f": C_LATCH,
+    "c_clock_f": C_CLOCK, "r_divider_ohm": R_DIVIDER, "c_foot_switch_f": C_FOOT_SWITCH,
+}
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    process: str
+    temp: float
+    vdd: float
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp:g}C_{self.vdd:.2f}V"
+
+
+def conditions(spec):
+    """Typical at nominal, and every other process at both temperature ends and both supplies."""
+    found = [Condition("tt", 27.0, spec.vdd.nom)]
+    for process in ("tt", "ss", "ff", "sf", "fs"):
+        for temp in (spec.temp.min, spec.temp.max):
+            for vdd in (spec.vdd.min, spec.vdd.max):
+                found.append(Condition(process, float(temp), float(vdd)))
+    return found
+
+
+@dataclass(frozen=True)
+class Sizes:
+    w_search: float = W_SEARCH
+    w_data: float = tcam_compare.W_DATA
+    w_pulldown: float = tcam_store.W_PULLDOWN
+    w_access: float = tcam_store.W_ACCESS
+    w_pullup: float = W_PULLUP
+    w_precharge: float = 0.5
+    w_keeper: float = W_KEEPER
+    l_keeper: float = 0.5
+    w_pair: float = 1.0
+    l_pair: float = 0.26
+    k: float = 0.8
+
+
+# WORST PICKS
+def worst(values, sense):
+    """Name of the worst entry of a {name: value} dict: 'max' picks the largest, 'min' the smallest."""
+    if not values:
+        raise SizingError("no values to pick a worst from")
+    pick = max if sense == "max" else min if sense == "min" else None
+    if pick is None:
+        raise SizingError(f"unknown sense {sense!r}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise SizingError(f"{name} is not a finite number")
+    return pick(values, key=values.get)
+
+
+class Devices:
+    """Device figures from the lookup, in SI units, widths and lengths in um."""
+
+    def __init__(self, folder):
+        try:
+            self.tables = {NMOS: load_device(folder, NMOS), PMOS: load_device(folder, PMOS)}
+        except (LutError, OSError) as error:
+            raise SizingError(f"lookup in {folder}: {error}") from error
+        self.max_vsb = float(self.tables[NMOS].axes["vsb"][-1])
+        self.max_w = float(self.tables[NMOS].axes["w"][-1]) / UM
+        self.memo = {}
+
+    def get(self, quantities, device, condition, w, l, vgs, vds, vsb=0.0):
+        scalar = all(np.ndim(value) == 0 for value in (w, l, vgs, vds, vsb))
+        key = (quantities, device, condition, w, l, vgs, vds, vsb) if scalar else None
+        if key in self.memo:
+            return self.memo[key]
+        # A device wider than the lookup is drawn as fingers of the widest lookup width.
+        fingers = np.maximum(np.asarray(w, dtype=float) / self.max_w, 1.0)
+        found = self.tables[device].evaluate(quantities, condition.process, condition.temp, l * UM,
+                                             np.asarray(w, dtype=float) / fingers * UM, vsb, vgs, vds)
+        found = {name: value if name == "vth" else value * (fingers if np.ndim(value) else float(fingers))
+                 for name, value in found.items()}
+        if scalar:
+            self.memo[key] = found
+        return found
+
+    def current(self, device, condition, w, l, vgs, vds, vsb=0.0):
+        return self.get(("id",), device, condition, w, l, vgs, vds, vsb)["id"]
+
+    def stack_on(self, condition, w_top, w_bottom, v_ml):
+        """Current of a conducting stack with both gates at VDD and ML at v_ml; w_bottom may be an array."""
+        key = ("stack_on", condition, w_top, w_bottom, v_ml) if np.ndim(w_bottom) == 0 else None
+        if key in self.memo:
+            return self.memo[key]
+        found = self._stack_on(condition, w_top, w_bottom, v_ml)
+        if key is not None:
+            self.memo[key] = found
+        return found
+
+    def _stack_on(self, condition, w_top, w_bottom, v_ml):
+        vdd = condition.vdd
+        mid = np.linspace(0.0, self.max_vsb, 301)[:, None]
+        w_bottom = np.atleast_1d(np.asarray(w_bottom, dtype=float))[None, :]
+        top = self.current(NMOS, condition, w_top, L_STACK, vdd - mid, v_ml - mid, mid)
+        bottom = self.current(NMOS, condition, w_bottom, L_STACK, vdd, mid, 0.0)
+        difference = top - bottom
+        if np.any(difference[-1] > 0):
+            raise SizingError(f"stack mid node above {self.max_vsb} V at {condition.name}, outside the lookup")
+        currents = []
+        for column in range(difference.shape[1]):
+            index = int(np.argmax(difference[:, column] <= 0))
+            if index == 0:
+                currents.append(float(bottom[0, column]))
+                continue
+            low, high = difference[index - 1, column], difference[index, column]
+            share = low / (low - high)
+            currents.append(float(bottom[index - 1, column] + share * (bottom[index, column] - bottom[index - 1, column])))
+        return np.array(currents)
+
+    def stack_curve(self, condition, w_top, w_bottom):
+        """Current of one conducting stack against its ML voltage, from 50 mV to VDD."""
+        key = ("stack_curve", condition, w_top, w_bottom)
+        if key not in self.memo:
+            vdd = condition.vdd
+            levels = np.linspace(0.05, vdd, 28)[None, :]
+            mid = np.linspace(0.0, self.max_vsb, 301)[:, None]
+            mid_limited = np.minimum(mid, levels)
+            top = self.current(NMOS, condition, w_top, L_STACK, vdd - mid_limited, levels - mid_limited, mid_limited)
+            bottom = self.current(NMOS, condition, w_bottom, L_STACK, vdd, mid_limited, 0.0)
+            difference = top - bottom
+            sunk = []
+            for column in range(difference.shape[1]):
+                index = int(np.argmax(difference[:, column] <= 0))
+                if index == 0:
+                    sunk.append(float(bottom[0, column]))
+                    continue
+                low, high = difference[index - 1, column], difference[index, column]
+                sunk.append(float(bottom[index - 1, column]
+                                  + low / (low - high) * (bottom[index, column] - bottom[index - 1, column])))
+            self.memo[key] = (levels[0], np.array(sunk))
+        return self.memo[key]
+
+    def stack_level(self, condition, w_top, w_bottom, current):
+        """ML voltage at which one conducting stack sinks the given current (VDD if it cannot)."""
+        levels, sunk = self.stack_curve(condition, w_top, w_bottom)
+        if sunk[-1] < current:
+            return condition.vdd
+        index = int(np.argmax(sunk >= current))
+        if index == 0:
+            return float(levels[0])
+        share = (current - sunk[index - 1]) / (sunk[index] - sunk[index - 1])
+        return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+
+    def stack_leak(self, condition, w_top, w_bottom, top_on, bottom_on, v_ml):
+        """Upper bound of the current of a stack with at least one device off.
+
+        The off device is taken with the full ML voltage across it and its source at 0 V. The real
+        mid node rises and relieves it, so the bound is pessimistic for the ratio.
+        """
+        if top_on and bottom_on:
+            raise SizingError("stack_leak needs a device that is off")
+        vdd = condition.vdd
+        top = self.current(NMOS, condition, w_top, L_STACK, vdd if top_on else 0.0, v_ml)
+        bottom = self.current(NMOS, condition, w_bottom, L_STACK, vdd if bottom_on else 0.0, v_ml)
+        if top_on:
+            return bottom
+        if bottom_on:
+            return top
+        return min(top, bottom)
+
+    def mean_pull_up(self, condition, w, l):
+        """Mean current of a pMOS with its gate at 0 V charging a node from 0 to 0.95 VDD."""
+        key = ("pull_up", condition, w, l)
+        if key not in self.memo:
+            vdd = condition.vdd
+            current = self.current(PMOS, condition, w, l, vdd, vdd - np.linspace(0.0, 0.95 * vdd, 20))
+            self.memo[key] = float(np.mean(current))
+        return self.memo[key]
+
+    def cdd(self, device, condition, w, l, vgs, vds):
+        return self.get(("cdd",), device, condition, w, l, vgs, vds)["cdd"]
+
+    def cgg(self, device, condition, w, l, vgs, vds):
+        return self.get(("cgg",), device, condition, w, l, vgs, vds)["cgg"]
+
+    def cgd(self, device, condition, w, l, vgs, vds):
+        return self.get(("cgd",), device, condition, w, l, vgs, vds)["cgd"]
+
+
+# MATCHED STATES: (stored line 1, line 2), (key line 1, line 2) that do not discharge ML
+CODES = {"0": (0, 0), "1": (1, 1), "X": (0, 1)}
+
+
+def matched_states():
+    states = []
+    for stored, key in itertools.product(CODES, CODES):
+        o1, o2 = CODES[stored]
+        s1, s2 = CODES[key]
+        if not ((o1 and not s2) or (not o2 and s1)):
+            states.append((stored, key))
+    return states
+
+
+def cell_leakage(devices, condition, sizes):
+    """Leakiest matched cell (both stacks) with ML at VDD, and the state that gives it."""
+    vdd = condition.vdd
+    found = {}
+    for stored, key in matched_states():
+        o1, o2 = CODES[stored]
+        s1, s2 = CODES[key]
+        stacks = ((not s2, o1), (s1, not o2))  # A: SLB2 over O1, B: SL1 over O2B
+        total = 0.0
+        for search_on, data_on in stacks:
+            total += devices.stack_leak(condition, sizes.w_search, sizes.w_data, bool(search_on), bool(data_on), vdd)
+        found[f"stored {stored}, key {key}"] = float(total)
+    state = worst(found, "max")
+    return found[state], state
+
+
+def latch_levels(devices, condition, sizes, points=61):
+    """Transfer curve of one latch inverter from the lookup, as (input, output) arrays."""
+    vdd = condition.vdd
+    vin = np.linspace(0.0, vdd, points)[:, None]
+    vout = np.linspace(0.0, vdd, 4 * points + 1)[None, :]
+    pull_down = devices.current(NMOS, condition, sizes.w_pulldown, L_LATCH, vin, vout)
+    pull_up = devices.current(PMOS, condition, sizes.w_pullup, L_LATCH, vdd - vin, vdd - vout)
+    difference = pull_up - pull_down
+    outputs = []
+    for row in range(difference.shape[0]):
+        index = int(np.argmax(difference[row] <= 0))
+        if index == 0:
+            outputs.append(0.0)
+            continue
+        low, high = difference[row, index - 1], difference[row, index]
+        outputs.append(float(vout[0, index - 1] + low / (low - high) * (vout[0, index] - vout[0, index - 1])))
+    return vin[:, 0], np.array(outputs)
+
+
+def latch_hold_snm(devices, condition, sizes):
+    forced, read = latch_levels(devices, condition, sizes)
+    transfer = curve(forced, read)
+    try:
+        return hold_snm(transfer, transfer, condition.vdd).minimum
+    except SnmError as error:
+        raise SizingError(f"hold SNM at {condition.name}: {error}") from error
+
+
+def write_level(devices, condition, sizes):
+    """Storage node held low by the access device against the pull-up, as a share of VDD."""
+    vdd = condition.vdd
+    node = np.linspace(0.0, vdd, 601)
+    access = devices.current(NMOS, condition, sizes.w_access, L_LATCH, vdd, node)
+    pull_up = devices.current(PMOS, condition, sizes.w_pullup, L_LATCH, vdd, vdd - node)
+    index = int(np.argmax(access >= pull_up))
+    if access[index] < pull_up[index]:
+        return 1.0
+    return float(node[index] / vdd)
+
+
+@dataclass
+class Figures:
+    c_ml: float
+    c_mid: float
+    c_sl: float
+    c_foot: float
+    i_on: float
+    i_keeper: float
+    i_discharge: float
+    i_leak: float
+    leak_state: str
+    ratio: float
+    delay: float
+    precharge_time: float
+    offset_3sigma: float
+    margins: dict  # scheme -> {"mismatch", "match", "match_key10"} in V
+    energy_inputs: object
+    energy_per_bit: dict = None
+
+    def with_energy(self):
+        self.energy_per_bit = {scheme: energy.search_energy(scheme, self.energy_inputs)["per_bit"]
+                               for scheme in energy.SCHEMES}
+        return self
+
+
+def evaluate(devices, comparator, spec, condition, sizes):
+    vdd = condition.vdd
+    bits, words = spec.bits, spec.words
+    n = bits
+
+    # CAPACITANCE OF ONE MATCH LINE
+    c_drain_search = devices.cdd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd)
+    c_mid = (devices.cdd(NMOS, condition, sizes.w_data, L_STACK, 0.0, 0.0)
+             + devices.cdd(NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0))
+    c_wire = C_METAL3 * ML_METAL3_UM + C_METAL1 * ML_METAL1_UM
+    c_precharge = devices.cdd(PMOS, condition, sizes.w_precharge, L_PRECHARGE, 0.0, 0.0)
+    c_keeper = devices.cdd(PMOS, condition, sizes.w_keeper, sizes.l_keeper, vdd, 0.0)
+    c_input = comparator.input_capacitance(sizes.w_pair, sizes.l_pair)
+    c_ml = bits * (2 * c_drain_search + c_mid + c_wire) + c_precharge + c_keeper + c_input
+
+    # CURRENTS
+    i_on = float(devices.stack_on(condition, sizes.w_search, sizes.w_data, vdd)[0])
+    swing = (1 - sizes.k) * vdd
+    i_keeper = devices.current(PMOS, condition, sizes.w_keeper, sizes.l_keeper, vdd, swing)
+    i_discharge = i_on - i_keeper
+    if i_discharge <= 0:
+        raise SizingError(f"keeper stronger than the stack at {condition.name}")
+    i_leak, leak_state = cell_leakage(devices, condition, sizes)
+    ratio = (i_on + (n - 1) * i_leak) / (n * i_leak)
+
+    # TIMING
+    t_sense = comparator.delay(sizes.w_pair, sizes.l_pair)
+    delay = T_SEARCH_LINE + c_ml * swing / i_discharge + T_MARGIN + t_sense
+    precharge_time = c_ml * 0.95 * vdd / devices.mean_pull_up(condition, sizes.w_precharge, L_PRECHARGE)
+
+    # SENSE MARGINS
+    offset = comparator.offset_3sigma(sizes.w_pair, sizes.l_pair)
+    mismatch_margin = min(i_discharge * T_MARGIN / c_ml, sizes.k * vdd)
+    vth = devices.get(("vth",), NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0)["vth"]
+    share = c_mid * max(vdd - vth, 0.0)
+    coupling = (devices.cgd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd) + C_SL_ML_WIRE) * vdd
+    kick = comparator.kickback(sizes.w_pair, sizes.l_pair) / c_ml
+    leak_droop = n * i_leak * delay / c_ml
+    match_margin = swing - bits * (share - coupling) / c_ml - kick - leak_droop
+    match_margin_key10 = swing - 2 * bits * (share - coupling) / c_ml - kick - leak_droop
+
+    # SEARCH LINE AND FOOT
+    c_sl = words * (devices.cgg(NMOS, condition, sizes.w_search, L_STACK, vdd, vdd)
+                    + C_METAL2 * SL_METAL2_UM)
+    c_foot = bits * 2 * devices.cdd(NMOS, condition, sizes.w_data, L_STACK, 0.0, 0.0) + bits * C_METAL1 * FOOT_METAL1_UM
+
+    # ENERGY PER SCHEME
+    race_time = max(DELAY_TARGET - T_SEARCH_LINE - T_MARGIN - t_sense, 1e-12)
+    inputs = energy.EnergyInputs(
+        words=words, bits=bits, vdd=vdd, period=spec.search_period_ns * 1e-9, c_ml=c_ml, c_sl=c_sl,
+        c_foot=c_foot, c_foot_switch=C_FOOT_SWITCH, e_decision=comparator.energy(sizes.w_pair, sizes.l_pair, vdd),
+        c_latch=C_LATCH, c_clock=C_CLOCK, c_replica=c_ml, r_divider=R_DIVIDER, k=sizes.k,
+        i_race=min(sizes.k * vdd + offset + SENSE_EXTRA, vdd) * c_ml / race_time, t_eval=race_time)
+    # SCHEME MARGINS
+    # foot_sharing: a missing ML stops at the shared level. current_race: the matching ML must climb
+    # past VREF by SAE, and a one-bit mismatch must hold ML below VREF against the race source.
+    foot_level = energy.foot_sharing_level(inputs)
+    race_rise = min(inputs.i_race * race_time / c_ml, vdd)
+    race_hold = devices.stack_level(condition, sizes.w_search, sizes.w_data, inputs.i_race)
+    margins = {
+        "full_swing": {"mismatch": mismatch_margin, "match": match_margin, "match_key10": match_margin_key10},
+        "foot_sharing": {"mismatch": min(mismatch_margin, sizes.k * vdd - foot_level), "match": match_margin,
+                         "match_key10": match_margin_key10},
+        "current_race": {"mismatch": sizes.k * vdd - race_hold, "match": race_rise - sizes.k * vdd - kick,
+                         "match_key10": race_rise - sizes.k * vdd - kick},
+    }
+    return Figures(c_ml, c_mid, c_sl, c_foot, i_on, i_keeper, i_discharge, i_leak, leak_state, ratio, delay,
+                   precharge_time, offset, margins, inputs)
+
+
+# LIMITS OF THE SIZER, each as (figure, sense, bound)
+def violations(figures, spec, scheme):
+    """How far each design margin is missed at one condition (empty when all are met)."""
+    need = figures.offset_3sigma + SENSE_EXTRA
+    margins = figures.margins[scheme]
+    half_period = spec.search_period_ns * 1e-9 / 2
+    checks = {
+        "delay": (figures.delay - DELAY_TARGET) / DELAY_TARGET,
+        "ratio": (RATIO_TARGET - figures.ratio) / RATIO_TARGET,
+        "offset": (figures.offset_3sigma - OFFSET_TARGET) / OFFSET_TARGET,
+        "mismatch_margin": (need - margins["mismatch"]) / need,
+        "match_margin": (need - margins["match"]) / need,
+        "match_margin_key10": (need - margins["match_key10"]) / need,
+        "precharge": (figures.precharge_time - PRECHARGE_SHARE * half_period) / (PRECHARGE_SHARE * half_period),
+    }
+    return {name: value for name, value in checks.items() if value > 0}
+
+
+# RULES FOR THE PARTS THAT DO NOT TRADE ENERGY
+def choose_latch(devices, spec, say):
+    low = [c for c in conditions(spec) if c.vdd == spec.vdd.min]
+    options = []
+    for pulldown, access in itertools.product(LATCH_WIDTHS, LATCH_WIDTHS):
+        sizes = Sizes(w_pulldown=pulldown, w_access=access)
+        snm = {c.name: latch_hold_snm(devices, c, sizes) for c in low}
+        write = {c.name: write_level(devices, c, sizes) for c in conditions(spec)}
+        met = min(snm.values()) >= HOLD_SNM_TARGET and max(write.values()) <= WRITE_LEVEL
+        options.append((met, pulldown + access, pulldown, access, snm, write))
+        say(f"latch pull-down {pulldown} um, access {access} um: hold SNM at least "
+            f"{1e3 * min(snm.values()):.0f} mV, write level at most {max(write.values()):.2f} VDD")
+    feasible = [option for option in options if option[0]]
+    if not feasible:
+        raise SizingError("no latch candidate meets the hold SNM and write targets")
+    _, _, pulldown, access, snm, write = min(feasible, key=lambda option: option[1])
+    return pulldown, access, snm, write
+
+
+def choose_keeper(devices, spec, sizes):
+    """Longest keeper that still supplies the all-match leakage at a small droop."""
+    for length in reversed(L_KEEPER):
+        trial = replace(sizes, l_keeper=length)
+        held = True
+        for condition in conditions(spec):
+            leak, _ = cell_leakage(devices, condition, trial)
+            supply = devices.current(PMOS, condition, W_KEEPER, length, condition.vdd, KEEPER_DROOP)
+            if supply < spec.bits * leak:
+                held = False
+                break
+        if held:
+            return length
+    raise SizingError("no keeper length supplies the all-match leakage")
+
+
+def size(spec, devices, comparator, say=print):
+    """Sizes and figures at every condition, with the energy optimised for each sensing scheme."""
+    every = conditions(spec)
+    say(f"{spec.name}: {len(every)} conditions")
+
+    pulldown, access, snm, write = choose_latch(devices, spec, say)
+    base = Sizes(w_pulldown=pulldown, w_access=access)
+    base = replace(base, l_keeper=choose_keeper(devices, spec, base))
+    say(f"keeper {W_KEEPER}/{base.l_keeper} um")
+
+    pairs = comparator.pair_sizes()
+    grid = (len(W_DATA), len(pairs), len(K_VALUES))
+    typical = every[0].name
+
+    def design(index, w_precharge):
+        return replace(base, w_data=W_DATA[index[0]], w_pair=pairs[index[1]][0], l_pair=pairs[index[1]][1],
+                       k=K_VALUES[index[2]], w_precharge=w_precharge)
+
+    evaluated = {}
+
+    def assess(sizes, scheme):
+        if sizes not in evaluated:
+            evaluated[sizes] = {c.name: evaluate(devices, comparator, spec, c, sizes) for c in every}
+        results = evaluated[sizes]
+        missed = {}
+        for c in every:
+            for name, value in violations(results[c.name], spec, scheme).items():
+                missed[name] = max(missed.get(name, 0.0), value)
+        return results, missed
+
+    def search(scheme, w_precharge):
+        cache = {}
+
+        def objective(point):
+            index = tuple(int(round(value)) for value in point)
+            if index not in cache:
+                results, missed = assess(design(index, w_precharge), scheme)
+                per_bit = energy.search_energy(scheme, results[typical].energy_inputs)["per_bit"]
+                cache[index] = per_bit * 1e15 + 1e3 * sum(missed.values())
+            return cache[index]
+
+        best = optimize.brute(objective, tuple(slice(0, count, 1) for count in grid), finish=None)
+        return tuple(int(round(value)) for value in np.atleast_1d(best))
+
+    def precharge_for(index, scheme):
+        """Narrowest precharge device that meets its share of the low phase for this design."""
+        for w_precharge in W_PRECHARGE:
+            _, missed = assess(design(index, w_precharge), scheme)
+            if "precharge" not in missed:
+                return w_precharge
+        return W_PRECHARGE[-1]
+
+    # The energy row is held at the typical corner, so the optimiser minimises it there.
+    chosen = {}
+    for scheme in energy.SCHEMES:
+        say(f"{scheme}: searching {np.prod(grid)} designs")
+        index = search(scheme, W_PRECHARGE[1])
+        w_precharge = precharge_for(index, scheme)
+        index = search(scheme, w_precharge)
+        sizes = design(index, precharge_for(index, scheme))
+        results, missed = assess(sizes, scheme)
+        for figures in results.values():
+            if figures.energy_per_bit is None:
+                figures.with_energy()
+        chosen[scheme] = (sizes, results, missed)
+        say(f"{scheme}: {1e15 * results[typical].energy_per_bit[scheme]:.2f} fJ/bit at {typical}, "
+            f"{'margins met' if not missed else 'missed: ' + ', '.join(sorted(missed))}")
+    return {"latch_snm": snm, "latch_write": write, "schemes": chosen}
+
+
+SENSES = {"c_ml": "max", "i_on": "min", "i_discharge": "min", "i_leak": "max", "ratio": "min",
+          "delay": "max", "precharge_time": "max", "offset_3sigma": "max", "mismatch_margin": "min",
+          "match_margin": "min", "match_margin_key10": "min", "energy_per_bit": "max"}
+
+
+MARGIN_NAMES = {"mismatch_margin": "mismatch", "match_margin": "match", "match_margin_key10": "match_key10"}
+
+
+def figure(figures, name, scheme):
+    if name in MARGIN_NAMES:
+        return figures.margins[scheme][MARGIN_NAMES[name]]
+    if name == "energy_per_bit":
+        return figures.energy_per_bit[scheme]
+    return getattr(figures, name)
+
+
+def summarise(figures_by_condition, scheme):
+    """Worst value of each figure over the conditions, each in its own sense, with the condition."""
+    summary = {}
+    for name, sense in SENSES.items():
+        values = {condition: figure(figures, name, scheme) for condition, figures in figures_by_condition.items()}
+        where = worst(values, sense)
+        summary[name] = {"value": values[where], "condition": where, "sense": sense}
+    return summary
+
+
+def as_dict(sizes):
+    return asdict(sizes)

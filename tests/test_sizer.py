@@ -1,0 +1,280 @@
+import json
+import os
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from didcam import report, sizer
+from didcam.comparator_model import ComparatorError, ComparatorModel
+from didcam.spec import load
+
+REPO = Path(__file__).resolve().parents[1]
+LUT = REPO / "build" / "lut"
+MODEL = REPO / "tests" / "cases" / "comparator_fit.json"
+SPEC = REPO / "specs" / "tcam_16x16.toml"
+
+
+def figures(**changes):
+    """Figures that meet every margin of the sizer by a wide step, with some changed."""
+    margins = {"mismatch": 0.2, "match": 0.2, "match_key10": 0.2}
+    base = sizer.Figures(
+        c_ml=20e-15, c_mid=0.3e-15, c_sl=10e-15, c_foot=10e-15, i_on=30e-6, i_keeper=1e-6, i_discharge=29e-6,
+        i_leak=1e-9, leak_state="stored 0, key 0", ratio=1000.0, delay=0.5e-9, precharge_time=0.2e-9,
+        offset_3sigma=0.02, margins={scheme: dict(margins) for scheme in sizer.energy.SCHEMES},
+        energy_inputs=None, energy_per_bit={scheme: 3e-15 for scheme in sizer.energy.SCHEMES})
+    return replace(base, **changes)
+
+
+def spec():
+    return load(SPEC)
+
+
+# WORST PICKS
+@pytest.mark.parametrize("values, sense, expected", [
+    ({"a": 1.0, "b": 2.0}, "max", "b"),
+    ({"a": 2.0, "b": 1.0}, "max", "a"),
+    ({"a": 1.0, "b": 2.0}, "min", "a"),
+    ({"a": 2.0, "b": 1.0}, "min", "b"),
+])
+def test_worst_picks_in_its_own_sense(values, sense, expected):
+    assert sizer.worst(values, sense) == expected
+
+
+@pytest.mark.parametrize("values, sense", [({}, "max"), ({"a": float("nan")}, "min"), ({"a": 1.0}, "largest")])
+def test_worst_refuses_bad_input(values, sense):
+    with pytest.raises(sizer.SizingError):
+        sizer.worst(values, sense)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_summary_names_the_worst_condition_of_each_figure(swap):
+    slow = figures(delay=0.7e-9, ratio=900.0, i_leak=1e-9, c_ml=21e-15)
+    fast = figures(delay=0.4e-9, ratio=300.0, i_leak=5e-9, c_ml=19e-15)
+    fast.margins["full_swing"]["match"] = 0.1
+    conditions = {"ss": slow, "ff": fast} if not swap else {"ff": fast, "ss": slow}
+    summary = sizer.summarise(conditions, "full_swing")
+    assert summary["delay"]["condition"] == "ss"
+    assert summary["c_ml"]["condition"] == "ss"
+    assert summary["ratio"]["condition"] == "ff"
+    assert summary["i_leak"]["condition"] == "ff"
+    assert summary["match_margin"]["condition"] == "ff"
+    assert summary["mismatch_margin"]["value"] == pytest.approx(0.2)
+
+
+# MARGINS OF THE SIZER, JUST PAST AND JUST INSIDE
+PERIOD = 2e-9
+NEED = 0.02 + sizer.SENSE_EXTRA
+CASES = [
+    ("delay", dict(delay=sizer.DELAY_TARGET * 1.001), dict(delay=sizer.DELAY_TARGET * 0.999)),
+    ("ratio", dict(ratio=sizer.RATIO_TARGET * 0.999), dict(ratio=sizer.RATIO_TARGET * 1.001)),
+    ("offset", dict(offset_3sigma=sizer.OFFSET_TARGET * 1.001), dict(offset_3sigma=sizer.OFFSET_TARGET * 0.999)),
+    ("precharge", dict(precharge_time=PERIOD / 4 * 1.001), dict(precharge_time=PERIOD / 4 * 0.999)),
+]
+
+
+@pytest.mark.parametrize("name, past, inside", CASES)
+def test_each_limit_just_past_and_inside(name, past, inside):
+    assert name in sizer.violations(figures(**past), spec(), "full_swing")
+    assert name not in sizer.violations(figures(**inside), spec(), "full_swing")
+
+
+@pytest.mark.parametrize("margin, name", [("mismatch", "mismatch_margin"), ("match", "match_margin"),
+                                          ("match_key10", "match_margin_key10")])
+@pytest.mark.parametrize("scheme", sizer.energy.SCHEMES)
+def test_sense_margins_just_past_and_inside(margin, name, scheme):
+    short = figures()
+    short.margins[scheme][margin] = NEED * 0.999
+    assert name in sizer.violations(short, spec(), scheme)
+    enough = figures()
+    enough.margins[scheme][margin] = NEED * 1.001
+    assert name not in sizer.violations(enough, spec(), scheme)
+
+
+def test_margins_of_another_scheme_do_not_count():
+    short = figures()
+    short.margins["current_race"]["mismatch"] = -0.1
+    assert sizer.violations(short, spec(), "full_swing") == {}
+
+
+# MATCHED STATES
+def test_matched_states_follow_the_discharge_equation():
+    states = sizer.matched_states()
+    assert ("X", "0") in states and ("0", "X") in states and ("1", "1") in states
+    assert ("0", "1") not in states and ("1", "0") not in states
+    assert len(states) == 7  # every pair with an X on either side, and the two equal non-X pairs
+
+
+# PREFERRED SCHEME
+@pytest.mark.parametrize("order", [("full_swing", "foot_sharing"), ("foot_sharing", "full_swing")])
+def test_preferred_is_the_least_energy_that_meets_every_margin(order):
+    low, high = figures(), figures()
+    low.energy_per_bit = {scheme: 2e-15 for scheme in sizer.energy.SCHEMES}
+    high.energy_per_bit = {scheme: 4e-15 for scheme in sizer.energy.SCHEMES}
+    schemes = {order[0]: (None, {"tt": low}, {}), order[1]: (None, {"tt": high}, {})}
+    assert report.preferred({"schemes": schemes}) == order[0]
+    schemes[order[0]] = (None, {"tt": low}, {"delay": 0.1})
+    assert report.preferred({"schemes": schemes}) == order[1]
+    schemes[order[1]] = (None, {"tt": high}, {"ratio": 0.1})
+    assert report.preferred({"schemes": schemes}) is None
+
+
+# HAND CALCULATIONS
+def test_ratio_and_delay_against_the_calculation():
+    """Ratio (I_ON + (n - 1) I_L) / (n I_L) and delay t_SL + C_ML (1 - k) VDD / I + t_margin + t_SA."""
+    i_on, i_leak, n = 25e-6, 4e-9, 16
+    assert (i_on + (n - 1) * i_leak) / (n * i_leak) == pytest.approx(391.56, rel=1e-4)
+    c_ml, k, vdd, current, t_sense = 24e-15, 0.7, 1.08, 23e-6, 0.2e-9
+    ml_fall = c_ml * (1 - k) * vdd / current  # 24 fF x 0.324 V / 23 uA = 338 ps
+    assert ml_fall == pytest.approx(338.1e-12, rel=1e-3)
+    assert 50e-12 + ml_fall + 150e-12 + t_sense == pytest.approx(0.7381e-9, rel=1e-3)
+
+
+def test_comparator_model_lines():
+    model = ComparatorModel.load(MODEL)
+    # sigma = 4.5 mV um / sqrt(1 um x 0.26 um) = 8.83 mV, so 3 sigma plus the 1 mV mean is 27.5 mV
+    assert model.offset_3sigma(1.0, 0.26) == pytest.approx(0.02748, rel=1e-3)
+    assert model.input_capacitance(1.0, 0.26) == pytest.approx(0.92e-15)
+    assert model.energy(1.0, 0.26, 1.08) == pytest.approx(10.6e-15 * 0.81)
+
+
+@pytest.mark.parametrize("content", ["", "{not json", '{"offset": {}}', '{"offset": {"a_off": -1, "mean": 0}}'])
+def test_garbled_comparator_model_fails(tmp_path, content):
+    path = tmp_path / "model.json"
+    path.write_text(content)
+    with pytest.raises(ComparatorError):
+        ComparatorModel.load(path)
+
+
+def test_missing_comparator_model_fails(tmp_path):
+    with pytest.raises(ComparatorError):
+        ComparatorModel.load(tmp_path / "model.json")
+
+
+# LOOKUP
+def test_missing_lookup_fails(tmp_path):
+    with pytest.raises(sizer.SizingError):
+        sizer.Devices(tmp_path)
+
+
+def test_garbled_lookup_fails(tmp_path):
+    for device in (sizer.NMOS, sizer.PMOS):
+        (tmp_path / f"{device}.npz").write_bytes(b"not a table")
+    with pytest.raises(sizer.SizingError):
+        sizer.Devices(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def devices():
+    if not (LUT / f"{sizer.NMOS}.npz").exists():
+        pytest.fail(f"{LUT} has no lookup, build it with make lut")
+    return sizer.Devices(LUT)
+
+
+@pytest.mark.lut
+def test_match_line_capacitance_against_the_calculation(devices):
+    """C_ML = B (2 C_d,search + C_mid + C_wire) + C_precharge + C_keeper + C_SA at tt, 1.2 V.
+
+    Per bit, read once from the lookup and rounded: C_d of a 0.15 um search device with ML at VDD
+    0.137 fF, a mid node between two 0.15 um devices 0.387 fF, and wire 5.76 um of Metal3 at
+    65.1 aF/um plus 3.06 um of Metal1 at 84.8 aF/um, 0.634 fF. The ends: a 0.5 um precharge drain
+    0.442 fF, a 0.15/0.5 um keeper drain 0.422 fF, the test model's comparator input 0.92 fF.
+    16 (2 x 0.137 + 0.387 + 0.634) + 0.442 + 0.422 + 0.92 = 22.5 fF.
+    """
+    condition = sizer.Condition("tt", 27.0, 1.2)
+    sizes = sizer.Sizes(w_data=0.15, w_precharge=0.5, l_keeper=0.5)
+    result = sizer.evaluate(devices, ComparatorModel.load(MODEL), spec(), condition, sizes)
+    assert result.c_ml == pytest.approx(22.5e-15, rel=0.02)
+
+
+@pytest.mark.lut
+def test_stack_current_against_series_resistors(devices):
+    """Two equal devices in series carry between half and all of one device's current at VDS = VDD."""
+    condition = sizer.Condition("tt", 27.0, 1.2)
+    single = devices.current(sizer.NMOS, condition, 0.15, 0.13, 1.2, 1.2)
+    stack = float(devices.stack_on(condition, 0.15, 0.15, 1.2)[0])
+    assert 0.5 * single < stack < single
+
+
+def run_ngspice(tmp_path, corner, temp, vdd, w_data):
+    deck = tmp_path / "stack.sp"
+    deck.write_text(f"""stack currents
+.lib cornerMOSlv.lib mos_{corner}
+.temp {temp}
+vml ml 0 {vdd}
+vleak leak 0 {vdd}
+vg g 0 {vdd}
+xtop ml g mid 0 sg13_lv_nmos w=0.15u l=0.13u
+xbottom mid g 0 0 sg13_lv_nmos w={w_data}u l=0.13u
+xa1 leak g mida 0 sg13_lv_nmos w=0.15u l=0.13u
+xa2 mida 0 0 0 sg13_lv_nmos w={w_data}u l=0.13u
+xb1 leak 0 midb 0 sg13_lv_nmos w=0.15u l=0.13u
+xb2 midb g 0 0 sg13_lv_nmos w={w_data}u l=0.13u
+.control
+option num_threads=1
+op
+print -i(vml)
+print -i(vleak)
+.endc
+.end
+""")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    values = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("-i(vml)") or line.startswith("-i(vleak)"):
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+    assert set(values) == {"-i(vml)", "-i(vleak)"}, run.stdout
+    return values["-i(vml)"], values["-i(vleak)"]
+
+
+@pytest.mark.lut
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner, temp, vdd", [("ss", 125, 1.08), ("ff", 125, 1.32)])
+def test_stack_currents_against_ngspice(devices, tmp_path, corner, temp, vdd):
+    """I_ON within 2 %; the leakage bound of a matched cell (stored 0, key 0) at most 10 % above."""
+    condition = sizer.Condition(corner, float(temp), vdd)
+    sizes = sizer.Sizes(w_data=0.3)
+    on, leak = run_ngspice(tmp_path, corner, temp, vdd, 0.3)
+    assert float(devices.stack_on(condition, 0.15, 0.3, vdd)[0]) == pytest.approx(on, rel=0.02)
+    bound, state = sizer.cell_leakage(devices, condition, sizes)
+    assert leak <= bound <= 1.10 * leak, state
+
+
+@pytest.mark.lut
+def test_latch_hold_snm_against_the_butterfly_bench(devices):
+    """The butterfly bench printed 389.87 mV at ff, 125 C, 1.08 V for the drawn 0.30/0.15 um latch."""
+    condition = sizer.Condition("ff", 125.0, 1.08)
+    sizes = sizer.Sizes(w_pulldown=0.3, w_pullup=0.15)
+    assert sizer.latch_hold_snm(devices, condition, sizes) == pytest.approx(0.38987, rel=0.03)
+
+
+@pytest.mark.lut
+def test_size_command_writes_the_report(tmp_path):
+    run = subprocess.run(["python", "-m", "didcam", "size", str(REPO / "specs" / "tcam_8x8.toml"), "--lut", str(LUT),
+                          "--comparator", str(MODEL), "--build", str(tmp_path)], capture_output=True, text=True,
+                         cwd=REPO, timeout=600)
+    assert run.returncode == 0, run.stderr
+    data = json.loads((tmp_path / "tcam_8x8" / "sizing.json").read_text())
+    assert set(data["schemes"]) == set(sizer.energy.SCHEMES)
+    for scheme in data["schemes"].values():
+        assert len(scheme["conditions"]) == len(sizer.conditions(load(REPO / "specs" / "tcam_8x8.toml")))
+        assert np.isfinite(scheme["worst"]["delay"]["value"])
+    assert "## Drawn cells" in (tmp_path / "tcam_8x8" / "sizing.md").read_text()
+
+
+def test_size_command_fails_without_a_lookup(tmp_path):
+    run = subprocess.run(["python", "-m", "didcam", "size", str(SPEC), "--lut", str(tmp_path / "none"),
+                          "--comparator", str(MODEL), "--build", str(tmp_path)], capture_output=True, text=True,
+                         cwd=REPO, timeout=120)
+    assert run.returncode != 0
+    assert "lookup" in run.stderr
+    assert not (tmp_path / "tcam_16x16").exists()
