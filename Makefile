@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CELL_SOURCES := $(wildcard didcam/*.py didcam/cells/*.py)
 
-.PHONY: all cells lut test pytest signoff signoff-full peer clean
+.PHONY: all cells lut sizing test pytest signoff signoff-full peer clean
 
 all: cells
 
@@ -18,6 +18,14 @@ lut: $(LUT_TABLES)
 
 $(LUT_TABLES) &: didcam/lut_build.py didcam/lut.py
 	$(PYTHON) -m didcam.lut_build build/lut
+
+SPECS := $(wildcard specs/*.toml)
+SIZING := $(patsubst specs/%.toml,build/%/sizing.json,$(SPECS))
+
+sizing: $(SIZING)
+
+build/%/sizing.json: specs/%.toml $(LUT_TABLES) didcam/sizer.py didcam/energy.py didcam/report.py didcam/comparator_model.py didcam/data/comparator_fit.json
+	$(PYTHON) -m didcam size $<
 
 test: pytest signoff
 

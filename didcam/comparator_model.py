@@ -19,7 +19,9 @@ def _number(table, key, where):
 class ComparatorModel:
     """Sense amplifier figures against the input pair's W and L (um), from a fitted model file.
 
-    Each figure is a + b W L (offset sigma is a / sqrt(W L) Pelgrom style, plus the mean).
+    Each figure is a + b W L. The offset sigma is Pelgrom's a / sqrt(W L), with the latch's floor
+    added in quadrature where the file has it. The mean comes from the other comparators kicking
+    the shared VREF node, so it is scaled to the array's word count and VREF decoupling.
     """
 
     FIGURES = ("input_capacitance", "energy", "delay", "kickback")
@@ -34,6 +36,17 @@ class ComparatorModel:
                 part = data[name]
                 self.linear[name] = (_number(part, "a", f"{where}, {name}"), _number(part, "b", f"{where}, {name}"))
             self.vdd = _number(data["energy"], "vdd", f"{where}, energy")
+            self.floor = None
+            if "floor" in offset:
+                self.floor = (_number(offset, "floor_a_off", f"{where}, offset"), _number(offset, "floor", f"{where}, offset"))
+            self.mean_line = None
+            if "mean_a" in offset:
+                if offset.get("mean_basis") != "W":
+                    raise ComparatorError(f"{where}: the offset mean must be fitted against W")
+                run = data["run"]
+                self.mean_line = (_number(offset, "mean_a", f"{where}, offset"), _number(offset, "mean_b", f"{where}, offset"))
+                self.companions = _number(run, "companions", f"{where}, run")
+                self.decoupling = _number(run, "decoupling_f", f"{where}, run")
             sizes = [(float(w), float(l)) for w, l in data["pair_sizes"]]
         except (KeyError, TypeError, ValueError) as error:
             if isinstance(error, ComparatorError):
@@ -62,10 +75,20 @@ class ComparatorModel:
         return a + b * w * l
 
     def sigma(self, w, l):
+        if self.floor is not None:
+            a_off, floor = self.floor
+            return math.sqrt(a_off ** 2 / (w * l) + floor ** 2)
         return self.a_off / math.sqrt(w * l)
 
-    def offset_3sigma(self, w, l):
-        return abs(self.mean) + 3 * self.sigma(w, l)
+    def offset_mean(self, w, words, decoupling):
+        """Systematic offset (V) with words - 1 other comparators on a VREF node of this decoupling."""
+        if self.mean_line is None:
+            return self.mean
+        a, b = self.mean_line
+        return (a + b * w) * (words - 1) / self.companions * self.decoupling / decoupling
+
+    def offset_3sigma(self, w, l, words, decoupling):
+        return abs(self.offset_mean(w, words, decoupling)) + 3 * self.sigma(w, l)
 
     def input_capacitance(self, w, l):
         return self._line("input_capacitance", w, l)

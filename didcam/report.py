@@ -28,9 +28,16 @@ def devices(sizes):
     ]
 
 
+SENSE_MARGINS = ("mismatch_margin", "match_margin", "match_margin_key10")
+
+
 def preferred(result):
-    """Scheme with the least typical energy among those that meet every margin, or None."""
-    met = {scheme: figures for scheme, (_, figures, missed) in result["schemes"].items() if not missed}
+    """Scheme with the least typical energy among those that meet every sense margin, or None.
+
+    The comparator's offset and delay miss or meet alike in every scheme, so they do not decide it.
+    """
+    met = {scheme: figures for scheme, (_, figures, missed) in result["schemes"].items()
+           if not any(name in missed for name in SENSE_MARGINS)}
     if not met:
         return None
     typical = next(iter(next(iter(result["schemes"].values()))[1]))
@@ -85,7 +92,8 @@ def to_markdown(report):
              f"{report['sources']['comparator']}.", ""]
     choice = report["preferred"]
     lines += [f"Preferred scheme: **{choice}**, the least energy at the typical corner among the schemes that meet "
-              "every margin." if choice else "No scheme meets every margin; the figures below say which are missed.", ""]
+              "both sense margins (the comparator's offset and delay are the same in every scheme)."
+              if choice else "No scheme meets both sense margins; the figures below say which are missed.", ""]
 
     lines += ["## Latch", "", "| condition | hold SNM (mV) |", "|---|---|"]
     lines += [f"| {name} | {1e3 * value:.0f} |" for name, value in report["latch"]["hold_snm_v"].items()]

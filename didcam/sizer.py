@@ -62,9 +62,13 @@ C_LATCH = 2.8e-15  # per row and search
 C_CLOCK = 80e-15  # per search
 R_DIVIDER = 100e3
 C_FOOT_SWITCH = 0.5e-15
+# The comparator fit at 1 pF gave a -26 mV mean from the other comparators' kickback on VREF,
+# and one run at 10 pF gave -2.6 mV, so the divider is taken with 10 pF.
+C_DECOUPLING = 10e-12
 ASSUMED = {
     "t_search_line_s": T_SEARCH_LINE, "t_margin_s": T_MARGIN, "c_latch_f": C_LATCH,
     "c_clock_f": C_CLOCK, "r_divider_ohm": R_DIVIDER, "c_foot_switch_f": C_FOOT_SWITCH,
+    "c_vref_decoupling_f": C_DECOUPLING,
 }
 
 
@@ -122,6 +126,19 @@ def worst(values, sense):
     return pick(values, key=values.get)
 
 
+def crossing(difference, values):
+    """Per column, values interpolated where difference first falls to zero or below (down rows)."""
+    found = []
+    for column in range(difference.shape[1]):
+        index = int(np.argmax(difference[:, column] <= 0))
+        if index == 0:
+            found.append(float(values[0, column]))
+            continue
+        low, high = difference[index - 1, column], difference[index, column]
+        found.append(float(values[index - 1, column] + low / (low - high) * (values[index, column] - values[index - 1, column])))
+    return np.array(found)
+
+
 class Devices:
     """Device figures from the lookup, in SI units, widths and lengths in um."""
 
@@ -171,16 +188,7 @@ class Devices:
         difference = top - bottom
         if np.any(difference[-1] > 0):
             raise SizingError(f"stack mid node above {self.max_vsb} V at {condition.name}, outside the lookup")
-        currents = []
-        for column in range(difference.shape[1]):
-            index = int(np.argmax(difference[:, column] <= 0))
-            if index == 0:
-                currents.append(float(bottom[0, column]))
-                continue
-            low, high = difference[index - 1, column], difference[index, column]
-            share = low / (low - high)
-            currents.append(float(bottom[index - 1, column] + share * (bottom[index, column] - bottom[index - 1, column])))
-        return np.array(currents)
+        return crossing(difference, bottom)
 
     def stack_curve(self, condition, w_top, w_bottom):
         """Current of one conducting stack against its ML voltage, from 50 mV to VDD."""
@@ -192,17 +200,7 @@ class Devices:
             mid_limited = np.minimum(mid, levels)
             top = self.current(NMOS, condition, w_top, L_STACK, vdd - mid_limited, levels - mid_limited, mid_limited)
             bottom = self.current(NMOS, condition, w_bottom, L_STACK, vdd, mid_limited, 0.0)
-            difference = top - bottom
-            sunk = []
-            for column in range(difference.shape[1]):
-                index = int(np.argmax(difference[:, column] <= 0))
-                if index == 0:
-                    sunk.append(float(bottom[0, column]))
-                    continue
-                low, high = difference[index - 1, column], difference[index, column]
-                sunk.append(float(bottom[index - 1, column]
-                                  + low / (low - high) * (bottom[index, column] - bottom[index - 1, column])))
-            self.memo[key] = (levels[0], np.array(sunk))
+            self.memo[key] = (levels[0], crossing(top - bottom, bottom))
         return self.memo[key]
 
     def stack_level(self, condition, w_top, w_bottom, current):
@@ -289,16 +287,8 @@ def latch_levels(devices, condition, sizes, points=61):
     vout = np.linspace(0.0, vdd, 4 * points + 1)[None, :]
     pull_down = devices.current(NMOS, condition, sizes.w_pulldown, L_LATCH, vin, vout)
     pull_up = devices.current(PMOS, condition, sizes.w_pullup, L_LATCH, vdd - vin, vdd - vout)
-    difference = pull_up - pull_down
-    outputs = []
-    for row in range(difference.shape[0]):
-        index = int(np.argmax(difference[row] <= 0))
-        if index == 0:
-            outputs.append(0.0)
-            continue
-        low, high = difference[row, index - 1], difference[row, index]
-        outputs.append(float(vout[0, index - 1] + low / (low - high) * (vout[0, index] - vout[0, index - 1])))
-    return vin[:, 0], np.array(outputs)
+    outputs = np.broadcast_to(vout, pull_up.shape)
+    return vin[:, 0], crossing((pull_up - pull_down).T, outputs.T)
 
 
 def latch_hold_snm(devices, condition, sizes):
@@ -378,7 +368,7 @@ def evaluate(devices, comparator, spec, condition, sizes):
     precharge_time = c_ml * 0.95 * vdd / devices.mean_pull_up(condition, sizes.w_precharge, L_PRECHARGE)
 
     # SENSE MARGINS
-    offset = comparator.offset_3sigma(sizes.w_pair, sizes.l_pair)
+    offset = comparator.offset_3sigma(sizes.w_pair, sizes.l_pair, words, C_DECOUPLING)
     mismatch_margin = min(i_discharge * T_MARGIN / c_ml, sizes.k * vdd)
     vth = devices.get(("vth",), NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0)["vth"]
     share = c_mid * max(vdd - vth, 0.0)
@@ -417,7 +407,9 @@ def evaluate(devices, comparator, spec, condition, sizes):
                    precharge_time, offset, margins, inputs)
 
 
-# LIMITS OF THE SIZER, each as (figure, sense, bound)
+VIOLATION_NAMES = ("delay", "ratio", "offset", "mismatch_margin", "match_margin", "match_margin_key10", "precharge")
+
+
 def violations(figures, spec, scheme):
     """How far each design margin is missed at one condition (empty when all are met)."""
     need = figures.offset_3sigma + SENSE_EXTRA
@@ -501,15 +493,17 @@ def size(spec, devices, comparator, say=print):
         return results, missed
 
     def search(scheme, w_precharge):
-        cache = {}
+        """Least typical energy on the grid. A margin that no design on the grid meets is left out of
+        the penalty, so it cannot pull the search away from the margins that can be met."""
+        points = list(itertools.product(*(range(count) for count in grid)))
+        assessed = {index: assess(design(index, w_precharge), scheme) for index in points}
+        reachable = {name for _, missed in assessed.values() for name in VIOLATION_NAMES if name not in missed}
 
         def objective(point):
             index = tuple(int(round(value)) for value in point)
-            if index not in cache:
-                results, missed = assess(design(index, w_precharge), scheme)
-                per_bit = energy.search_energy(scheme, results[typical].energy_inputs)["per_bit"]
-                cache[index] = per_bit * 1e15 + 1e3 * sum(missed.values())
-            return cache[index]
+            results, missed = assessed[index]
+            per_bit = energy.search_energy(scheme, results[typical].energy_inputs)["per_bit"]
+            return per_bit * 1e15 + 1e3 * sum(value for name, value in missed.items() if name in reachable)
 
         best = optimize.brute(objective, tuple(slice(0, count, 1) for count in grid), finish=None)
         return tuple(int(round(value)) for value in np.atleast_1d(best))

@@ -98,8 +98,11 @@ First review
        ``sense_offset_worst`` holds every sample within 45 mV. VREF is driven
        through the divider's source resistance and decoupling, with W − 1
        companion comparators kicking it back.
-     - Not built yet: the offset bench (row ``sense_offset_worst``) and the
-       ``sense_pair`` fault.
+     - benches/offset.sp, with 15 companions on the divider's 16 kOhm and
+       10 pF, runs on the ``ml_sense`` schematic through didcam/comparator.py
+       (doc/comparator.rst). At 1 pF the companions gave a -26 mV mean, which
+       set the 10 pF. Not built yet: the ``ml_sense`` layout, so signoff
+       cannot run the rows, and the ``sense_pair`` fault.
    * - R7
      - A comparator sized for exactly 45 mV fails the row about half the time,
        because a sigma estimated from 40 samples scatters by about 11%. An
@@ -107,8 +110,10 @@ First review
      - high
      - The sizer targets 33 mV at 3 sigma, with the Pelgrom coefficients fitted
        from a fixed-seed Monte Carlo of the whole comparator.
-     - Not built yet: the sizer's offset model, the offset bench and
-       ``make mc-full`` (1000 samples).
+     - The sizer reads sigma and the mean from didcam/data/comparator_fit.json,
+       a 40-sample fixed-seed Monte Carlo of the whole comparator at four pair
+       sizes, with the latch's own mismatch as a floor (doc/comparator.rst).
+       Not built yet: ``make mc-full`` (1000 samples).
    * - R8
      - One or two search cycles cannot show all nine cases. Bit 0 takes one
        key value per search, so key X in the far bit may never be applied.
@@ -200,7 +205,9 @@ Second review
        datasheet, the Verilog model and the Liberty files. A bench searches
        at exactly that time after a settled standby, at every corner.
      - Not built yet: ``tcam_ctrl``, the datasheet, Verilog and Liberty
-       views, and a wake-up bench.
+       views, and a wake-up bench. Note that the sizer now takes 10 pF of
+       decoupling against the comparators' kickback (doc/energy_study.rst),
+       which makes the time constant about 160 ns.
    * - S4
      - Key code (1,0) raises both SL1 and SLB2. On a word stored all X whose
        mid nodes were left at 0 V by earlier writes of all 0 and all 1, both

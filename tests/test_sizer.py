@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -116,9 +117,11 @@ def test_preferred_is_the_least_energy_that_meets_every_margin(order):
     high.energy_per_bit = {scheme: 4e-15 for scheme in sizer.energy.SCHEMES}
     schemes = {order[0]: (None, {"tt": low}, {}), order[1]: (None, {"tt": high}, {})}
     assert report.preferred({"schemes": schemes}) == order[0]
-    schemes[order[0]] = (None, {"tt": low}, {"delay": 0.1})
+    schemes[order[0]] = (None, {"tt": low}, {"offset": 0.1})
+    assert report.preferred({"schemes": schemes}) == order[0]
+    schemes[order[0]] = (None, {"tt": low}, {"mismatch_margin": 0.1})
     assert report.preferred({"schemes": schemes}) == order[1]
-    schemes[order[1]] = (None, {"tt": high}, {"ratio": 0.1})
+    schemes[order[1]] = (None, {"tt": high}, {"match_margin_key10": 0.1})
     assert report.preferred({"schemes": schemes}) is None
 
 
@@ -136,9 +139,19 @@ def test_ratio_and_delay_against_the_calculation():
 def test_comparator_model_lines():
     model = ComparatorModel.load(MODEL)
     # sigma = 4.5 mV um / sqrt(1 um x 0.26 um) = 8.83 mV, so 3 sigma plus the 1 mV mean is 27.5 mV
-    assert model.offset_3sigma(1.0, 0.26) == pytest.approx(0.02748, rel=1e-3)
+    assert model.offset_3sigma(1.0, 0.26, 16, 1e-12) == pytest.approx(0.02748, rel=1e-3)
     assert model.input_capacitance(1.0, 0.26) == pytest.approx(0.92e-15)
     assert model.energy(1.0, 0.26, 1.08) == pytest.approx(10.6e-15 * 0.81)
+
+
+def test_fitted_mean_scales_with_words_and_decoupling():
+    """The committed fit: mean = 1.93 - 1.23 W mV with 15 companions on 10 pF."""
+    model = ComparatorModel.load()
+    assert model.offset_mean(2.0, 16, 10e-12) == pytest.approx(-0.531e-3, rel=2e-3)
+    assert model.offset_mean(2.0, 16, 1e-12) == pytest.approx(-5.31e-3, rel=2e-3)
+    assert model.offset_mean(2.0, 8, 10e-12) == pytest.approx(-0.531e-3 * 7 / 15, rel=2e-3)
+    # with the latch floor, sigma at 2.0 x 0.26 is sqrt(5.14^2 / 0.52 + 6.15^2) = 9.42 mV
+    assert model.sigma(2.0, 0.26) == pytest.approx(9.42e-3, rel=2e-3)
 
 
 @pytest.mark.parametrize("content", ["", "{not json", '{"offset": {}}', '{"offset": {"a_off": -1, "mean": 0}}'])
@@ -188,6 +201,20 @@ def test_match_line_capacitance_against_the_calculation(devices):
     sizes = sizer.Sizes(w_data=0.15, w_precharge=0.5, l_keeper=0.5)
     result = sizer.evaluate(devices, ComparatorModel.load(MODEL), spec(), condition, sizes)
     assert result.c_ml == pytest.approx(22.5e-15, rel=0.02)
+
+
+@pytest.mark.lut
+def test_ratio_and_delay_of_the_sizer_follow_the_calculation(devices):
+    """At ss, 125 C, 1.08 V the sizer's ratio and delay are built from its own currents as above."""
+    model = ComparatorModel.load(MODEL)
+    condition = sizer.Condition("ss", 125.0, 1.08)
+    sizes = sizer.Sizes(w_data=0.3, k=0.8)
+    result = sizer.evaluate(devices, model, spec(), condition, sizes)
+    assert result.ratio == pytest.approx((result.i_on + 15 * result.i_leak) / (16 * result.i_leak), rel=1e-9)
+    ml_fall = result.c_ml * 0.2 * 1.08 / result.i_discharge
+    assert result.delay == pytest.approx(50e-12 + ml_fall + 150e-12 + model.delay(1.0, 0.26), rel=1e-9)
+    # about 24 fF falling 216 mV at about 30 uA takes about 0.17 ns
+    assert 0.10e-9 < ml_fall < 0.25e-9
 
 
 @pytest.mark.lut
@@ -259,7 +286,7 @@ def test_latch_hold_snm_against_the_butterfly_bench(devices):
 
 @pytest.mark.lut
 def test_size_command_writes_the_report(tmp_path):
-    run = subprocess.run(["python", "-m", "didcam", "size", str(REPO / "specs" / "tcam_8x8.toml"), "--lut", str(LUT),
+    run = subprocess.run([sys.executable, "-m", "didcam", "size", str(REPO / "specs" / "tcam_8x8.toml"), "--lut", str(LUT),
                           "--comparator", str(MODEL), "--build", str(tmp_path)], capture_output=True, text=True,
                          cwd=REPO, timeout=600)
     assert run.returncode == 0, run.stderr
@@ -272,7 +299,7 @@ def test_size_command_writes_the_report(tmp_path):
 
 
 def test_size_command_fails_without_a_lookup(tmp_path):
-    run = subprocess.run(["python", "-m", "didcam", "size", str(SPEC), "--lut", str(tmp_path / "none"),
+    run = subprocess.run([sys.executable, "-m", "didcam", "size", str(SPEC), "--lut", str(tmp_path / "none"),
                           "--comparator", str(MODEL), "--build", str(tmp_path)], capture_output=True, text=True,
                          cwd=REPO, timeout=120)
     assert run.returncode != 0

@@ -1,0 +1,137 @@
+Energy study, first record
+==========================
+
+The search energy row (3.0 fJ/bit at tt, 1.2 V, on the extracted 16x16 array) is the design's main
+study. This first record holds the sizer's predictions for the three sensing schemes. Nothing here
+is measured yet, because the energy bench needs the array and its periphery. The figures are from
+``make sizing`` (``didcam size`` on the four committed specs) with the lookup of ``make lut`` and
+the comparator fit in didcam/data/comparator_fit.json, at the commit that adds this note.
+
+Predictions
+-----------
+
+Energy per search and bit at tt, 27 C, 1.2 V, with the sizes the sizer chose for each scheme:
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - full swing (fJ/bit)
+     - foot sharing (fJ/bit)
+     - current race (fJ/bit)
+     - preferred
+   * - tcam_8x8
+     - 9.85
+     - 8.59
+     - 10.18
+     - none (see below)
+   * - tcam_16x16
+     - 5.75
+     - 4.48
+     - 5.63
+     - foot sharing
+   * - tcam_32x8
+     - 8.16
+     - 6.75
+     - 8.31
+     - none (see below)
+   * - tcam_64x32
+     - 4.35
+     - 3.07
+     - 3.42
+     - foot sharing
+
+The 16x16 terms at tt (fJ per search):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - full swing
+     - foot sharing
+     - current race
+   * - match lines
+     - 521.0
+     - 184.7
+     - 29.8
+   * - search lines
+     - 221.4
+     - 221.4
+     - 110.7
+   * - comparators
+     - 486.7
+     - 486.7
+     - 617.3
+   * - output latches
+     - 64.5
+     - 64.5
+     - 64.5
+   * - clock nets
+     - 115.2
+     - 115.2
+     - 115.2
+   * - replica row
+     - 34.7
+     - 34.7
+     - 29.8
+   * - foot switches
+     - 0
+     - 11.5
+     - 0
+   * - VREF divider
+     - 28.8
+     - 28.8
+     - 28.8
+   * - race current
+     - 0
+     - 0
+     - 446.5
+   * - total
+     - 1472.4
+     - 1147.6
+     - 1442.6
+
+Preferred scheme
+----------------
+
+The sizer prefers the scheme with the least typical energy among those that meet both sense
+margins, because the comparator's offset and delay miss or meet alike in every scheme. For the
+16-bit words that is foot sharing: a missing ML shares its charge with the row's foot node and
+stops near 0.77 V at tt (0.70 V at ss, 125 C, 1.08 V) instead of falling to 0 V, which takes 65 %
+off the match-line term and still leaves the mismatch margin the sizer asks for. The current race
+cannot hold a one-bit mismatch: its source must lift a matching ML of about 25 fF past VREF within
+the 0.27 ns left by the comparator, which needs 86 to 93 uA, more than a single stack sinks (25 uA
+at ss, 125 C, 48 uA at tt), so every margin of that scheme is missed. For the 8-bit words no scheme meets the key (1,0) margin, because the charge of 2 B mid
+nodes weighs more against a shorter ML.
+
+No scheme reaches 3.0 fJ/bit on the 16x16 array. The causes, in order of size:
+
+- The comparator takes 30 fJ per decision (486.7 fJ for 16 words) against 12 fJ in the first-cut
+  budget. Its latch and tail were made long to bring the latch's own mismatch down (doc/comparator.rst).
+- C_ML is 24.7 fF at the worst corner against 15 fF in the budget. The compare cell's Metal1 strap
+  and two ML contacts add about 1 fF per bit (doc/bitcell.rst).
+- With the budget's comparator energy (192 fJ), foot sharing would come to about 3.3 fJ/bit.
+
+Margins that are missed
+-----------------------
+
+The comparator sets both the offset and the delay, and the fitted one cannot meet both on the
+16x16 array: a pair large enough for 33 mV at 3 sigma (about 2 x 0.26 um, 28.9 mV) decides in
+about 0.33 ns, which takes the delay past the sizer's 0.8 ns at ss, 125 C, 1.08 V, while the
+1.0 x 0.13 um pair the optimiser kept gives 0.818 ns and 47.3 mV. The report lists both as
+missed. The specification's delay limit is 1.0 ns, so the delay row itself is not at risk in these
+predictions. On the 8-bit words the key (1,0) margin is missed as well.
+
+The systematic offset comes from the other comparators kicking the shared VREF node. With 1 pF of
+decoupling the first fit gave means of -7 to -26 mV, which no pair could carry within 33 mV. The
+sizer and benches/offset.sp now take 10 pF, and the fit run again there gives -2.3 to +1.5 mV.
+The wake-up time after EN (second review, case S3) grows to about 5 x 16 kOhm x 10 pF = 0.8 us,
+which tcam_ctrl and the datasheet must state.
+
+Next steps
+----------
+
+- A faster, lower-energy comparator: a smaller latch with an input offset that meets 33 mV at a
+  smaller pair, measured again by ``python -m didcam.comparator fit``.
+- A compare cell with one shared ML contact and no Metal1 strap across the bit.
+- The energy bench on the extracted 16x16 array, held to these predictions.

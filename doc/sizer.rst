@@ -1,0 +1,111 @@
+Sizer
+=====
+
+``didcam size specs/tcam_16x16.toml`` reads the spec file, the gm/ID lookup in build/lut and the
+fitted comparator model, and writes build/tcam_16x16/sizing.json and sizing.md. The equations are
+in didcam/sizer.py and take every device figure from the lookup at the condition being evaluated.
+
+Conditions
+----------
+
+The sizer evaluates every design at the typical corner (tt, 27 C, nominal supply) and at tt, ss,
+ff, sf and fs at both ends of the specification's temperature range and both ends of its supply
+range, 21 conditions for the committed specs. Each figure's worst case is taken in its own sense:
+the largest C_ML, leakage, delay, precharge time, offset and energy, and the smallest current,
+ratio and margin. The report names the condition of each.
+
+Equations
+---------
+
+- ``C_ML = B (2 C_d,search + C_mid + C_wire) + C_d,precharge + C_d,keeper + C_in,SA``. C_d is the
+  lookup's total drain capacitance (intrinsic, junction and overlap), C_mid is the drain
+  capacitance of the data device plus the source side of a conducting search device, and C_wire
+  is 5.76 um of Metal3 and 3.06 um of Metal1 per bit at the area and fringe capacitance of the
+  kit's Magic extraction rules. Coupling to neighbouring lines is left out.
+- ``I_ON`` is the current of one conducting stack with ML at VDD. The mid node is solved from the
+  two devices' currents, with the search device's source and body bias at the mid node.
+- ``I_L`` is the leakiest matched cell, both stacks, ML at VDD, over the seven matched stored and
+  key states. A stack with one device off is taken with the whole ML voltage across the off device
+  and its source at 0 V. This is an upper bound, because the mid node of the real stack rises
+  (to 0.9 V at ss, 125 C), and it keeps the stack inside the lookup's body-bias range.
+- ``ratio = (I_ON + (n - 1) I_L) / (n I_L)`` with n = B.
+- ``delay = t_SL + C_ML (1 - k) VDD / (I_ON - I_keeper) + t_margin + t_SA``, with the keeper at
+  full gate drive and (1 - k) VDD across it.
+- Mismatch-side margin: the distance a one-bit-mismatch ML falls below VREF in the margin delay
+  after the replica crosses, ``I t_margin / C_ML``. In the foot-sharing scheme it is also limited
+  by the level where a missing ML stops, and in the current race by the level where one stack
+  holds ML against the race source.
+- Match-side margin: ``(1 - k) VDD`` less the charge sharing of B mid nodes at 0 V rising towards
+  VDD - V_T, net of the search lines' coupling onto ML as they rise, less kickback and leakage
+  droop. The key (1,0) case counts 2 B mid nodes and two search lines per bit.
+- Energy per search and bit, term by term and per scheme, from didcam/energy.py
+  (doc/energy_model.rst).
+
+Design margins
+--------------
+
+The sizer holds its own margins, tighter than the specification: delay at most 0.8 ns, ratio at
+least 200 at every supply, comparator offset at most 33 mV at 3 sigma (plus its mean), both sense
+margins at least 3 sigma plus the mean plus 30 mV, precharge within half the low phase, hold SNM
+at least 300 mV at the lowest supply, and a write that takes the storage node below 0.25 VDD.
+
+Choices
+-------
+
+- The latch is the narrowest of pull-down and access widths of 0.15 and 0.3 um (pull-up 0.15 um)
+  that meets the hold SNM and write targets. Its transfer curve is solved from the lookup, and the
+  butterfly is measured by didcam/snm.py, the same code as the butterfly bench's.
+- The keeper is 0.15 um wide and as long as the lookup allows while it still supplies the
+  all-match leakage of B cells at 20 mV of droop.
+- The data device width, the comparator's input pair and k are searched on a grid by
+  ``scipy.optimize.brute`` for the least typical energy of each scheme, with the missed margins
+  added as a penalty. The precharge device is then the narrowest that meets its time.
+
+The periphery is not drawn yet. Its search-line delay (50 ps), margin delay (150 ps), output latch
+(2.8 fF per row), clock nets (80 fF), divider (100 kOhm) and foot switch (0.5 fF) are taken from the
+first-cut budget and listed in every report as assumed.
+
+Checks
+------
+
+The tests in tests/test_sizer.py hold each kind of figure once to a calculation or a second
+simulation. The figures below are from those tests and from single runs of the functions named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sizer
+     - other
+     - how
+   * - C_ML, tt, 16 bits
+     - 22.5 fF
+     - 22.5 fF
+     - the sum written in the test from rounded lookup values
+   * - I_ON, ss, 125 C, 1.08 V, 0.15/0.15 um
+     - 25.242 uA
+     - 25.247 uA
+     - ngspice operating point of the stack
+   * - I_ON, ff, 125 C, 1.32 V, 0.15/0.15 um
+     - 63.905 uA
+     - 63.914 uA
+     - ngspice operating point of the stack
+   * - I_L bound, ss, 125 C, 1.08 V
+     - 45.8 pA
+     - 44.3 pA
+     - ngspice, stored 0 and key 0
+   * - I_L bound, ff, 125 C, 1.32 V
+     - 4.42 nA
+     - 4.26 nA
+     - ngspice, stored 0 and key 0
+   * - hold SNM, drawn latch, 1.08 V
+     - 448.0, 440.1, 389.2 mV
+     - 449.0, 442.1, 389.9 mV
+     - the butterfly bench on the extracted cell at tt, ss_hot and ff_hot
+
+The ratio and delay are checked against their formulas from the sizer's own currents, and the
+energy terms against the calculations in tests/test_energy.py. The predicted C_ML is not yet
+held to an extraction of a whole word, because no row cell is drawn. As a first look, 16 extracted
+compare cells with the drawn 0.30 um data device hold 23.7 to 24.4 fF of ML over the three CI
+corners (small-signal, from the droop study in doc/bitcell.rst), and the sizer gives 23.1 fF for
+the same part at tt.
