@@ -123,7 +123,7 @@ def test_undecided_level_fails(level):
 
 # DECK LOGS
 def test_replayed_decisions_give_the_printed_trip_point():
-    log = (CASES / "offset_good.log").read_text()
+    log = (CASES / "offset_good.out").read_text()
     assert comparator.trip_point(log, comparator.BENCH.read_text()) == pytest.approx(-19.375)
 
 
@@ -133,7 +133,7 @@ def test_replayed_decisions_give_the_printed_trip_point():
                                           ("offset_decided_twice", "two decisions at ML - VREF = -16"),
                                           ("offset_disagrees", "its decisions give -19.375")])
 def test_broken_log_fails(name, reason):
-    log = (CASES / f"{name}.log").read_text()
+    log = (CASES / f"{name}.out").read_text()
     with pytest.raises(ComparatorError, match=reason):
         comparator.trip_point(log, comparator.BENCH.read_text())
 
