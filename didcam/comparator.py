@@ -342,17 +342,15 @@ def step_source(rises):
     return "pwl(" + " ".join(f"{t * 1e9:.4f}n {step / 1000:g}" for t, step in points) + ")"
 
 
+def deck_head(title, sizes):
+    return [title, f".lib {MODEL_LIBRARY} mos_{CORNER}", f".temp {TEMP:g}", ml_sense.subckt(sizes).rstrip("\n"),
+            f".param vdd={VDD:g}", "", "vsupply vdd 0 {vdd}"]
+
+
 def dynamic_deck(sizes):
     rises, _ = cycle_times()
     stop = rises[-1] + PERIOD
-    lines = [
-        "ml_sense delay, energy and kickback at each SAE cycle",
-        f".lib {MODEL_LIBRARY} mos_{CORNER}",
-        f".temp {TEMP:g}",
-        ml_sense.subckt(sizes).rstrip("\n"),
-        f".param vdd={VDD:g}",
-        "",
-        "vsupply vdd 0 {vdd}",
+    lines = deck_head("ml_sense delay, energy and kickback at each SAE cycle", sizes) + [
         f"vsae sae 0 pulse(0 {{vdd}} {SAE_FIRST * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
         f"{(SAE_HIGH - EDGE) * 1e12:g}p {PERIOD * 1e9:g}n)",
         f"vdivider divider 0 {{{REFERENCE_SHARE:g} * vdd}}",
@@ -376,14 +374,7 @@ def dynamic_deck(sizes):
 
 def capacitance_deck(sizes):
     """One copy with ML at VREF and one at VDD, both in reset, each driven by its own AC source."""
-    lines = [
-        "ml_sense input capacitance at ML in reset",
-        f".lib {MODEL_LIBRARY} mos_{CORNER}",
-        f".temp {TEMP:g}",
-        ml_sense.subckt(sizes).rstrip("\n"),
-        f".param vdd={VDD:g}",
-        "",
-        "vsupply vdd 0 {vdd}",
+    lines = deck_head("ml_sense input capacitance at ML in reset", sizes) + [
         "vsae sae 0 0",
         f"vreference vref 0 {{{REFERENCE_SHARE:g} * vdd}}",
         f"vatref ml_ref 0 {{{REFERENCE_SHARE:g} * vdd}} ac 1",

@@ -47,4 +47,4 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME took 38 s of wall time on 8 cores at commit d1984df (67 core-seconds, about 1.1 core-minutes), and 38 s on 2 cores at commit 3297a03 (under `taskset -c 0,1`).
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 165ef2b, took 173 s of wall time on 8 cores (453 core-seconds, about 7.6 core-minutes) and 241 s on 2 cores (the same run under `taskset -c 0,1`). It builds the lookup, sizes the four specs, runs pytest and the whole CI sign-off.
