@@ -1,13 +1,12 @@
 import itertools
 import math
-from dataclasses import asdict, dataclass, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import optimize
 
 from didcam import energy
 from didcam.cells import tcam_bit, tcam_compare, tcam_store
-from didcam.comparator_model import ComparatorModel
 from didcam.lut import LutError, load_device
 from didcam.snm import SnmError, curve, hold_snm
 from didcam.spec import DELAY_TARGET_NS
@@ -340,7 +339,6 @@ class Figures:
 def evaluate(devices, comparator, spec, condition, sizes):
     vdd = condition.vdd
     bits, words = spec.bits, spec.words
-    n = bits
 
     # CAPACITANCE OF ONE MATCH LINE
     c_drain_search = devices.cdd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd)
@@ -360,7 +358,7 @@ def evaluate(devices, comparator, spec, condition, sizes):
     if i_discharge <= 0:
         raise SizingError(f"keeper stronger than the stack at {condition.name}")
     i_leak, leak_state = cell_leakage(devices, condition, sizes)
-    ratio = (i_on + (n - 1) * i_leak) / (n * i_leak)
+    ratio = (i_on + (bits - 1) * i_leak) / (bits * i_leak)
 
     # TIMING
     t_sense = comparator.delay(sizes.w_pair, sizes.l_pair)
@@ -374,7 +372,7 @@ def evaluate(devices, comparator, spec, condition, sizes):
     share = c_mid * max(vdd - vth, 0.0)
     coupling = (devices.cgd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd) + C_SL_ML_WIRE) * vdd
     kick = comparator.kickback(sizes.w_pair, sizes.l_pair) / c_ml
-    leak_droop = n * i_leak * delay / c_ml
+    leak_droop = bits * i_leak * delay / c_ml
     match_margin = swing - bits * (share - coupling) / c_ml - kick - leak_droop
     match_margin_key10 = swing - 2 * bits * (share - coupling) / c_ml - kick - leak_droop
 
@@ -558,7 +556,3 @@ def summarise(figures_by_condition, scheme):
         where = worst(values, sense)
         summary[name] = {"value": values[where], "condition": where, "sense": sense}
     return summary
-
-
-def as_dict(sizes):
-    return asdict(sizes)

@@ -1,4 +1,3 @@
-import itertools
 import json
 import math
 import os
@@ -11,7 +10,7 @@ import numpy as np
 import pytest
 
 from didcam import lut_build
-from didcam.lut import AXES, EDGE, QUANTITIES, LutError, Table, load, load_device
+from didcam.lut import AXES, EDGE, QUANTITIES, LutError, load, load_device
 from didcam.lut_build import BuildError, Grid
 
 ROOT = Path(__file__).resolve().parents[1]
