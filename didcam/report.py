@@ -28,16 +28,12 @@ def devices(sizes):
     ]
 
 
-SENSE_MARGINS = ("mismatch_margin", "match_margin", "match_margin_key10")
-
-
 def preferred(result):
-    """Scheme with the least typical energy among those that meet every sense margin, or None.
+    """Scheme with the least typical energy among those that miss no specification limit, or None.
 
-    The comparator's offset and delay miss or meet alike in every scheme, so they do not decide it.
+    A miss of the sizer's own margins does not decide it.
     """
-    met = {scheme: figures for scheme, (_, figures, missed) in result["schemes"].items()
-           if not any(name in missed for name in SENSE_MARGINS)}
+    met = {scheme: figures for scheme, (_, figures, limits, _) in result["schemes"].items() if not limits}
     if not met:
         return None
     typical = next(iter(next(iter(result["schemes"].values()))[1]))
@@ -47,13 +43,14 @@ def preferred(result):
 
 def to_json(spec, result, sources):
     schemes = {}
-    for scheme, (sizes, figures, missed) in result["schemes"].items():
+    for scheme, (sizes, figures, limits, margins) in result["schemes"].items():
         typical = next(iter(figures))
         terms = energy.search_energy(scheme, figures[typical].energy_inputs)
         schemes[scheme] = {
             "sizes": asdict(sizes),
             "devices": [{"cell": cell, "device": name, "w_um": w, "l_um": l} for cell, name, w, l in devices(sizes)],
-            "missed": missed,
+            "missed_limits": limits,
+            "missed_margins": margins,
             "worst": sizer.summarise(figures, scheme),
             "energy_terms_typical_fj": {name: value * 1e15 for name, value in terms.items() if name != "per_bit"},
             "conditions": {name: {key: sizer.figure(item, key, scheme) for key in sizer.SENSES}
@@ -67,6 +64,8 @@ def to_json(spec, result, sources):
         "spec": asdict(spec),
         "sources": sources,
         "assumed_periphery": sizer.ASSUMED,
+        "limits": {name: {"figure": quantity, "sense": sense, "value": value}
+                   for name, (quantity, sense, value) in sizer.LIMITS.items()},
         "targets": {"delay_s": sizer.DELAY_TARGET, "ratio": sizer.RATIO_TARGET, "offset_3sigma_v": sizer.OFFSET_TARGET,
                     "sense_extra_v": sizer.SENSE_EXTRA, "hold_snm_v": sizer.HOLD_SNM_TARGET,
                     "write_level_vdd": sizer.WRITE_LEVEL},
@@ -83,6 +82,12 @@ def _value(name, value):
     return f"{value * scale:.3g}" + (f" {unit}" if unit else "")
 
 
+def _misses(kind, missed):
+    if not missed:
+        return f"Every {kind} is met."
+    return f"Missed {kind}s: " + ", ".join(f"{name} by {100 * value:.1f} %" for name, value in missed.items()) + "."
+
+
 def to_markdown(report):
     spec = report["spec"]
     lines = [f"# Sizing of {spec['name']}", "",
@@ -91,9 +96,9 @@ def to_markdown(report):
              f"Written by `didcam size` from the lookup in {report['sources']['lookup']} and the comparator model "
              f"{report['sources']['comparator']}.", ""]
     choice = report["preferred"]
-    lines += [f"Preferred scheme: **{choice}**, the least energy at the typical corner among the schemes that meet "
-              "both sense margins (the comparator's offset and delay are the same in every scheme)."
-              if choice else "No scheme meets both sense margins; the figures below say which are missed.", ""]
+    lines += [f"Preferred scheme: **{choice}**, the least energy at the typical corner among the schemes that miss "
+              "no specification limit." if choice else
+              "No scheme is preferred, because every scheme misses a specification limit.", ""]
 
     lines += ["## Latch", "", "| condition | hold SNM (mV) |", "|---|---|"]
     lines += [f"| {name} | {1e3 * value:.0f} |" for name, value in report["latch"]["hold_snm_v"].items()]
@@ -103,8 +108,8 @@ def to_markdown(report):
     for scheme, data in report["schemes"].items():
         lines += [f"## {scheme}", "", "| cell | device | W (um) | L (um) |", "|---|---|---|---|"]
         lines += [f"| {item['cell']} | {item['device']} | {item['w_um']:g} | {item['l_um']:g} |" for item in data["devices"]]
-        lines += ["", f"VREF = {data['sizes']['k']} VDD. " + ("Every margin is met." if not data["missed"] else
-                  "Missed: " + ", ".join(f"{name} by {100 * value:.0f} %" for name, value in data["missed"].items()) + "."),
+        lines += ["", f"VREF = {data['sizes']['k']} VDD. " + _misses("specification limit", data["missed_limits"]) + " "
+                  + _misses("sizer margin", data["missed_margins"]),
                   "", "| figure | worst | condition |", "|---|---|---|"]
         lines += [f"| {name} | {_value(name, item['value'])} | {item['condition']} |" for name, item in data["worst"].items()]
         lines += ["", "Energy at the typical corner, term by term (fJ per search):", "",

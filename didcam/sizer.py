@@ -3,7 +3,6 @@ import math
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy import optimize
 
 from didcam import energy
 from didcam.cells import tcam_bit, tcam_compare, tcam_store
@@ -14,6 +13,17 @@ from didcam.spec import DELAY_TARGET_NS
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 UM = 1e-6
+
+# SPECIFICATION LIMITS: figure, sense and limit
+# The three sense margins take 75 mV, the 45 mV offset limit plus 30 mV, as the project rows do.
+LIMITS = {
+    "search_delay": ("delay", "max", 1.0e-9),
+    "current_ratio": ("ratio", "min", 100.0),
+    "sense_offset": ("offset_3sigma", "max", 45e-3),  # 3 sigma plus the mean
+    "mismatch_margin": ("mismatch_margin", "min", 75e-3),
+    "match_margin": ("match_margin", "min", 75e-3),
+    "match_margin_key10": ("match_margin_key10", "min", 75e-3),
+}
 
 # DESIGN MARGINS OF THE SIZER
 DELAY_TARGET = DELAY_TARGET_NS * 1e-9
@@ -425,6 +435,31 @@ def violations(figures, spec, scheme):
     return {name: value for name, value in checks.items() if value > 0}
 
 
+def limit_misses(figures, scheme):
+    """How far each specification limit is missed at one condition, as a fraction (empty when all are met)."""
+    missed = {}
+    for name, (quantity, sense, limit) in LIMITS.items():
+        value = figure(figures, quantity, scheme)
+        if not math.isfinite(value):
+            raise SizingError(f"{quantity} is not a finite number")
+        miss = (value - limit) / limit if sense == "max" else (limit - value) / limit
+        if miss > 0:
+            missed[name] = miss
+    return missed
+
+
+def rank(limits, margins, energy_per_bit, reachable=VIOLATION_NAMES):
+    """Sort key of a candidate: summed limit misses, then summed margin misses, then typical energy.
+
+    Only the margins named in reachable are summed. The key is compared as a tuple, so no margin
+    miss, however large, can outweigh a limit miss.
+    """
+    for name, value in [*limits.items(), *margins.items(), ("energy_per_bit", energy_per_bit)]:
+        if not math.isfinite(value):
+            raise SizingError(f"{name} is not a finite number")
+    return (sum(limits.values()), sum(value for name, value in margins.items() if name in reachable), energy_per_bit)
+
+
 # RULES FOR THE PARTS THAT DO NOT TRADE ENERGY
 def choose_latch(devices, spec, say):
     low = [c for c in conditions(spec) if c.vdd == spec.vdd.min]
@@ -484,37 +519,37 @@ def size(spec, devices, comparator, say=print):
         if sizes not in evaluated:
             evaluated[sizes] = {c.name: evaluate(devices, comparator, spec, c, sizes) for c in every}
         results = evaluated[sizes]
-        missed = {}
+        limits, margins = {}, {}
         for c in every:
+            for name, value in limit_misses(results[c.name], scheme).items():
+                limits[name] = max(limits.get(name, 0.0), value)
             for name, value in violations(results[c.name], spec, scheme).items():
-                missed[name] = max(missed.get(name, 0.0), value)
-        return results, missed
+                margins[name] = max(margins.get(name, 0.0), value)
+        return results, limits, margins
 
     def search(scheme, w_precharge):
-        """Least typical energy on the grid. A margin that no design on the grid meets is left out of
-        the penalty, so it cannot pull the search away from the margins that can be met."""
-        points = list(itertools.product(*(range(count) for count in grid)))
+        """Best design of the grid by rank. A margin that no design on the grid meets is left out of
+        the margin sum, so it cannot pull the search away from the margins that can be met."""
+        points = itertools.product(*(range(count) for count in grid))
         assessed = {index: assess(design(index, w_precharge), scheme) for index in points}
-        reachable = {name for _, missed in assessed.values() for name in VIOLATION_NAMES if name not in missed}
+        reachable = {name for _, _, margins in assessed.values() for name in VIOLATION_NAMES if name not in margins}
 
-        def objective(point):
-            index = tuple(int(round(value)) for value in point)
-            results, missed = assessed[index]
+        def key(index):
+            results, limits, margins = assessed[index]
             per_bit = energy.search_energy(scheme, results[typical].energy_inputs)["per_bit"]
-            return per_bit * 1e15 + 1e3 * sum(value for name, value in missed.items() if name in reachable)
+            return rank(limits, margins, per_bit, reachable)
 
-        best = optimize.brute(objective, tuple(slice(0, count, 1) for count in grid), finish=None)
-        return tuple(int(round(value)) for value in np.atleast_1d(best))
+        return min(assessed, key=key)
 
     def precharge_for(index, scheme):
         """Narrowest precharge device that meets its share of the low phase for this design."""
         for w_precharge in W_PRECHARGE:
-            _, missed = assess(design(index, w_precharge), scheme)
-            if "precharge" not in missed:
+            _, _, margins = assess(design(index, w_precharge), scheme)
+            if "precharge" not in margins:
                 return w_precharge
         return W_PRECHARGE[-1]
 
-    # The energy row is held at the typical corner, so the optimiser minimises it there.
+    # The energy row is held at the typical corner, so the search minimises it there.
     chosen = {}
     for scheme in energy.SCHEMES:
         say(f"{scheme}: searching {np.prod(grid)} designs")
@@ -522,13 +557,14 @@ def size(spec, devices, comparator, say=print):
         w_precharge = precharge_for(index, scheme)
         index = search(scheme, w_precharge)
         sizes = design(index, precharge_for(index, scheme))
-        results, missed = assess(sizes, scheme)
+        results, limits, margins = assess(sizes, scheme)
         for figures in results.values():
             if figures.energy_per_bit is None:
                 figures.with_energy()
-        chosen[scheme] = (sizes, results, missed)
+        chosen[scheme] = (sizes, results, limits, margins)
         say(f"{scheme}: {1e15 * results[typical].energy_per_bit[scheme]:.2f} fJ/bit at {typical}, "
-            f"{'margins met' if not missed else 'missed: ' + ', '.join(sorted(missed))}")
+            f"limits {'met' if not limits else 'missed: ' + ', '.join(sorted(limits))}, "
+            f"margins {'met' if not margins else 'missed: ' + ', '.join(sorted(margins))}")
     return {"latch_snm": snm, "latch_write": write, "schemes": chosen}
 
 

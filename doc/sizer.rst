@@ -44,10 +44,35 @@ Equations
 Design margins
 --------------
 
-The sizer holds its own margins, tighter than the specification: delay at most 0.8 ns, ratio at
-least 200 at every supply, comparator offset at most 33 mV at 3 sigma (plus its mean), both sense
-margins at least 3 sigma plus the mean plus 30 mV, precharge within half the low phase, hold SNM
-at least 300 mV at the lowest supply, and a write that takes the storage node below 0.25 VDD.
+Every design is checked against the specification's limits and against the sizer's own margins,
+which are tighter. Each miss is taken as a fraction of its limit or margin at the worst condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - specification limit (row)
+     - sizer margin
+   * - delay
+     - at most 1.0 ns (search_delay)
+     - at most 0.8 ns
+   * - current ratio
+     - at least 100 (current_ratio)
+     - at least 200
+   * - comparator offset, 3 sigma plus the mean
+     - at most 45 mV (sense_offset)
+     - at most 33 mV
+   * - mismatch, match and key (1,0) sense margins
+     - at least 75 mV (match_margin_after_miss, match_margin_key10)
+     - the predicted offset plus 30 mV
+   * - precharge time
+     -
+     - half the low phase
+
+The 75 mV of the sense margins is the 45 mV offset limit plus 30 mV, as in the project rows, and
+we apply it to the mismatch side as well. The ratio limit is checked at every condition, although
+its row names only ff at 125 C. The latch is chosen on its own (below) for a hold SNM of at least
+300 mV at the lowest supply and a write that takes the storage node below 0.25 VDD.
 
 Choices
 -------
@@ -57,9 +82,22 @@ Choices
   butterfly is measured by didcam/snm.py, the same code as the butterfly bench's.
 - The keeper is 0.15 um wide and as long as the lookup allows while it still supplies the
   all-match leakage of B cells at 20 mV of droop.
-- The data device width, the comparator's input pair and k are searched on a grid by
-  ``scipy.optimize.brute`` for the least typical energy of each scheme, with the missed margins
-  added as a penalty. The precharge device is then the narrowest that meets its time.
+- The data device width, the comparator's input pair and k are evaluated on the whole grid for
+  each scheme. The designs are ranked first by their summed limit misses, then by their summed
+  margin misses, then by typical energy (``sizer.rank``). The order is strictly lexicographic, so
+  no margin miss can outweigh a limit miss. A margin that no design on the grid meets is left out
+  of the margin sum, because it would otherwise pull the search away from the margins that can be
+  met. The precharge device is then the narrowest that meets its time, and the grid is ranked again
+  with it.
+- The report lists the missed limits and the missed margins of each scheme separately. The
+  preferred scheme is the least typical energy among the schemes that miss no specification limit,
+  and none is preferred when every scheme misses one.
+
+With the fitted comparator no design on the grid meets every limit. The larger pairs meet the
+offset limit, but their kickback (4.9 fC against 1.8 fC for 1.0 x 0.13 um) takes the key (1,0)
+margin below 75 mV, to -6 mV at best for 2.0 x 0.26 um on tcam_16x16. Every scheme of the four
+committed specs therefore keeps the 1.0 x 0.13 um pair, misses sense_offset, and no scheme is
+preferred.
 
 The periphery is not drawn yet. Its search-line delay (50 ps), margin delay (150 ps), output latch
 (2.8 fF per row), clock nets (80 fF), divider (100 kOhm) and foot switch (0.5 fF) are taken from the

@@ -101,6 +101,107 @@ def test_margins_of_another_scheme_do_not_count():
     assert sizer.violations(short, spec(), "full_swing") == {}
 
 
+# SPECIFICATION LIMITS, JUST PAST AND JUST INSIDE
+LIMIT_CASES = [
+    ("search_delay", dict(delay=1.01e-9), dict(delay=0.99e-9)),
+    ("current_ratio", dict(ratio=99.9), dict(ratio=100.1)),
+    ("sense_offset", dict(offset_3sigma=45.1e-3), dict(offset_3sigma=44.9e-3)),
+]
+
+
+@pytest.mark.parametrize("name, past, inside", LIMIT_CASES)
+def test_each_specification_limit_just_past_and_inside(name, past, inside):
+    assert name in sizer.limit_misses(figures(**past), "full_swing")
+    assert name not in sizer.limit_misses(figures(**inside), "full_swing")
+
+
+@pytest.mark.parametrize("margin, name", [("mismatch", "mismatch_margin"), ("match", "match_margin"),
+                                          ("match_key10", "match_margin_key10")])
+@pytest.mark.parametrize("scheme", sizer.energy.SCHEMES)
+def test_sense_margin_limits_just_past_and_inside(margin, name, scheme):
+    short = figures()
+    short.margins[scheme][margin] = 74.9e-3
+    assert sizer.limit_misses(short, scheme) == {name: pytest.approx(0.1 / 75)}
+    enough = figures()
+    enough.margins[scheme][margin] = 75.1e-3
+    assert sizer.limit_misses(enough, scheme) == {}
+
+
+def test_limits_are_looser_than_the_margins():
+    """45.5 mV misses both the 45 mV limit and the 33 mV margin, 0.95 ns only the 0.8 ns margin."""
+    offset = figures(offset_3sigma=45.5e-3)
+    assert set(sizer.limit_misses(offset, "full_swing")) == {"sense_offset"}
+    assert set(sizer.violations(offset, spec(), "full_swing")) == {"offset"}
+    slow = figures(delay=0.95e-9)
+    assert sizer.limit_misses(slow, "full_swing") == {}
+    assert set(sizer.violations(slow, spec(), "full_swing")) == {"delay"}
+
+
+def test_garbled_figure_fails_the_limits():
+    with pytest.raises(sizer.SizingError):
+        sizer.limit_misses(figures(delay=float("nan")), "full_swing")
+
+
+# RANK OF CANDIDATES
+def candidate(figure_set, energy_per_bit):
+    return (sizer.limit_misses(figure_set, "full_swing"), sizer.violations(figure_set, spec(), "full_swing"),
+            energy_per_bit)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_a_margin_miss_ranks_above_a_limit_miss(swap):
+    """A match margin of 74 mV misses the 75 mV limit by 1.3 % and meets the 50 mV margin. A 0.95 ns
+    delay meets the 1.0 ns limit and misses the 0.8 ns margin by 19 %, at twice the energy."""
+    short = figures()
+    short.margins["full_swing"]["match"] = 74e-3
+    limit_only = candidate(short, 2e-15)
+    margin_only = candidate(figures(delay=0.95e-9), 4e-15)
+    assert limit_only[0] and not limit_only[1]
+    assert margin_only[1] and not margin_only[0]
+    order = [margin_only, limit_only] if not swap else [limit_only, margin_only]
+    assert min(order, key=lambda item: sizer.rank(*item)) is margin_only
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_an_offset_of_45_5_mv_ranks_below_a_delay_of_0_95_ns(swap):
+    offset = candidate(figures(offset_3sigma=45.5e-3), 2e-15)
+    slow = candidate(figures(delay=0.95e-9), 4e-15)
+    order = [slow, offset] if not swap else [offset, slow]
+    assert min(order, key=lambda item: sizer.rank(*item)) is slow
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_a_small_offset_limit_miss_ranks_below_a_large_delay_margin_miss(swap):
+    limit_only = ({"sense_offset": 0.5e-3 / 45e-3}, {}, 1e-15)
+    margin_only = ({}, {"delay": 1e6}, 9e-15)
+    order = [margin_only, limit_only] if not swap else [limit_only, margin_only]
+    assert min(order, key=lambda item: sizer.rank(*item)) is margin_only
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_rank_then_takes_margins_then_energy(swap):
+    pairs = [(({}, {"delay": 0.1}, 1e-15), ({}, {"delay": 0.2}, 1e-15)),
+             (({}, {}, 1e-15), ({}, {}, 2e-15)),
+             (({"search_delay": 0.1}, {}, 9e-15), ({"search_delay": 0.2}, {}, 1e-15))]
+    for better, worse in pairs:
+        order = [better, worse] if not swap else [worse, better]
+        assert min(order, key=lambda item: sizer.rank(*item)) is better
+
+
+def test_rank_leaves_out_margins_that_no_design_meets():
+    assert sizer.rank({}, {"delay": 0.5, "ratio": 0.1}, 1e-15, reachable={"ratio"}) == (0, 0.1, 1e-15)
+
+
+@pytest.mark.parametrize("limits, margins, energy_per_bit", [
+    ({"sense_offset": float("nan")}, {}, 1e-15),
+    ({}, {"delay": float("inf")}, 1e-15),
+    ({}, {}, float("nan")),
+])
+def test_rank_refuses_values_that_are_not_finite(limits, margins, energy_per_bit):
+    with pytest.raises(sizer.SizingError):
+        sizer.rank(limits, margins, energy_per_bit)
+
+
 # MATCHED STATES
 def test_matched_states_follow_the_discharge_equation():
     states = sizer.matched_states()
@@ -115,14 +216,24 @@ def test_preferred_is_the_least_energy_that_meets_every_margin(order):
     low, high = figures(), figures()
     low.energy_per_bit = {scheme: 2e-15 for scheme in sizer.energy.SCHEMES}
     high.energy_per_bit = {scheme: 4e-15 for scheme in sizer.energy.SCHEMES}
-    schemes = {order[0]: (None, {"tt": low}, {}), order[1]: (None, {"tt": high}, {})}
+    schemes = {order[0]: (None, {"tt": low}, {}, {}), order[1]: (None, {"tt": high}, {}, {})}
     assert report.preferred({"schemes": schemes}) == order[0]
-    schemes[order[0]] = (None, {"tt": low}, {"offset": 0.1})
+    schemes[order[0]] = (None, {"tt": low}, {}, {"offset": 0.1})
     assert report.preferred({"schemes": schemes}) == order[0]
-    schemes[order[0]] = (None, {"tt": low}, {"mismatch_margin": 0.1})
+    schemes[order[0]] = (None, {"tt": low}, {"mismatch_margin": 0.1}, {})
     assert report.preferred({"schemes": schemes}) == order[1]
-    schemes[order[1]] = (None, {"tt": high}, {"match_margin_key10": 0.1})
+    schemes[order[1]] = (None, {"tt": high}, {"match_margin_key10": 0.1}, {})
     assert report.preferred({"schemes": schemes}) is None
+
+
+@pytest.mark.parametrize("order", [("full_swing", "foot_sharing"), ("foot_sharing", "full_swing")])
+def test_preferred_drops_a_limit_miss_and_keeps_a_margin_miss(order):
+    low, high = figures(), figures()
+    low.energy_per_bit = {scheme: 2e-15 for scheme in sizer.energy.SCHEMES}
+    high.energy_per_bit = {scheme: 4e-15 for scheme in sizer.energy.SCHEMES}
+    schemes = {order[0]: (None, {"tt": low}, {"sense_offset": 0.01}, {}),
+               order[1]: (None, {"tt": high}, {}, {"delay": 5.0, "match_margin": 2.0})}
+    assert report.preferred({"schemes": schemes}) == order[1]
 
 
 # HAND CALCULATIONS
@@ -295,7 +406,13 @@ def test_size_command_writes_the_report(tmp_path):
     for scheme in data["schemes"].values():
         assert len(scheme["conditions"]) == len(sizer.conditions(load(REPO / "specs" / "tcam_8x8.toml")))
         assert np.isfinite(scheme["worst"]["delay"]["value"])
+        assert set(scheme["missed_limits"]) <= set(sizer.LIMITS)
+        assert set(scheme["missed_margins"]) <= set(sizer.VIOLATION_NAMES)
     assert "## Drawn cells" in (tmp_path / "tcam_8x8" / "sizing.md").read_text()
+    typical = sizer.conditions(load(REPO / "specs" / "tcam_8x8.toml"))[0].name
+    met = {name: scheme["conditions"][typical]["energy_per_bit"] for name, scheme in data["schemes"].items()
+           if not scheme["missed_limits"]}
+    assert data["preferred"] == (min(met, key=met.get) if met else None)
 
 
 def test_size_command_fails_without_a_lookup(tmp_path):
