@@ -6,12 +6,11 @@ from didcam.schematic import netlist
 
 LEAVES = ["tcam_store", "tcam_compare"]
 CELLS = LEAVES + ["tcam_bit", "tcam_bit_2x2"]
-SCHEMATIC_ONLY = ["ml_sense"]  # not drawn yet
 
 
 def schematics():
-    from didcam.cells import ml_sense, tcam_bit, tcam_bit_2x2, tcam_compare, tcam_store
-    modules = (tcam_store, tcam_compare, tcam_bit, tcam_bit_2x2, ml_sense)
+    from didcam.cells import tcam_bit, tcam_bit_2x2, tcam_compare, tcam_store
+    modules = (tcam_store, tcam_compare, tcam_bit, tcam_bit_2x2)
     return {module.NAME: module.schematic() for module in modules}
 
 
@@ -33,7 +32,7 @@ def build(root):
     drawn = layout()
     for name in CELLS:
         write_gds(drawn, name, root / "gds" / f"{name}.gds")
-    for name in CELLS + SCHEMATIC_ONLY:
+    for name in CELLS:
         (root / "schematic" / f"{name}.spice").write_text(netlist(library[name], library))
 
 

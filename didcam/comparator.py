@@ -311,7 +311,7 @@ def cell_netlist(sizes, mismatch_in="all"):
         raise ComparatorError(f"no device group {mismatch_in!r}, only {', '.join(MISMATCH_GROUPS)}")
     keep = MISMATCH_GROUPS[mismatch_in]
     lines = [device.line() + ("" if keep(device.name) else " mm_ok=0")
-             for device in ml_sense.schematic(sizes).devices]
+             for device in ml_sense.schematic(ml_sense.device_sizes(sizes), sizes=sizes).devices]
     return "\n".join([f".subckt {ml_sense.NAME} {' '.join(ml_sense.PORTS)}", *lines, f".ends {ml_sense.NAME}"])
 
 

@@ -2,6 +2,11 @@ from dataclasses import dataclass, field
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
+RHIGH = "rhigh"
+
+
+class SizeError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -18,6 +23,30 @@ class Device:
     def line(self):
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} "
                 f"{self.model} w={self.w:.2f}u l={self.l:.2f}u")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+
+    def line(self):
+        return f"X{self.name} {self.plus} {self.minus} {self.bulk} {self.model} w={self.w:.2f}u l={self.l:.2f}u"
+
+
+def sized(table, name, model):
+    """W and L of one device from a cell's size table {name: (model, w, l)}."""
+    if name not in table:
+        raise SizeError(f"no size for device {name}")
+    found, w, l = table[name]
+    if found != model:
+        raise SizeError(f"device {name} is a {model}, sized as a {found}")
+    return w, l
 
 
 @dataclass(frozen=True)

@@ -319,7 +319,8 @@ def test_schematic_ports_and_dummies():
 
 
 def test_schematic_repeats_fingers():
-    schematic = ml_sense.schematic({"pair_w": 4.0, "pair_l": 0.13, "pair_fingers": 4})
+    sizes = {"pair_w": 4.0, "pair_l": 0.13, "pair_fingers": 4}
+    schematic = ml_sense.schematic(ml_sense.device_sizes(sizes), sizes=sizes)
     fingers = [device for device in schematic.devices if device.name.startswith("NIN")]
     assert [device.gate for device in fingers] == ["ML", "VREF", "VREF", "ML"] * 2
     assert all(device.w == 1.0 and device.l == 0.13 for device in fingers)
@@ -329,7 +330,7 @@ def test_schematic_repeats_fingers():
                                    {"pair_l": 0.12}, {"pair_l": 0.255}, {"reset_w": 0.14}, {"pair_fingers": 2.0}, {"pair_width": 2.0}])
 def test_schematic_refuses_sizes(sizes):
     with pytest.raises(ml_sense.SizeError):
-        ml_sense.schematic(sizes)
+        ml_sense.device_sizes(sizes)
 
 
 @pytest.mark.parametrize("width, fingers", [(1.0, 2), (2.0, 2), (2.02, 4), (2.6, 4), (4.0, 4), (4.02, 6)])

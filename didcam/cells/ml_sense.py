@@ -1,4 +1,5 @@
-from didcam.schematic import NMOS, PMOS, Device, Schematic
+from didcam.cells import tcam_bit, tcam_compare
+from didcam.schematic import NMOS, PMOS, Device, Schematic, SizeError, sized
 
 NAME = "ml_sense"
 PORTS = ["ML", "VREF", "SAE", "MATCH", "VDD", "VSS"]
@@ -26,10 +27,6 @@ SIZES = {
 GRID = 0.01
 W_MIN = 0.15
 L_MIN = 0.13
-
-
-class SizeError(ValueError):
-    pass
 
 
 def checked(sizes=None):
@@ -63,65 +60,93 @@ def finger_width(sizes, key, fingers):
     return round(sizes[key] / sizes[fingers], 2)
 
 
-def input_pair(sizes):
-    """Fingers in row order, ML and VREF interleaved ABBA, with a shorted dummy at each end."""
-    width, length = finger_width(sizes, "pair_w", "pair_fingers"), sizes["pair_l"]
+def pair_order(sizes):
+    """Input fingers in row order, ML and VREF interleaved ABBA."""
     order = []
     for _ in range(sizes["pair_fingers"] // 2):
         order += ["ML", "VREF", "VREF", "ML"]
     counts = {"ML": 0, "VREF": 0}
-    devices = [Device("NDUMA", NMOS, "VSS", "VSS", "VSS", "VSS", width, length)]
+    named = []
     for side in order:
         counts[side] += 1
-        drain = "FML" if side == "ML" else "FREF"
-        devices.append(Device(f"NIN{side}{counts[side]}", NMOS, drain, side, "TAIL", "VSS", width, length))
-    devices.append(Device("NDUMB", NMOS, "VSS", "VSS", "VSS", "VSS", width, length))
-    return devices
+        named.append((f"NIN{side}{counts[side]}", side))
+    return named
 
 
-def nor(output, first, second, sizes):
-    length = sizes["length"]
-    middle = f"{output}MID"
-    return [
-        Device(f"P{output}A", PMOS, middle, first, "VDD", "VDD", sizes["nor_p_w"], length),
-        Device(f"P{output}B", PMOS, output, second, middle, "VDD", sizes["nor_p_w"], length),
-        Device(f"N{output}A", NMOS, output, first, "VSS", "VSS", sizes["nor_n_w"], length),
-        Device(f"N{output}B", NMOS, output, second, "VSS", "VSS", sizes["nor_n_w"], length),
-    ]
-
-
-def schematic(sizes=None):
+def device_sizes(sizes=None):
     sizes = checked(sizes)
     length = sizes["length"]
-    tail = finger_width(sizes, "tail_w", "tail_fingers")
-    devices = input_pair(sizes)
-    devices += [Device(f"NTAIL{index + 1}", NMOS, "TAIL", "SAE", "VSS", "VSS", tail, sizes["tail_l"])
-                for index in range(sizes["tail_fingers"])]
+    pair = (NMOS, finger_width(sizes, "pair_w", "pair_fingers"), sizes["pair_l"])
+    found = {"NDUMA": pair}
+    found |= {name: pair for name, _ in pair_order(sizes)}
+    found["NDUMB"] = pair
+    tail = (NMOS, finger_width(sizes, "tail_w", "tail_fingers"), sizes["tail_l"])
+    found |= {f"NTAIL{index + 1}": tail for index in range(sizes["tail_fingers"])}
+    for side in ("ML", "REF"):
+        found[f"NLAT{side}"] = (NMOS, sizes["latch_n_w"], sizes["latch_n_l"])
+        found[f"PLAT{side}"] = (PMOS, sizes["latch_p_w"], length)
+    for node in ("FML", "FREF", "OML", "OREF"):
+        found[f"PRST{node}"] = (PMOS, sizes["reset_w"], length)
+    for output in ("SET", "CLEAR"):
+        found[f"P{output}"] = (PMOS, sizes["inverter_p_w"], length)
+        found[f"N{output}"] = (NMOS, sizes["inverter_n_w"], length)
+    for output in ("MATCH", "MATCHB"):
+        for branch in ("A", "B"):
+            found[f"P{output}{branch}"] = (PMOS, sizes["nor_p_w"], length)
+            found[f"N{output}{branch}"] = (NMOS, sizes["nor_n_w"], length)
+    return found
+
+
+def schematic(devices=None, name=NAME, sizes=None):
+    """devices gives every W and L, sizes the finger counts."""
+    sizes = checked(sizes)
+    devices = devices or device_sizes(sizes)
+
+    def mos(device, model, drain, gate, source):
+        bulk = "VSS" if model == NMOS else "VDD"
+        return Device(device, model, drain, gate, source, bulk, *sized(devices, device, model))
+
+    # INPUT PAIR WITH A SHORTED DUMMY AT EACH END
+    placed = [mos("NDUMA", NMOS, "VSS", "VSS", "VSS")]
+    placed += [mos(finger, NMOS, "FML" if side == "ML" else "FREF", side, "TAIL") for finger, side in pair_order(sizes)]
+    placed.append(mos("NDUMB", NMOS, "VSS", "VSS", "VSS"))
+    placed += [mos(f"NTAIL{index + 1}", NMOS, "TAIL", "SAE", "VSS") for index in range(sizes["tail_fingers"])]
 
     # LATCH: OML falls when ML is above VREF
-    devices += [
-        Device("NLATML", NMOS, "OML", "OREF", "FML", "VSS", sizes["latch_n_w"], sizes["latch_n_l"]),
-        Device("NLATREF", NMOS, "OREF", "OML", "FREF", "VSS", sizes["latch_n_w"], sizes["latch_n_l"]),
-        Device("PLATML", PMOS, "OML", "OREF", "VDD", "VDD", sizes["latch_p_w"], length),
-        Device("PLATREF", PMOS, "OREF", "OML", "VDD", "VDD", sizes["latch_p_w"], length),
+    placed += [
+        mos("NLATML", NMOS, "OML", "OREF", "FML"),
+        mos("NLATREF", NMOS, "OREF", "OML", "FREF"),
+        mos("PLATML", PMOS, "OML", "OREF", "VDD"),
+        mos("PLATREF", PMOS, "OREF", "OML", "VDD"),
     ]
 
     # RESET WHILE SAE IS LOW
-    devices += [Device(f"PRST{node}", PMOS, node, "SAE", "VDD", "VDD", sizes["reset_w"], length)
-                for node in ("FML", "FREF", "OML", "OREF")]
+    placed += [mos(f"PRST{node}", PMOS, node, "SAE", "VDD") for node in ("FML", "FREF", "OML", "OREF")]
 
     # OUTPUT INVERTERS
     # The SR latch loads its inputs differently in its two states, which on OML and OREF would give
     # the comparator a memory of its last decision. Equal inverters keep that load off the latch nodes.
     for node, output in (("OML", "SET"), ("OREF", "CLEAR")):
-        devices += [Device(f"P{output}", PMOS, output, node, "VDD", "VDD", sizes["inverter_p_w"], length),
-                    Device(f"N{output}", NMOS, output, node, "VSS", "VSS", sizes["inverter_n_w"], length)]
+        placed += [mos(f"P{output}", PMOS, output, node, "VDD"), mos(f"N{output}", NMOS, output, node, "VSS")]
 
     # SR LATCH: SET and CLEAR both low hold MATCH
-    devices += nor("MATCH", "CLEAR", "MATCHB", sizes)
-    devices += nor("MATCHB", "SET", "MATCH", sizes)
-    return Schematic(NAME, PORTS, devices)
+    for output, first, second in (("MATCH", "CLEAR", "MATCHB"), ("MATCHB", "SET", "MATCH")):
+        middle = f"{output}MID"
+        placed += [
+            mos(f"P{output}A", PMOS, middle, first, "VDD"),
+            mos(f"P{output}B", PMOS, output, second, middle),
+            mos(f"N{output}A", NMOS, output, first, "VSS"),
+            mos(f"N{output}B", NMOS, output, second, "VSS"),
+        ]
+    return Schematic(name, PORTS, placed)
 
 
 def subckt(sizes=None):
-    return schematic(sizes).subckt()
+    return schematic(device_sizes(sizes), sizes=sizes).subckt()
+
+
+# FRAME (nm): one row pitch high, ML enters on the west edge at the bit's ML height
+WIDTH = 12000
+HEIGHT = tcam_bit.HEIGHT
+PINS = {"ML": (0, tcam_compare.ML_Y), "VREF": (2000, 0), "SAE": (4000, 0), "MATCH": (WIDTH, 2000), "VDD": (0, HEIGHT),
+        "VSS": (0, tcam_bit.STORE_Y)}

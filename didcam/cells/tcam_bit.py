@@ -9,12 +9,17 @@ WIDTH = tcam_store.WIDTH
 STORE_Y = tcam_compare.HEIGHT
 HEIGHT = STORE_Y + tcam_store.HEIGHT
 
+# PIN CENTRES (nm): row lines on the west edge, column lines on the north edge
+PINS = {"WL": (0, STORE_Y + tcam_store.WL_Y), "ML": (0, tcam_compare.ML_Y), "CFOOT": (0, tcam_compare.CFOOT_Y),
+        "SL1": (tcam_compare.SL1_TRACK, HEIGHT), "SLB2": (tcam_compare.SLB2_TRACK, HEIGHT),
+        **{name: (x, HEIGHT) for name, x in tcam_store.D_TRACKS.items()},
+        "VDD": (0, HEIGHT), "VSS": (0, STORE_Y)}
 
-def schematic():
-    return Schematic(NAME, PORTS, instances=[
-        Instance("STORE", tcam_store.NAME,
-                 ("WL", "D1", "D1B", "D2", "D2B", "O1", "O1B", "O2", "O2B", "VDD", "VSS")),
-        Instance("COMPARE", tcam_compare.NAME, ("ML", "SL1", "SLB2", "O1", "O2B", "CFOOT", "VSS")),
+
+def schematic(name=NAME, store=tcam_store.NAME, compare=tcam_compare.NAME):
+    return Schematic(name, PORTS, instances=[
+        Instance("STORE", store, ("WL", "D1", "D1B", "D2", "D2B", "O1", "O1B", "O2", "O2B", "VDD", "VSS")),
+        Instance("COMPARE", compare, ("ML", "SL1", "SLB2", "O1", "O2B", "CFOOT", "VSS")),
     ])
 
 

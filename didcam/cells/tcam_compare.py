@@ -1,24 +1,32 @@
 from didcam.cells import tcam_store
 from didcam.cells.tcam_store import draw_rails
 from didcam.layout import Drawing
-from didcam.schematic import NMOS, Device, Schematic
+from didcam.schematic import NMOS, Device, Schematic, sized
 
 NAME = "tcam_compare"
 PORTS = ["ML", "SL1", "SLB2", "O1", "O2B", "CFOOT", "VSS"]
 
-# SIZES (um)
+# SIZES (um) as drawn
 W_SEARCH = 0.15
 W_DATA = 0.30
 LENGTH = 0.13
+DRAWN = {"w_search": W_SEARCH, "w_data": W_DATA, "length": LENGTH}
 
 
-def schematic():
-    return Schematic(NAME, PORTS, [
-        Device("NSA", NMOS, "ML", "SLB2", "MIDA", "VSS", W_SEARCH, LENGTH),
-        Device("NDA", NMOS, "MIDA", "O1", "CFOOT", "VSS", W_DATA, LENGTH),
-        Device("NSB", NMOS, "ML", "SL1", "MIDB", "VSS", W_SEARCH, LENGTH),
-        Device("NDB", NMOS, "MIDB", "O2B", "CFOOT", "VSS", W_DATA, LENGTH),
-    ])
+def device_sizes(sizes):
+    search = (NMOS, sizes["w_search"], sizes["length"])
+    data = (NMOS, sizes["w_data"], sizes["length"])
+    return {"NSA": search, "NDA": data, "NSB": search, "NDB": data}
+
+
+def schematic(devices=None, name=NAME, sizes=None):
+    devices = devices or device_sizes(DRAWN)
+
+    def stack(search, data, search_gate, data_gate, mid):
+        return [Device(search, NMOS, "ML", search_gate, mid, "VSS", *sized(devices, search, NMOS)),
+                Device(data, NMOS, mid, data_gate, "CFOOT", "VSS", *sized(devices, data, NMOS))]
+
+    return Schematic(name, PORTS, stack("NSA", "NDA", "SLB2", "O1", "MIDA") + stack("NSB", "NDB", "SL1", "O2B", "MIDB"))
 
 
 # FRAME (nm): VSS rail centre on the top edge, shared with tcam_store
@@ -32,6 +40,8 @@ ML_VIA_X = 2030
 SLB2_TRACK = 1440
 SL1_TRACK = 4320
 ML_CONTACT_X = 1480
+PINS = {"ML": (0, ML_Y), "SL1": (SL1_TRACK, 0), "SLB2": (SLB2_TRACK, 0), "O1": (tcam_store.O1_TRACK, HEIGHT),
+        "O2B": (tcam_store.O2B_TRACK, HEIGHT), "CFOOT": (0, CFOOT_Y), "VSS": (0, HEIGHT)}
 
 
 def draw_stack(drawing, mirror):

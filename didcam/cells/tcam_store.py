@@ -1,31 +1,50 @@
 from didcam.layout import Drawing
-from didcam.schematic import NMOS, PMOS, Device, Schematic
+from didcam.schematic import NMOS, PMOS, Device, Schematic, sized
 
 NAME = "tcam_store"
 PORTS = ["WL", "D1", "D1B", "D2", "D2B", "O1", "O1B", "O2", "O2B", "VDD", "VSS"]
 
-# SIZES (um)
+# SIZES (um) as drawn
 W_PULLDOWN = 0.30
 W_ACCESS = 0.30
 W_PULLUP = 0.15
 LENGTH = 0.13
+DRAWN = {"w_access": W_ACCESS, "w_pulldown": W_PULLDOWN, "w_pullup": W_PULLUP, "length": LENGTH}
 
 
-def latch_devices(index):
+def device_sizes(sizes):
+    length = sizes["length"]
+    found = {}
+    for index in (1, 2):
+        for name in (f"NA{index}", f"NAB{index}"):
+            found[name] = (NMOS, sizes["w_access"], length)
+        for name in (f"ND{index}", f"NDB{index}"):
+            found[name] = (NMOS, sizes["w_pulldown"], length)
+        for name in (f"PU{index}", f"PUB{index}"):
+            found[name] = (PMOS, sizes["w_pullup"], length)
+    return found
+
+
+def latch_devices(index, devices=None):
+    devices = devices or device_sizes(DRAWN)
     q, qb = f"O{index}", f"O{index}B"
     d, db = f"D{index}", f"D{index}B"
+
+    def mos(name, model, drain, gate, source, bulk):
+        return Device(name, model, drain, gate, source, bulk, *sized(devices, name, model))
+
     return [
-        Device(f"NA{index}", NMOS, d, "WL", q, "VSS", W_ACCESS, LENGTH),
-        Device(f"ND{index}", NMOS, q, qb, "VSS", "VSS", W_PULLDOWN, LENGTH),
-        Device(f"NDB{index}", NMOS, qb, q, "VSS", "VSS", W_PULLDOWN, LENGTH),
-        Device(f"NAB{index}", NMOS, db, "WL", qb, "VSS", W_ACCESS, LENGTH),
-        Device(f"PU{index}", PMOS, q, qb, "VDD", "VDD", W_PULLUP, LENGTH),
-        Device(f"PUB{index}", PMOS, qb, q, "VDD", "VDD", W_PULLUP, LENGTH),
+        mos(f"NA{index}", NMOS, d, "WL", q, "VSS"),
+        mos(f"ND{index}", NMOS, q, qb, "VSS", "VSS"),
+        mos(f"NDB{index}", NMOS, qb, q, "VSS", "VSS"),
+        mos(f"NAB{index}", NMOS, db, "WL", qb, "VSS"),
+        mos(f"PU{index}", PMOS, q, qb, "VDD", "VDD"),
+        mos(f"PUB{index}", PMOS, qb, q, "VDD", "VDD"),
     ]
 
 
-def schematic():
-    return Schematic(NAME, PORTS, latch_devices(1) + latch_devices(2))
+def schematic(devices=None, name=NAME, sizes=None):
+    return Schematic(name, PORTS, latch_devices(1, devices) + latch_devices(2, devices))
 
 
 # FRAME (nm): origin at the VSS rail centre, VDD rail centre on the top edge

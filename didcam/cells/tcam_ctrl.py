@@ -1,0 +1,127 @@
+from didcam.cells import sl_driver
+from didcam.cells.gates import (LATCH_SIZES, aoi22, aoi22_sizes, gate_sizes, inverter, inverter_sizes, latch,
+                                latch_sizes, mos, nand, nor)
+from didcam.schematic import NMOS, RHIGH, Resistor, Schematic, SizeError, sized
+
+NAME = "tcam_ctrl"
+PORTS = ["EN", "CLK", "WE", "RML", "RSL", "PREB", "SE", "SAE", "VREF", "VDD", "VSS"]
+
+# SIZES (um)
+SIZES = {
+    **LATCH_SIZES,
+    "nand_n_w": 0.6,
+    "nand_p_w": 0.6,
+    "nor_n_w": 0.3,
+    "nor_p_w": 1.2,
+    "precharge_n_w": 1.0,  # PREB driver
+    "precharge_p_w": 2.0,
+    "search_n_w": 0.6,  # SE driver
+    "search_p_w": 1.2,
+    "replica_nand_n_w": sl_driver.SIZES["nand_n_w"],
+    "replica_nand_p_w": sl_driver.SIZES["nand_p_w"],
+    "replica_n_w": sl_driver.SIZES["driver_n_w"],
+    "replica_p_w": sl_driver.SIZES["driver_p_w"],
+    "aoi_n_w": 0.6,
+    "aoi_p_w": 1.2,
+    "detector_n_w": 0.3,
+    "detector_p_w": 0.6,
+    "delay_stages": 0,
+    "delay_n_w": 0.45,
+    "delay_p_w": 0.9,
+    "delay_l": 0.13,
+    "enable_n_w": 1.2,  # SAE driver
+    "enable_p_w": 2.4,
+    "enable_pre_n_w": 0.6,
+    "enable_pre_p_w": 1.2,
+    "divider_w": 0.5,
+    "divider_top_l": 8.75,
+    "divider_bottom_l": 22.33,
+    "switch_w": 2.0,
+    "decap_w": 10.0,
+    "decap_l": 10.0,
+    "decap_count": 8,
+}
+
+
+def device_sizes(sizes=None):
+    sizes = {**SIZES, **(sizes or {})}
+    length = sizes["length"]
+    stages = sizes["delay_stages"]
+    if not (isinstance(stages, int) and stages >= 0 and stages % 2 == 0):
+        raise SizeError(f"delay_stages = {stages!r}, not an even whole number")
+    found = inverter_sizes("CLK", sizes["clock_n_w"], sizes["clock_p_w"], length)
+    found |= latch_sizes("LW", sizes) | inverter_sizes("WEB", sizes["latch_n_w"], sizes["latch_p_w"], length)
+    found |= gate_sizes("CKN", 2, sizes["nand_n_w"], sizes["nand_p_w"], length)
+    found |= inverter_sizes("CKE", sizes["latch_n_w"], sizes["latch_p_w"], length)
+    found |= gate_sizes("PRN", 2, sizes["nor_n_w"], sizes["nor_p_w"], length)
+    found |= inverter_sizes("PRD", sizes["precharge_n_w"], sizes["precharge_p_w"], length)
+    found |= aoi22_sizes("SEN", sizes["aoi_n_w"], sizes["aoi_p_w"], length)
+    found |= inverter_sizes("SED", sizes["search_n_w"], sizes["search_p_w"], length)
+    found |= gate_sizes("RSN", 2, sizes["replica_nand_n_w"], sizes["replica_nand_p_w"], length)
+    found |= inverter_sizes("RSD", sizes["replica_n_w"], sizes["replica_p_w"], length)
+    found |= inverter_sizes("DET", sizes["detector_n_w"], sizes["detector_p_w"], length)
+    for stage in range(1, stages + 1):
+        found |= inverter_sizes(f"DL{stage}", sizes["delay_n_w"], sizes["delay_p_w"], sizes["delay_l"])
+    found |= inverter_sizes("SAB", sizes["enable_pre_n_w"], sizes["enable_pre_p_w"], length)
+    found |= inverter_sizes("SAD", sizes["enable_n_w"], sizes["enable_p_w"], length)
+    found["RTOP"] = (RHIGH, sizes["divider_w"], sizes["divider_top_l"])
+    found["RBOT"] = (RHIGH, sizes["divider_w"], sizes["divider_bottom_l"])
+    found["NEN"] = (NMOS, sizes["switch_w"], length)
+    for index in range(1, sizes["decap_count"] + 1):
+        found[f"NDEC{index}"] = (NMOS, sizes["decap_w"], sizes["decap_l"])
+    return found
+
+
+def schematic(devices=None, name=NAME, sizes=None):
+    """devices gives every W and L, sizes the number of delay stages and decoupling devices."""
+    sizes = {**SIZES, **(sizes or {})}
+    devices = devices or device_sizes(sizes)
+    placed = inverter(devices, "CLK", "CLK", "CLKB")
+
+    # WE LATCH, TRANSPARENT WHILE CLK IS LOW
+    placed += latch(devices, "LW", "WE", "QWE", "CLK", "CLKB")
+    placed += inverter(devices, "WEB", "QWE", "WEB")
+
+    # CLOCK, OFF WHILE EN IS LOW
+    placed += nand(devices, "CKN", ["CLK", "EN"], "CKN")
+    placed += inverter(devices, "CKE", "CKN", "CKE")
+
+    # PRECHARGE: released as CLK rises, and taken again only once the replica search line is low,
+    # so no precharge device fights a stack that still conducts
+    placed += nor(devices, "PRN", ["CKE", "RSL"], "PRE")
+    placed += inverter(devices, "PRD", "PRE", "PREB")
+
+    # SEARCH ENABLE: from CLK rising in a search cycle until CLK falls, or until SAE rises where that
+    # comes later, so the lines are not taken down and precharged before the comparators fire.
+    # PREB rises two stages ahead of the search lines.
+    placed += aoi22(devices, "SEN", ("CKE", "WEB"), ("SE", "SAB"), "SEB")
+    placed += inverter(devices, "SED", "SEB", "SE")
+
+    # REPLICA SEARCH LINE, DRIVEN AS AN SL1 OF sl_driver
+    placed += nand(devices, "RSN", ["SE", "VDD"], "RSB")
+    placed += inverter(devices, "RSD", "RSB", "RSL")
+
+    # REPLICA DETECTOR AND SAE MARGIN DELAY
+    # The replica ML has two conducting stacks, so it reaches the detector's threshold near VDD/2 as a
+    # one-bit-mismatch ML passes VREF. SAE falls once the precharge has taken the replica back up.
+    placed += inverter(devices, "DET", "RML", "DL0")
+    stages = sizes["delay_stages"]
+    for stage in range(1, stages + 1):
+        placed += inverter(devices, f"DL{stage}", f"DL{stage - 1}", f"DL{stage}")
+    placed += inverter(devices, "SAB", f"DL{stages}", "SAB")
+    placed += inverter(devices, "SAD", "SAB", "SAE")
+
+    # VREF DIVIDER, SWITCHED OFF WHILE EN IS LOW, WITH ITS DECOUPLING
+    placed += [Resistor("RTOP", RHIGH, "VDD", "VREF", "VSS", *sized(devices, "RTOP", RHIGH)),
+               Resistor("RBOT", RHIGH, "VREF", "VX", "VSS", *sized(devices, "RBOT", RHIGH)),
+               mos(devices, "NEN", NMOS, "VX", "EN", "VSS")]
+    placed += [mos(devices, f"NDEC{index}", NMOS, "VSS", "VREF", "VSS") for index in range(1, sizes["decap_count"] + 1)]
+    return Schematic(name, PORTS, placed)
+
+
+# FRAME (nm): the south-east corner; most of its area is the VREF decoupling
+WIDTH = 40000
+HEIGHT = 36000
+PINS = {"EN": (20000, 0), "CLK": (22000, 0), "WE": (24000, 0), "RML": (0, HEIGHT - 2000), "RSL": (0, HEIGHT - 3000),
+        "PREB": (0, HEIGHT - 500), "SE": (0, 3000), "SAE": (1000, HEIGHT), "VREF": (2000, HEIGHT),
+        "VDD": (0, HEIGHT - 120), "VSS": (0, 120)}
