@@ -1,17 +1,23 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CELL_SOURCES := $(wildcard didcam/*.py didcam/cells/*.py)
+DIDCAM = $(PYTHON) -m didcam
+CELL_SOURCES := $(wildcard didcam/cells/*.py) didcam/layout.py didcam/schematic.py
+SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/report.py didcam/periphery.py didcam/comparator_model.py \
+                 didcam/data/comparator_fit.json didcam/lut.py
 
-.PHONY: all cells lut sizing test pytest signoff signoff-full peer clean
+.PHONY: all cells lut sizing netlists check-sizes test pytest signoff signoff-full peer clean
+.SECONDARY:
 
-all: cells
+all: cells netlists
 
+# DRAWN CELLS
 cells: build/cells.stamp
 
-build/cells.stamp: $(CELL_SOURCES)
+build/cells.stamp: $(CELL_SOURCES) didcam/build_cells.py
 	$(PYTHON) -m didcam.build_cells build
 	touch $@
 
+# LOOKUP
 LUT_TABLES := build/lut/sg13_lv_nmos.npz build/lut/sg13_lv_pmos.npz
 
 lut: $(LUT_TABLES)
@@ -19,23 +25,44 @@ lut: $(LUT_TABLES)
 $(LUT_TABLES) &: didcam/lut_build.py didcam/lut.py
 	$(PYTHON) -m didcam.lut_build build/lut
 
+# SIZING
 SPECS := $(wildcard specs/*.toml)
 SIZING := $(patsubst specs/%.toml,build/%/sizing.json,$(SPECS))
 
 sizing: $(SIZING)
 
-build/%/sizing.json: specs/%.toml $(LUT_TABLES) didcam/sizer.py didcam/energy.py didcam/report.py didcam/comparator_model.py didcam/data/comparator_fit.json
-	$(PYTHON) -m didcam size $<
+build/%/sizing.json: specs/%.toml $(LUT_TABLES) $(SIZER_SOURCES) $(CELL_SOURCES)
+	$(DIDCAM) size $<
 
-test: pytest signoff
+# PLACEMENT AND NETLISTS OF THE COMPILED SIZES
+# tcam_16x16 also gives the row cell tcam_row16 and every periphery cell alone, for sign-off.
+COMPILED := tcam_8x8 tcam_16x16 tcam_32x8
+NETLISTS := $(patsubst %,build/schematic/%.spice,$(COMPILED))
+PERIPHERY := ml_precharge ml_sense sl_driver dl_driver wl_driver tcam_ctrl
 
-pytest: cells lut
+netlists: $(NETLISTS)
+
+build/%/placement.json: build/%/sizing.json didcam/place.py $(CELL_SOURCES)
+	$(DIDCAM) place specs/$*.toml
+
+build/schematic/%.spice: build/%/placement.json didcam/netlist.py didcam/search_vectors.py
+	$(DIDCAM) netlist $< $(if $(filter tcam_16x16,$*),--row tcam_row16 --leaves)
+
+# SIZE CHECK: every device of every generated netlist against its sizing report
+check-sizes: $(NETLISTS)
+	set -e; for name in $(COMPILED); do $(DIDCAM) check-sizes build/schematic/$$name.spice build/$$name/sizing.json; done
+	set -e; for name in tcam_row16 $(PERIPHERY); do $(DIDCAM) check-sizes build/schematic/$$name.spice build/tcam_16x16/sizing.json; done
+
+# TESTS AND SIGN-OFF
+test: pytest check-sizes signoff
+
+pytest: cells lut netlists
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: cells netlists
 	$(SIGNOFF) run signoff/tcam.toml
 
-signoff-full: cells
+signoff-full: cells netlists
 	$(SIGNOFF) run signoff/tcam_full.toml
 
 peer:

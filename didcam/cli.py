@@ -11,22 +11,100 @@ def check_spec(options):
     return 0
 
 
+def say(text):
+    print(text, file=sys.stderr)
+
+
 def size(options):
-    from didcam import report, sizer
+    from didcam import periphery, report, sizer
     from didcam.comparator_model import ComparatorError, ComparatorModel
 
     spec = load(options.spec)
     try:
         devices = sizer.Devices(options.lut)
         comparator = ComparatorModel.load(options.comparator)
-        result = sizer.size(spec, devices, comparator, say=lambda text: print(text, file=sys.stderr))
-    except (sizer.SizingError, ComparatorError) as error:
-        print(f"{options.spec}: {error}", file=sys.stderr)
+        result = sizer.size(spec, devices, comparator, say=say)
+        sizes, figures = result["schemes"][periphery.SCHEME][:2]
+        cells, loads = periphery.leaf_cells(spec, devices, sizes, figures[periphery.typical(spec).name], comparator)
+    except (sizer.SizingError, ComparatorError, periphery.PeripheryError, ValueError) as error:
+        say(f"{options.spec}: {error}")
         return 1
     sources = {"lookup": str(options.lut), "comparator": str(options.comparator)}
     folder = Path(options.build) / spec.name
-    report.write(report.to_json(spec, result, sources), folder)
-    print(f"{spec.name}: wrote {folder / 'sizing.json'} and {folder / 'sizing.md'}")
+    built = {"scheme": periphery.SCHEME, "leaf_cells": cells, "loads_ff": loads}
+    report.write(report.to_json(spec, result, sources, built), folder)
+    say(f"{spec.name}: wrote {folder / 'sizing.json'} and {folder / 'sizing.md'}")
+    return 0
+
+
+def place(options):
+    from didcam import place as placement
+
+    spec = load(options.spec)
+    sizing = Path(options.build) / spec.name / "sizing.json"
+    try:
+        _sized(sizing, spec)
+        found = placement.placement(spec, sizing)
+    except (placement.PlacementError, ValueError) as error:
+        say(f"{options.spec}: {error}")
+        return 1
+    path = Path(options.build) / spec.name / "placement.json"
+    placement.write(found, path)
+    say(f"{spec.name}: wrote {path}")
+    return 0
+
+
+def _sized(path, spec):
+    """Refuse a sizing report that is missing, garbled or of another spec."""
+    import json
+
+    if not path.is_file():
+        raise ValueError(f"no sizing report {path}; run didcam size first")
+    try:
+        report = json.loads(path.read_text())
+    except ValueError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+    if not isinstance(report, dict) or report.get("spec", {}).get("name") != spec.name or "leaf_cells" not in report:
+        raise ValueError(f"{path}: not a sizing report of {spec.name} with leaf_cells")
+
+
+def netlist(options):
+    from didcam import netlist as netlister
+    from didcam.place import PlacementError
+
+    try:
+        netlister.write(options.placement, options.out, options.row, options.leaves, say=say)
+    except (netlister.NetlistError, PlacementError) as error:
+        say(str(error))
+        return 1
+    return 0
+
+
+def check_sizes(options):
+    from didcam.check_sizes import main as run
+
+    return run([str(options.netlist), str(options.sizing)])
+
+
+def compile_spec(options):
+    from didcam import netlist as netlister
+    from didcam.place import PlacementError
+
+    spec = load(options.spec)
+    say(f"{spec.name}: sizing")
+    if size(options):
+        return 1
+    say(f"{spec.name}: placing")
+    if place(options):
+        return 1
+    say(f"{spec.name}: netlisting")
+    folder = Path(options.build) / spec.name
+    row = f"tcam_row{spec.bits}" if options.row else None
+    try:
+        netlister.write(folder / "placement.json", Path(options.build) / "schematic", row, options.leaves, say=say)
+    except (netlister.NetlistError, PlacementError) as error:
+        say(str(error))
+        return 1
     return 0
 
 
@@ -47,6 +125,37 @@ def parser():
                          help="fitted comparator model")
     command.add_argument("--build", type=Path, default=Path("build"), help="folder for build/NAME/sizing.*")
     command.set_defaults(run=size)
+
+    # PLACE
+    command = commands.add_parser("place", help="place the array of a spec file from its sizing report")
+    command.add_argument("spec", type=Path, help="spec file (TOML)")
+    command.add_argument("--build", type=Path, default=Path("build"), help="folder of build/NAME/sizing.json")
+    command.set_defaults(run=place)
+
+    # NETLIST
+    command = commands.add_parser("netlist", help="write the array's SPICE netlist from its placement")
+    command.add_argument("placement", type=Path, help="build/NAME/placement.json")
+    command.add_argument("--out", type=Path, default=Path("build/schematic"), help="folder of the netlists")
+    command.add_argument("--row", metavar="NAME", help="also write the row cell alone, as the subcircuit NAME")
+    command.add_argument("--leaves", action="store_true", help="also write every sized periphery cell alone")
+    command.set_defaults(run=netlist)
+
+    # CHECK-SIZES
+    command = commands.add_parser("check-sizes", help="hold every device of a netlist to the sizing report, within 1 %%")
+    command.add_argument("netlist", type=Path, help="netlist written by didcam netlist")
+    command.add_argument("sizing", type=Path, help="build/NAME/sizing.json")
+    command.set_defaults(run=check_sizes)
+
+    # COMPILE
+    command = commands.add_parser("compile", help="size, place and netlist a spec file")
+    command.add_argument("spec", type=Path, help="spec file (TOML)")
+    command.add_argument("--lut", type=Path, default=Path("build/lut"), help="folder of the lookup tables")
+    command.add_argument("--comparator", type=Path, default=Path(__file__).resolve().parent / "data" / "comparator_fit.json",
+                         help="fitted comparator model")
+    command.add_argument("--build", type=Path, default=Path("build"), help="build folder")
+    command.add_argument("--row", action="store_true", help="also write the row cell alone as tcam_rowB")
+    command.add_argument("--leaves", action="store_true", help="also write every sized periphery cell alone")
+    command.set_defaults(run=compile_spec)
 
     return top
 

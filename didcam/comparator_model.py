@@ -47,6 +47,10 @@ class ComparatorModel:
                 self.mean_line = (_number(offset, "mean_a", f"{where}, offset"), _number(offset, "mean_b", f"{where}, offset"))
                 self.companions = _number(run, "companions", f"{where}, run")
                 self.decoupling = _number(run, "decoupling_f", f"{where}, run")
+            self.sae = None
+            if "sae_capacitance" in data:
+                self.sae = (_number(data["sae_capacitance"], "a", f"{where}, sae_capacitance"),
+                            _number(data["sae_capacitance"], "b", f"{where}, sae_capacitance"))
             sizes = [(float(w), float(l)) for w, l in data["pair_sizes"]]
         except (KeyError, TypeError, ValueError) as error:
             if isinstance(error, ComparatorError):
@@ -98,6 +102,13 @@ class ComparatorModel:
 
     def kickback(self, w, l):
         return self._line("kickback", w, l)
+
+    def sae_capacitance(self, w, l):
+        """Charge drawn from SAE on its rising edge over VDD."""
+        if self.sae is None:
+            raise ComparatorError("the comparator model has no sae_capacitance")
+        a, b = self.sae
+        return a + b * w * l
 
     def energy(self, w, l, vdd):
         return self._line("energy", w, l) * (vdd / self.vdd) ** 2

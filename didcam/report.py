@@ -41,7 +41,8 @@ def preferred(result):
     return sizer.worst(energies, "min")
 
 
-def to_json(spec, result, sources):
+def to_json(spec, result, sources, built=None):
+    """The report. built holds the scheme that the netlister builds, with leaf_cells and loads_ff."""
     schemes = {}
     for scheme, (sizes, figures, limits, margins) in result["schemes"].items():
         typical = next(iter(figures))
@@ -58,7 +59,8 @@ def to_json(spec, result, sources):
                            for name, item in figures.items()},
         }
     choice = preferred(result)
-    sizes = result["schemes"][choice or "full_swing"][0]
+    built = built or {"scheme": "full_swing", "leaf_cells": {}, "loads_ff": {}}
+    sizes = result["schemes"][built["scheme"]][0]
     return {
         "generator": "didcam size",
         "spec": asdict(spec),
@@ -72,8 +74,11 @@ def to_json(spec, result, sources):
         "latch": {"hold_snm_v": result["latch_snm"], "write_level_vdd": result["latch_write"]},
         "schemes": schemes,
         "preferred": choice,
+        "built_scheme": built["scheme"],
         "drawn_differs": {name: {"drawn_um": value, "sized_um": getattr(sizes, name)}
                           for name, value in DRAWN.items() if abs(getattr(sizes, name) - value) > 1e-9},
+        "loads_ff": built["loads_ff"],
+        "leaf_cells": built["leaf_cells"],
     }
 
 
@@ -123,9 +128,17 @@ def to_markdown(report):
             lines.append(f"| {condition} | " + " | ".join(f"{values[name] * UNITS[name][1]:.3g}" for name in names) + " |")
         lines.append("")
 
-    lines += ["## Drawn cells", ""]
+    lines += ["## Cells as built", "",
+              f"The netlister builds the {report['built_scheme']} scheme and takes the W and L of every device "
+              "from leaf_cells in sizing.json. The cells' parameters:", ""]
+    for name, cell in report["leaf_cells"].items():
+        lines.append(f"- {name}: " + ", ".join(f"{key} {value:g}" for key, value in cell["params"].items()))
+    if report["loads_ff"]:
+        lines += ["", "Loads of the periphery drivers at the typical corner (fF): "
+                  + ", ".join(f"{name.replace('_', ' ')} {value:.1f}" for name, value in report["loads_ff"].items()) + "."]
+    lines += ["", "## Drawn cells", ""]
     if report["drawn_differs"]:
-        lines += ["The drawn cells differ from the sizing of the preferred scheme; the next layout change follows "
+        lines += ["The drawn cells differ from the sizing of the built scheme; the next layout change follows "
                   "the sizing:", "", "| size | drawn (um) | sized (um) |", "|---|---|---|"]
         lines += [f"| {name} | {item['drawn_um']:g} | {item['sized_um']:g} |" for name, item in report["drawn_differs"].items()]
     else:

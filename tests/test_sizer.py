@@ -255,6 +255,23 @@ def test_comparator_model_lines():
     assert model.energy(1.0, 0.26, 1.08) == pytest.approx(10.6e-15 * 0.81)
 
 
+def test_sae_capacitance_of_the_model(tmp_path):
+    model = ComparatorModel.load(MODEL)
+    assert model.sae_capacitance(1.0, 0.26) == pytest.approx(3.6e-15 + 0.02e-15 * 0.26)
+    # The committed fit, 3.640 fF plus 0.0172 fF per um2 of the pair
+    assert ComparatorModel.load().sae_capacitance(1.0, 0.13) == pytest.approx(3.642e-15, rel=1e-3)
+    data = json.loads(MODEL.read_text())
+    del data["sae_capacitance"]
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ComparatorError, match="no sae_capacitance"):
+        ComparatorModel.load(path).sae_capacitance(1.0, 0.13)
+    data["sae_capacitance"] = {"a": "3.6e-15", "b": 0.0}
+    path.write_text(json.dumps(data))
+    with pytest.raises(ComparatorError):
+        ComparatorModel.load(path)
+
+
 def test_fitted_mean_scales_with_words_and_decoupling():
     """The committed fit: mean = 1.93 - 1.23 W mV with 15 companions on 10 pF."""
     model = ComparatorModel.load()

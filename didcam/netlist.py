@@ -1,0 +1,119 @@
+import json
+import math
+from pathlib import Path
+
+from didcam import place, search_vectors
+from didcam.cells import tcam_bit, tcam_compare, tcam_store
+from didcam.periphery import CELLS
+from didcam.schematic import SizeError
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rhigh")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def load_sizing(path):
+    """The report, and its leaf_cells section as {cell: ({device: (model, w, l)}, params)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such sizing report")
+    try:
+        report = json.loads(path.read_text())
+    except ValueError as error:
+        raise NetlistError(f"{path}: not JSON ({error})") from None
+    cells = report.get("leaf_cells") if isinstance(report, dict) else None
+    if not isinstance(cells, dict):
+        raise NetlistError(f"{path}: no leaf_cells section")
+    tables = {}
+    for name in CELLS:
+        entry = cells.get(name)
+        if not isinstance(entry, dict) or not isinstance(entry.get("devices"), dict) or not entry["devices"]:
+            raise NetlistError(f"{path}: leaf_cells has no devices of {name}")
+        if not isinstance(entry.get("params"), dict):
+            raise NetlistError(f"{path}: leaf_cells has no params of {name}")
+        table = {}
+        for device, item in entry["devices"].items():
+            try:
+                model, w, l = item["model"], item["w_um"], item["l_um"]
+            except (KeyError, TypeError):
+                raise NetlistError(f"{path}: {name} device {device} lacks model, w_um or l_um") from None
+            if model not in MODELS:
+                raise NetlistError(f"{path}: {name} device {device} is a {model!r}, not a device of the kit")
+            for value in (w, l):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                    raise NetlistError(f"{path}: {name} device {device} has a size of {value!r}")
+            table[device] = (model, float(w), float(l))
+        tables[name] = (table, entry["params"])
+    return report, tables
+
+
+def leaf_subckts(placement, tables):
+    """Subcircuit text of every leaf cell, named for this array."""
+    names = {name: leaf["subckt"] for name, leaf in placement["leaves"].items()}
+    store = names.get(tcam_store.NAME) or place.subckt_name(tcam_store.NAME, placement["spec"]["name"])
+    compare = names[tcam_compare.NAME]
+    texts = []
+    try:
+        texts.append(tcam_store.schematic(*tables[tcam_store.NAME][:1], store).subckt())
+        texts.append(tcam_compare.schematic(*tables[tcam_compare.NAME][:1], compare).subckt())
+        texts.append(tcam_bit.schematic(names[tcam_bit.NAME], store, compare).subckt())
+        for name, module in CELLS.items():
+            if name in (tcam_store.NAME, tcam_compare.NAME):
+                continue
+            table, params = tables[name]
+            texts.append(module.schematic(table, names[name], params).subckt())
+    except (SizeError, KeyError, TypeError) as error:
+        raise NetlistError(f"sizing report: {type(error).__name__} {error}") from None
+    return texts
+
+
+def composite(cell, placement):
+    subckts = {name: leaf["subckt"] for name, leaf in placement["leaves"].items()}
+    ports = {name: leaf["ports"] for name, leaf in placement["leaves"].items()}
+    for other in placement["cells"]:
+        subckts[other["name"]] = other["name"]
+        ports[other["name"]] = other["ports"]
+    lines = [f".subckt {cell['name']} {' '.join(cell['ports'])}"]
+    for item in cell["instances"]:
+        nets = " ".join(item["pins"][pin] for pin in ports[item["cell"]])
+        lines.append(f"X{item['name']} {nets} {subckts[item['cell']]}")
+    lines.append(f".ends {cell['name']}")
+    return "\n".join(lines) + "\n"
+
+
+def write(placement_path, folder, row_as=None, leaves=False, say=lambda text: None):
+    """The array's netlist into folder, with row_as the row cell alone under that name, and with
+    leaves every sized periphery cell alone under its plain name. The search bench's stimulus of
+    this array goes beside the placement."""
+    placement = place.load(placement_path)
+    report, tables = load_sizing(placement["sizing"])
+    spec = placement["spec"]
+    if report.get("spec", {}).get("name") != spec["name"]:
+        raise NetlistError(f"{placement['sizing']} sizes {report.get('spec', {}).get('name')!r}, not {spec['name']}")
+    subckts = leaf_subckts(placement, tables)
+    row, array = placement["cells"][0], placement["cells"][-1]
+    header = (f"* {{name}}: written by didcam netlist from {placement_path} and {placement['sizing']}, "
+              "do not edit\n")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    texts = {array["name"]: header.format(name=array["name"]) + "\n".join(subckts + [composite(cell, placement)
+                                                                                    for cell in placement["cells"]])}
+    if row_as:
+        renamed = dict(row, name=row_as)
+        texts[row_as] = header.format(name=row_as) + "\n".join(subckts[:3] + [composite(renamed, placement)])
+    if leaves:
+        for name, module in CELLS.items():
+            if name not in (tcam_store.NAME, tcam_compare.NAME):
+                table, params = tables[name]
+                texts[name] = header.format(name=name) + module.schematic(table, name, params).subckt()
+    written = []
+    for name, text in texts.items():
+        written.append(folder / f"{name}.spice")
+        written[-1].write_text(text)
+    written += search_vectors.write(spec["name"], spec["words"], spec["bits"], Path(placement_path).parent)
+    for path in written:
+        say(f"wrote {path}")
+    return written

@@ -1,0 +1,156 @@
+import math
+
+from didcam import sizer
+from didcam.cells import (dl_driver, ml_precharge, ml_sense, sl_driver, tcam_bit, tcam_compare, tcam_ctrl,
+                          tcam_store, wl_driver)
+from didcam.comparator import pair_fingers
+from didcam.schematic import NMOS, PMOS
+
+# Every cell whose devices the sizing report lists, in netlist order
+CELLS = {module.NAME: module for module in (tcam_store, tcam_compare, ml_precharge, ml_sense, sl_driver, dl_driver,
+                                            wl_driver, tcam_ctrl)}
+
+# The first cut of the architecture: precharge high, full swing, stack feet on VSS. The energy study
+# chooses the scheme that is finally built.
+SCHEME = "full_swing"
+
+FANOUT = 4  # load over input capacitance of each driver stage
+GRID = 0.05  # um, driver widths
+W_MIN = 0.15
+PMOS_RATIO = 2
+
+# rhigh 0.5 um wide at res_typ, 27 C: R = 3238 ohm/um x L - 320 ohm, a line through ngspice operating
+# points of L = 5, 10 and 30 um. The divider's ratio depends on the lengths alone.
+RHIGH_W = 0.5
+RHIGH_OHM_PER_UM = 3238.0
+RHIGH_HEAD_OHM = -320.0
+
+DECAP_W = 10.0
+DECAP_L = 10.0
+
+
+class PeripheryError(ValueError):
+    pass
+
+
+def up(width, grid=GRID):
+    return round(max(W_MIN, math.ceil(width / grid - 1e-9) * grid), 2)
+
+
+def typical(spec):
+    return sizer.Condition("tt", 27.0, spec.vdd.nom)
+
+
+def gate_capacitance(devices, condition, model, width, length=0.13):
+    vdd = condition.vdd
+    return float(devices.cgg(model, condition, width, length, vdd, vdd))
+
+
+def driver(devices, condition, load):
+    """nMOS and pMOS widths of an inverter that drives load at FANOUT."""
+    per_um = gate_capacitance(devices, condition, NMOS, 1.0) + PMOS_RATIO * gate_capacitance(devices, condition, PMOS, 1.0)
+    n_w = up(load / (FANOUT * per_um))
+    return n_w, round(PMOS_RATIO * n_w, 2)
+
+
+def input_capacitance(devices, condition, n_w, p_w):
+    return gate_capacitance(devices, condition, NMOS, n_w) + gate_capacitance(devices, condition, PMOS, p_w)
+
+
+def predriver(devices, condition, n_w, p_w, series=1):
+    """nMOS and pMOS widths of a gate that drives an inverter of n_w and p_w at FANOUT: an inverter,
+    or with series = 2 a NAND2 whose nMOS are twice as wide."""
+    load = input_capacitance(devices, condition, n_w, p_w)
+    per_um = series * gate_capacitance(devices, condition, NMOS, 1.0) + PMOS_RATIO * gate_capacitance(devices, condition, PMOS, 1.0)
+    width = max(0.15, up(load / (FANOUT * per_um)))
+    return round(series * width, 2), round(PMOS_RATIO * width, 2)
+
+
+def divider_lengths(k, total):
+    """rhigh lengths (um) of the top and bottom legs for VREF = k VDD from total ohms end to end."""
+    top, bottom = (1 - k) * total, k * total
+    return tuple(round((ohms - RHIGH_HEAD_OHM) / RHIGH_OHM_PER_UM, 2) for ohms in (top, bottom))
+
+
+def loads(spec, devices, sizes, figures, comparator):
+    """Capacitance (F) on each line that a periphery cell drives, at the typical corner."""
+    condition = typical(spec)
+    words, bits = spec.words, spec.bits
+    bit_width, bit_height = tcam_bit.WIDTH / 1000, tcam_bit.HEIGHT / 1000
+    access = gate_capacitance(devices, condition, NMOS, sizes.w_access, sizer.L_LATCH)
+    vdd = condition.vdd
+    return {
+        "search_line": figures.c_sl,
+        "word_line": bits * (4 * access + sizer.C_METAL3 * bit_width),
+        "data_line": words * (float(devices.cdd(NMOS, condition, sizes.w_access, sizer.L_LATCH, 0.0, vdd))
+                              + sizer.C_METAL2 * bit_height),
+        "precharge": (words + 1) * (gate_capacitance(devices, condition, PMOS, sizes.w_precharge, sizer.L_PRECHARGE)
+                                    + sizer.C_METAL2 * bit_height),
+        "sense_enable": words * (comparator.sae_capacitance(sizes.w_pair, sizes.l_pair) + sizer.C_METAL2 * bit_height),
+    }
+
+
+def cell_sizes(spec, devices, sizes, figures, comparator):
+    """Sizing parameters of every cell, from the sizer's choice and the loads of this array."""
+    condition = typical(spec)
+    found = loads(spec, devices, sizes, figures, comparator)
+    params = {
+        tcam_store.NAME: {"w_access": sizes.w_access, "w_pulldown": sizes.w_pulldown, "w_pullup": sizes.w_pullup,
+                          "length": sizer.L_LATCH},
+        tcam_compare.NAME: {"w_search": sizes.w_search, "w_data": sizes.w_data, "length": sizer.L_STACK},
+        ml_precharge.NAME: {**ml_precharge.SIZES, "precharge_w": sizes.w_precharge, "precharge_l": sizer.L_PRECHARGE,
+                            "keeper_w": sizes.w_keeper, "keeper_l": sizes.l_keeper},
+        ml_sense.NAME: {**ml_sense.SIZES, "pair_w": sizes.w_pair, "pair_l": sizes.l_pair,
+                        "pair_fingers": pair_fingers(sizes.w_pair)},
+    }
+
+    # SEARCH-LINE, DATA-LINE AND WORD-LINE DRIVERS
+    n_w, p_w = driver(devices, condition, found["search_line"])
+    nand_n_w, nand_p_w = predriver(devices, condition, n_w, p_w, series=2)
+    params[sl_driver.NAME] = {**sl_driver.SIZES, "driver_n_w": n_w, "driver_p_w": p_w, "nand_n_w": nand_n_w,
+                              "nand_p_w": nand_p_w}
+    n_w, p_w = driver(devices, condition, found["data_line"])
+    params[dl_driver.NAME] = {**dl_driver.SIZES, "driver_n_w": n_w, "driver_p_w": p_w}
+    n_w, p_w = driver(devices, condition, found["word_line"])
+    params[wl_driver.NAME] = {**wl_driver.SIZES, "driver_n_w": n_w, "driver_p_w": p_w}
+
+    # CONTROL
+    search = params[sl_driver.NAME]
+    bits = spec.bits
+    enable_load = (bits + 1) * input_capacitance(devices, condition, search["nand_n_w"], search["nand_p_w"])
+    enable_load += sizer.C_METAL1 * bits * tcam_bit.WIDTH / 1000
+    control = {**tcam_ctrl.SIZES}
+    control["precharge_n_w"], control["precharge_p_w"] = driver(devices, condition, found["precharge"])
+    control["search_n_w"], control["search_p_w"] = driver(devices, condition, enable_load)
+    control["enable_n_w"], control["enable_p_w"] = driver(devices, condition, found["sense_enable"])
+    control["enable_pre_n_w"], control["enable_pre_p_w"] = predriver(devices, condition, control["enable_n_w"],
+                                                                    control["enable_p_w"])
+    control |= {"replica_nand_n_w": search["nand_n_w"], "replica_nand_p_w": search["nand_p_w"],
+                "replica_n_w": search["driver_n_w"], "replica_p_w": search["driver_p_w"]}
+    control["divider_w"] = RHIGH_W
+    control["divider_top_l"], control["divider_bottom_l"] = divider_lengths(sizes.k, sizer.R_DIVIDER)
+
+    # One decoupling device of DECAP_W x DECAP_L, in inversion at VREF, scaled from the lookup's
+    # widest and longest device.
+    unit = float(devices.cgg(NMOS, condition, 1.0, 1.0, sizes.k * condition.vdd, 0.0)) * DECAP_W * DECAP_L
+    control["decap_w"], control["decap_l"] = DECAP_W, DECAP_L
+    control["decap_count"] = math.ceil(sizer.C_DECOUPLING / unit - 1e-9)
+    params[tcam_ctrl.NAME] = control
+    return params, found
+
+
+def leaf_cells(spec, devices, sizes, figures, comparator):
+    """The report's section of every sized cell: its parameters and the W and L of each device."""
+    params, found = cell_sizes(spec, devices, sizes, figures, comparator)
+    cells = {}
+    for name, module in CELLS.items():
+        table = module.device_sizes(params[name])
+        cells[name] = {"params": params[name],
+                       "devices": {device: {"model": model, "w_um": w, "l_um": l}
+                                   for device, (model, w, l) in table.items()}}
+    return cells, {name: value * 1e15 for name, value in found.items()}
+
+
+def device_table(cell):
+    """{device: (model, w, l)} of one cell of the report's leaf_cells section."""
+    return {name: (item["model"], item["w_um"], item["l_um"]) for name, item in cell["devices"].items()}

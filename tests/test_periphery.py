@@ -1,0 +1,122 @@
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from didcam import periphery, sizer
+from didcam.cells import tcam_bit, tcam_ctrl
+from didcam.schematic import NMOS
+from didcam.spec import load
+
+REPO = Path(__file__).resolve().parents[1]
+CG_N = 1.2e-15  # F per um of gate, made-up round figures for the hand calculations
+CG_P = 1.5e-15
+CD_N = 0.4e-15
+
+
+class FlatDevices:
+    """Capacitances proportional to W alone, so the rules can be worked by hand."""
+
+    def cgg(self, model, condition, w, l, vgs, vds):
+        return (CG_N if model == NMOS else CG_P) * w * max(l / 0.13, 1.0)
+
+    def cdd(self, model, condition, w, l, vgs, vds):
+        return CD_N * w
+
+
+@pytest.fixture
+def spec():
+    return load(REPO / "specs" / "tcam_16x16.toml")
+
+
+def test_driver_is_sized_for_a_fanout_of_four(spec):
+    condition = periphery.typical(spec)
+    load_f = 60e-15
+    per_um = CG_N + 2 * CG_P  # 4.2 fF for 1 um of nMOS and 2 um of pMOS
+    n_w, p_w = periphery.driver(FlatDevices(), condition, load_f)
+    assert n_w == 3.6  # 60 / (4 x 4.2) = 3.571, rounded up to the 0.05 um grid
+    assert p_w == 7.2
+    assert n_w >= load_f / (4 * per_um) > n_w - 0.05
+    assert periphery.driver(FlatDevices(), condition, 1e-16) == (0.15, 0.3)  # the minimum width
+
+
+def test_predriver_of_a_nand_doubles_its_nmos(spec):
+    condition = periphery.typical(spec)
+    # It drives 1.0 / 2.0 um, 1.2 + 3.0 = 4.2 fF. One um of the NAND's unit input is 2 x 1.2 + 2 x 1.5 =
+    # 5.4 fF, so the unit is 4.2 / (4 x 5.4) = 0.19 um, 0.2 on the grid, and the NAND has 0.4 um of each.
+    assert periphery.predriver(FlatDevices(), condition, 1.0, 2.0, series=2) == (0.4, 0.4)
+    # As an inverter: 4.2 / (4 x 4.2) = 0.25 um of nMOS and twice that of pMOS
+    assert periphery.predriver(FlatDevices(), condition, 1.0, 2.0) == (0.25, 0.5)
+
+
+def test_loads_by_hand(spec):
+    sizes = sizer.Sizes(w_access=0.15, w_precharge=0.8, w_pair=1.0, l_pair=0.13)
+
+    class Figures:
+        c_sl = 9.6e-15
+
+    class Comparator:
+        def sae_capacitance(self, w, l):
+            return 3.64e-15
+
+    found = periphery.loads(spec, FlatDevices(), sizes, Figures(), Comparator())
+    bit_width, bit_height = tcam_bit.WIDTH / 1000, tcam_bit.HEIGHT / 1000
+    assert found["search_line"] == 9.6e-15
+    assert found["word_line"] == pytest.approx(16 * (4 * CG_N * 0.15 + sizer.C_METAL3 * bit_width))
+    assert found["data_line"] == pytest.approx(16 * (CD_N * 0.15 + sizer.C_METAL2 * bit_height))
+    assert found["precharge"] == pytest.approx(17 * (CG_P * 0.8 + sizer.C_METAL2 * bit_height))
+    assert found["sense_enable"] == pytest.approx(16 * (3.64e-15 + sizer.C_METAL2 * bit_height))
+
+
+@pytest.mark.parametrize("k, top, bottom", [(0.72, 8.75, 22.33), (0.70, 9.36, 21.72), (0.80, 6.28, 24.81)])
+def test_divider_lengths_by_hand(k, top, bottom):
+    # R = 3238 ohm/um x L - 320 ohm, so L = (R + 320) / 3238 for each leg of 100 kOhm in all
+    assert periphery.divider_lengths(k, 100e3) == (top, bottom)
+    assert round(((1 - k) * 100e3 + 320) / 3238, 2) == top
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("k", [0.70, 0.72, 0.80])
+def test_divider_ratio_against_ngspice(tmp_path, k):
+    top, bottom = periphery.divider_lengths(k, 100e3)
+    deck = tmp_path / "divider.sp"
+    deck.write_text(f"""rhigh divider
+.lib cornerRES.lib res_typ
+vsupply vdd 0 1.2
+xtop vdd vref 0 rhigh w=0.5u l={top}u
+xbottom vref 0 0 rhigh w=0.5u l={bottom}u
+.control
+op
+print v(vref)
+.endc
+.end
+""")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    values = [float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("v(vref)")]
+    assert len(values) == 1, run.stdout
+    assert values[0] / 1.2 == pytest.approx(k, rel=0.005)
+
+
+def test_decoupling_count_by_hand(spec, monkeypatch):
+    sizes = sizer.Sizes(k=0.72)
+
+    class Figures:
+        c_sl = 9.6e-15
+
+    class Comparator:
+        def sae_capacitance(self, w, l):
+            return 3.64e-15
+
+    # FlatDevices gives 1.2 fF x 1 um x (1.0 / 0.13) for the 1 x 1 um device, 923 fF for 10 x 10 um
+    params, _ = periphery.cell_sizes(spec, FlatDevices(), sizes, Figures(), Comparator())
+    unit = CG_N * (1.0 / 0.13) * 100
+    assert params[tcam_ctrl.NAME]["decap_count"] == math.ceil(sizer.C_DECOUPLING / unit)
+    assert params[tcam_ctrl.NAME]["decap_count"] == 11
