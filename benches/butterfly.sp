@@ -22,5 +22,6 @@ dc vforward 0 $&stop 1m
 dc vreverse 0 $&stop 1m
 set wr_vecnames
 wrdata butterfly.txt dc1.v(o1b_read) dc2.v(o1_read) dc1.v(vdd)
+rusage everything
 .endc
 .end

@@ -86,5 +86,6 @@ print droop_two_mv
 print droop_none_mv
 print margin_one_mv
 print margin_two_mv
+rusage everything
 .endc
 .end

@@ -107,5 +107,6 @@ if decided > 0
   print offset_mv
   print offset_abs_mv
 end
+rusage everything
 .endc
 .end
