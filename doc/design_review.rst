@@ -7,14 +7,19 @@ or the reason for none, and the bench, row, planted fault or record that will
 hold the fix. Rows R1 to R11 are the findings of the design review of the first
 plan, where some cases were worked with small ngspice runs on the PDK models.
 Rows S1 to S4 come from a second review, which read the plan and the
-specification and simulated nothing. The figures are those of the reviews and
-of the first-cut budget, and no project bench has reproduced them yet.
+specification and simulated nothing. Rows T1 to T3 come from a review of the
+part 2 plan (placement, netlister, periphery and benches). The figures are those
+of the reviews and of the first-cut budget unless a row names the run that made
+them.
 
 The parts built so far are the leaf cells ``tcam_store``, ``tcam_compare``,
 ``tcam_bit`` and ``tcam_bit_2x2``, drawn and taken through DRC, LVS and
-extraction by ``signoff run``, and the butterfly bench of ``tcam_store`` (row
-``hold_snm``). Every other bench, check, planted fault and record named below
-is not built yet, and the last column names the part that will carry it.
+extraction by ``signoff run``, the butterfly and droop benches, the schematics of
+every periphery cell and of the arrays tcam_8x8, tcam_16x16 and tcam_32x8 from one
+placement each, ``didcam check-sizes``, and the search bench on the schematic of
+tcam_16x16 (doc/periphery.rst). Every other bench, check, planted fault and record
+named below is not built yet, and the last column names the part that will carry
+it.
 
 First review
 ------------
@@ -181,8 +186,13 @@ Second review
      - Input latches for KEY, WE, WSEL and DIN close when CLK rises, and their
        energy is counted in the budget. The truth and search benches change
        their inputs just after the rising edge.
-     - Not built yet: ``sl_driver``, ``dl_driver``, ``wl_driver`` and
-       ``tcam_ctrl``, and the truth and search benches.
+     - The input latches are in ``sl_driver`` (KEY1, KEY2), ``dl_driver`` (DIN1,
+       DIN2), ``wl_driver`` (WSEL, WE) and ``tcam_ctrl`` (WE), each behind an
+       input inverter that delays the data past the closing edge. The search
+       bench changes KEY 0.1 ns after each rising edge and is held by
+       ``ternary_search`` (0 misses at tt, ss_hot and ff_hot on the schematic).
+       Not built yet: the truth bench, which writes through the latches with
+       the same timing.
    * - S2
      - Nothing measures the sense margins on the extracted array. The search
        bench prints only misses and delay and runs without mismatch, while
@@ -194,7 +204,12 @@ Second review
        match-after-miss word and for a word that misses in one bit. A project
        row fails when either margin is below the 3 sigma offset plus 30 mV at
        any corner.
-     - Not built yet: the search bench and ``ml_sense``.
+     - The search bench on tcam_16x16 prints both margins, each the least
+       value from SAE rising until the comparator's output crosses VDD/2
+       (case T1), held by the project rows ``sense_margin_match`` and
+       ``sense_margin_miss`` (at least 75 mV). On the schematic they are 108
+       and 419 mV at their worst corners. The extracted array waits for the
+       tiler.
    * - S3
      - When EN rises, the VREF divider (about 16 kΩ source resistance and
        1 pF decoupling, a time constant near 16 ns) has not settled, so the
@@ -228,5 +243,59 @@ Second review
        per bit and line) and cancel the sharing: the key (1,0) margin is
        287 mV at ss_hot and 294 mV at ff_hot. On the schematic netlist with
        the same total load it falls to 2 mV at ff_hot, so the rows fail if a
-       layout change shields ML from the search lines. Not built yet: the
-       sizer's term and the all-X word of the search bench.
+       layout change shields ML from the search lines. The sizer's match
+       margin carries the 2 B C\ :sub:`mid` term. The search bench holds an
+       all-X word whose mid nodes start at 0 V, searched with key (1,0) in
+       every column: it matches at every corner on the schematic (row
+       ``search_key10``), with 64 mV of margin at ff_hot against the 75 mV of
+       row ``sense_margin_key10``, which is listed as missed.
+
+Review of the part 2 plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A sense margin read at the SAE edge misses the kickback of the
+       comparator onto ML, which comes after the edge while ML floats on its
+       keeper (about 4.7 fC from a 2 x 0.26 um pair, up to 190 mV on a
+       24.7 fF ML).
+     - high
+     - Each margin is the least ML - VREF (or VREF - ML) from SAE rising until
+       the comparator's output crosses VDD/2.
+     - didcam/search_measure.py, rows ``sense_margin_match``,
+       ``sense_margin_miss`` and ``sense_margin_key10``. A kick of 190 mV was
+       measured on 25 fF with the 2 x 0.26 um pair, which is one reason the
+       sizer keeps 1.0 x 0.13 um. The wake-up half of T1 belongs to the
+       wake-up bench, not built yet.
+   * - T2
+     - The bench plan came to about 280 core-minutes against a budget of 100,
+       from a 2 ps print step.
+     - high
+     - The search bench runs ``tran 20p`` with one thread and ngspice's KLU
+       solver, and prints its own seconds as ``search.core_s``. The README
+       keeps the table of every bench.
+     - 109 to 162 core-seconds per corner for tcam_16x16 (``make test`` at the
+       commit that adds this row). KLU took one run at ff_hot from 1327 s to
+       103 s, with every probe within 10 nV of the default solver.
+   * - T3
+     - The size check and the ``compare_nfet_min`` fault cannot both work:
+       the sizer puts the data device at 0.15 um but the cell is drawn at
+       0.30 um, so either the check fails every size or the cut changes
+       nothing.
+     - high
+     - The netlister takes every W and L from the ``leaf_cells`` section of
+       the sizing report, and each array names its sized cells for itself
+       (``tcam_compare_16x16``), so the drawn cell keeps its own schematic.
+       Nothing is widened for the fault.
+     - ``make check-sizes`` on every compiled size and
+       tests/test_check_sizes.py. Both ``compare_nfet_min`` entries are listed
+       in signoff/pending as not caught, because the data device is already
+       at the minimum width.

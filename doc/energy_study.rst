@@ -94,11 +94,15 @@ The 16x16 terms at tt (fJ per search):
 Preferred scheme
 ----------------
 
-The sizer prefers the scheme with the least typical energy among those that meet both sense
-margins, because the comparator's offset and delay miss or meet alike in every scheme. For the
-16-bit words that is foot sharing: a missing ML shares its charge with the row's foot node and
-stops near 0.77 V at tt (0.70 V at ss, 125 C, 1.08 V) instead of falling to 0 V, which takes 65 %
-off the match-line term and still leaves the mismatch margin the sizer asks for. The current race
+The first record preferred foot sharing for the 16-bit words, as the scheme with the least
+typical energy among those that met both sense margins. The sizer now ranks a miss of a
+specification limit ahead of any miss of its own margins (doc/sizer.rst), and every scheme of every
+spec keeps a comparator whose predicted offset misses the 45 mV limit, so no scheme is preferred in
+the reports of ``make sizing``. Foot sharing is still the cheapest at 4.48 fJ/bit: a missing ML
+shares its charge with the row's foot node and stops near 0.77 V at tt (0.70 V at ss, 125 C,
+1.08 V) instead of falling to 0 V, which takes 65 % off the match-line term. The arrays are built
+with the full-swing scheme of the first cut until the energy study and its review choose.
+The current race
 cannot hold a one-bit mismatch: its source must lift a matching ML of about 25 fF past VREF within
 the 0.27 ns left by the comparator, which needs 86 to 93 uA, more than a single stack sinks (25 uA
 at ss, 125 C, 48 uA at tt), so every margin of that scheme is missed. For the 8-bit words no scheme meets the key (1,0) margin, because the charge of 2 B mid
@@ -115,12 +119,13 @@ No scheme reaches 3.0 fJ/bit on the 16x16 array. The causes, in order of size:
 Margins that are missed
 -----------------------
 
-The comparator sets both the offset and the delay, and the fitted one cannot meet both on the
-16x16 array: a pair large enough for 33 mV at 3 sigma (about 2 x 0.26 um, 28.9 mV) decides in
-about 0.33 ns, which takes the delay past the sizer's 0.8 ns at ss, 125 C, 1.08 V, while the
-1.0 x 0.13 um pair the optimiser kept gives 0.818 ns and 47.3 mV. The report lists both as
-missed. The specification's delay limit is 1.0 ns, so the delay row itself is not at risk in these
-predictions. On the 8-bit words the key (1,0) margin is missed as well.
+The comparator sets the offset, the delay and the kickback onto ML. A pair large enough for 33 mV
+at 3 sigma (about 2 x 0.26 um, 28.9 mV) draws about 4.9 fC from ML as it decides, against 1.8 fC
+for 1.0 x 0.13 um, and on a 25 fF ML that takes the key (1,0) match margin below the 75 mV limit.
+The sizer therefore keeps the 1.0 x 0.13 um pair with its predicted 47.3 mV, and lists the offset
+limit as missed. On the schematic of tcam_16x16 the search bench measures a match margin of 108 mV
+or more with that pair (doc/periphery.rst). On the 8-bit words the key (1,0) margin is missed as
+well.
 
 The systematic offset comes from the other comparators kicking the shared VREF node. With 1 pF of
 decoupling the first fit gave means of -7 to -26 mV, which no pair could carry within 33 mV. The

@@ -1,0 +1,241 @@
+Array, periphery and the search bench
+=====================================
+
+An array is a placement, a set of sized leaf cells and a netlist written from the two. This note
+describes the periphery cells as built for the full-swing scheme of the first cut, how the array
+is placed and netlisted, and what the search bench measured on the schematic of tcam_16x16. No
+periphery cell is drawn yet, and the arrays are not tiled.
+
+Cycle
+-----
+
+While CLK is low the match lines are precharged to VDD, the search lines are low and the
+comparators are reset. KEY, WE, WSEL and DIN pass through latches that are transparent while CLK
+is low and close when CLK rises, so the user's flip-flops may change them right after the edge.
+In a search cycle the search lines rise two gate delays after the precharge is released, a
+mismatching ML discharges, and the replica ML times SAE. In a write cycle the word line of the
+selected word is high while CLK is high, the data lines carry the latched DIN and the search lines
+stay low. MATCH holds from one decision to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - from
+     - function
+   * - PREB
+     - tcam_ctrl
+     - precharge pMOS gates, low to precharge; rises after CLK, falls only once the replica search
+       line is low again
+   * - SE
+     - tcam_ctrl
+     - search enable to every sl_driver; high from CLK rising in a search cycle until CLK falls, or
+       until SAE rises where that is later
+   * - RSL, RML
+     - tcam_ctrl, replica row
+     - replica search line and replica match line
+   * - SAE
+     - tcam_ctrl
+     - sense enable of every ml_sense; rises a fixed delay after the replica trips, falls once the
+       precharge takes the replica back up
+   * - VREF
+     - tcam_ctrl
+     - k VDD from the rhigh divider, switched off by EN
+
+Holding SE until SAE has risen keeps the lines up and the precharge off until every comparator has
+fired, whatever the clock does. At ss_hot SAE rises 1.06 to 1.07 ns after the rising edge, later
+than CLK falls. SAE falls only when the next precharge has lifted the replica, so the comparators keep
+their decision into the low phase and reset well before the next evaluate.
+
+Cells
+-----
+
+Every cell is a generator in didcam/cells/ with a size table (``device_sizes``) and a schematic
+that looks every W and L up by device name in that table. The sizing report carries both the
+parameters and the table of every cell (section ``leaf_cells``), and the netlister passes the table
+to the generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - contents
+   * - ml_precharge
+     - ML PREB VDD VSS
+     - precharge pMOS (0.8 / 0.13 um), feedback keeper (0.15 / 1.0 um) gated by an inverter of ML
+   * - ml_sense
+     - ML VREF SAE MATCH VDD VSS
+     - StrongARM comparator and NOR latch of doc/comparator.rst, with the pair the sizer chose
+       (1.0 / 0.13 um in two fingers for tcam_16x16)
+   * - sl_driver
+     - KEY1 KEY2 CLK SE SL1 SLB2 VDD VSS
+     - two input latches; SL1 = SE and KEY1, SLB2 = SE and not KEY2
+   * - dl_driver
+     - DIN1 DIN2 CLK D1 D1B D2 D2B VDD VSS
+     - two input latches and four line drivers
+   * - wl_driver
+     - WSEL WE CLK WL VDD VSS
+     - two input latches; WL = CLK and WE and WSEL, with CLK straight from the pin so that the word
+       line falls before the data latches open
+   * - tcam_ctrl
+     - EN CLK WE RML RSL PREB SE SAE VREF VDD VSS
+     - WE latch, clock gating by EN, precharge interlock, SE hold (an AOI22), replica search-line
+       driver, replica detector and SAE buffers, VREF divider and decoupling
+
+Each input latch is a pass gate with a clocked feedback inverter, behind an input inverter that
+delays the data past the closing edge. The output drivers are sized for a fanout of four from the
+load that each line carries at the typical corner (didcam/periphery.py). For tcam_16x16 the loads
+are 9.6 fF on a search line, 24.1 fF on a word line, 7.3 fF on a data line, 25.2 fF on PREB and
+63.4 fF on SAE (``loads_ff`` in build/tcam_16x16/sizing.json).
+
+The replica row has the compare cells of a word on its own ML, with stack A of bits 0 and 1 gated
+by RSL and O1 tied high, and the others off. Two conducting stacks take the replica ML to the
+detector's threshold, a plain inverter near VDD/2, at about the time a one-bit-mismatch ML passes
+VREF = 0.72 VDD. Two detectors that trip near VREF with one conducting stack were tried first
+on tcam_8x8. A skewed inverter (nMOS 0.15 / 1.0 um, pMOS 1.0 / 0.13 um) switched only once the
+replica ML was near 0.4 V at ss, 125 C, because its pMOS stays off until ML is a threshold below
+VDD. A differential amplifier against VREF switched 160 ps after the crossing and draws current
+through the whole evaluate phase. SAE follows the detector through two inverters, the last one sized for
+the sixteen comparators.
+
+VREF is taken from two rhigh resistors of 0.5 um width, 100 kOhm end to end, with an nMOS switch of
+2 um on EN at the bottom. Their lengths (8.75 and 22.33 um for k = 0.72) come from a line through
+three ngspice operating points, R = 3238 ohm/um x L - 320 ohm, and tests/test_periphery.py holds the
+ratio to ngspice within 0.5 % at k = 0.70, 0.72 and 0.80. The decoupling is eight nMOS capacitors of
+10 x 10 um, 9.9 pF in all, against the 10 pF that the comparator fit assumed. Their gate leakage,
+78 nA each at ff, 125 C in an ngspice operating point of one device, lowers VREF by about 12 mV
+through the divider's 20 kOhm there, and the search bench reads VREF at 0.713 to 0.719 VDD over the
+three CI corners.
+
+Placement and netlist
+---------------------
+
+``didcam place`` writes build/NAME/placement.json: the frame of every leaf cell (size and pin
+centres, taken from the drawn cells or from the frame that each generator states), the row cell
+``tcam_rowB_NAME`` with its bits, and the array with every row, the per-word periphery (wl_driver
+to the west, ml_precharge and ml_sense to the east), the per-column periphery (sl_driver and
+dl_driver to the south), tcam_ctrl in the south-east corner and the replica row to the north. Bit 0
+is the west column. Odd rows are mirrored onto the shared VDD rail. Every net of a pin is checked:
+a pin left open, a pin given twice, a net that reaches one pin only or a port that reaches none is
+refused with one message, and nothing is written.
+
+``didcam netlist`` reads the placement and the sizing report and nothing else. Every sized cell of
+an array is named for that array (``tcam_compare_16x16``), so that one name stands for one set of
+devices across a sign-off run, and the drawn tcam_store and tcam_compare keep their drawn sizes.
+For tcam_16x16 it also writes the row alone as ``tcam_row16`` and each periphery cell under its
+plain name, for sign-off. ``didcam compile SPEC`` sizes, places and netlists in one command, and
+``make netlists`` does the same for tcam_8x8, tcam_16x16 and tcam_32x8.
+
+The supplies come first in the port lists of the row and the array. ngspice-45 reads a subcircuit
+port or an instance node past the 99th as a parameter where it has a parameter's name, and since the
+corners define vdd, a VDD port at the end of the 101 ports of tcam_16x16 was left open without a
+warning. ``didcam check-sizes`` then holds every device of every netlist to the sizing report
+within 1 % (``make check-sizes``).
+
+Search bench
+------------
+
+benches/search.sp runs tcam_16x16 from stored contents preloaded with ``.ic`` (written by the
+netlister into build/tcam_16x16/search.inc) through four searches, with CLK rising at 1, 3, 5 and
+7 ns and KEY changing 0.1 ns after each rising edge. benches/search_post.py reads the waveforms and
+prints the figures (didcam/search_measure.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - key in bits 0 and 15
+     - key in bits 1 to 14
+   * - 0
+     - (1,0)
+     - (1,0)
+   * - 1
+     - X
+     - 1010...
+   * - 2
+     - 0
+     - 0101...
+   * - 3
+     - 1
+     - 1010...
+
+Words 0 to 2 store 0, 1 and X in bit 0 and X elsewhere, and words 3 to 5 do the same in bit 15, so
+the nine (stored, key) pairs of both bits are searched with no other bit in the way. Word 6 stores
+the key of search 2 in every bit, misses in searches 0 and 1 and matches in search 2 with the mid
+nodes of all its bits at 0 V (the match-after-miss word). Word 7 is all X with every mid node at
+0 V and is searched with key (1,0) in every column (case S4). The other words are fixed
+pseudo-random contents. Every MATCH is read just before the next rising edge and compared with the
+equation.
+
+- ``misses``: wrong MATCH values, the key (1,0) word aside; ``key10_misses`` counts that one.
+- ``delay_ns``: search-line edge (50 %) to MATCH (50 %), the slowest one-bit mismatch in bit 0 that
+  takes MATCH from high to low (stack A and stack B both occur).
+- ``match_margin_mv``, ``miss_margin_mv``, ``key10_margin_mv``: the least ML - VREF (or VREF - ML)
+  from SAE rising until the comparator's output crosses VDD/2, over every word that matches after
+  a miss, every one-bit miss after a match, and the key (1,0) word.
+- ``core_s``: seconds of the run's one ngspice thread.
+
+Results on the schematic, from ``signoff run signoff/tcam.toml`` at the commit that adds this note:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - row
+   * - misses
+     - 0
+     - 0
+     - 0
+     - ternary_search, at most 0
+   * - delay (ns)
+     - 0.521
+     - 0.879
+     - 0.386
+     - search_delay, at most 1.0
+   * - match margin (mV)
+     - 108
+     - 127
+     - 123
+     - sense_margin_match, at least 75
+   * - miss margin (mV)
+     - 524
+     - 419
+     - 465
+     - sense_margin_miss, at least 75
+   * - key (1,0) misses
+     - 0
+     - 0
+     - 0
+     - search_key10, at most 0
+   * - key (1,0) margin (mV)
+     - 135
+     - 112
+     - 64
+     - sense_margin_key10, at least 75 (missed)
+   * - core seconds
+     - 162
+     - 131
+     - 109
+     -
+
+The miss margin is far larger than it needs to be, so SAE could fire earlier and shorten the delay.
+The match margin is what the droop and the kickback leave. The comparator draws charge from ML as
+it decides, and in an ngspice run of one ml_sense on a floating 25 fF ML at tt, the 2 x 0.26 um
+pair of the fit took ML down by 190 mV. The fit's 1.8 fC for the 1.0 x 0.13 um pair comes to about
+70 mV on the same ML.
+
+The deck runs ``tran 20p`` with ngspice's KLU solver. In a run of this bench at ff_hot on an
+earlier version of the array, the default solver took 1327 s, most of it in the operating point,
+and KLU took 103 s with every probe within 10 nV of the other run.
+
+Still open
+----------
+
+- The layouts of every periphery cell, the tiler and the extracted array.
+- The truth, ratio, offset, leakage, wake-up and energy benches, and the wake-up time of tcam_ctrl.
+- The key (1,0) margin at ff_hot, 64 mV against 75, and the comparator's offset, 48.3 mV against 45
+  at 3 sigma on the schematic (signoff/pending).
