@@ -108,6 +108,14 @@ def compile_spec(options):
     return 0
 
 
+def sizing_options(command):
+    command.add_argument("spec", type=Path, help="spec file (TOML)")
+    command.add_argument("--lut", type=Path, default=Path("build/lut"), help="folder of the lookup tables")
+    command.add_argument("--comparator", type=Path, default=Path(__file__).resolve().parent / "data" / "comparator_fit.json",
+                         help="fitted comparator model")
+    command.add_argument("--build", type=Path, default=Path("build"), help="build folder, of build/NAME/sizing.*")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="didcam", description="Sizing tool and array compiler for NOR-type TCAM on IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -119,11 +127,7 @@ def parser():
 
     # SIZE
     command = commands.add_parser("size", help="size the array of a spec file from the gm/ID lookup")
-    command.add_argument("spec", type=Path, help="spec file (TOML)")
-    command.add_argument("--lut", type=Path, default=Path("build/lut"), help="folder of the lookup tables")
-    command.add_argument("--comparator", type=Path, default=Path(__file__).resolve().parent / "data" / "comparator_fit.json",
-                         help="fitted comparator model")
-    command.add_argument("--build", type=Path, default=Path("build"), help="folder for build/NAME/sizing.*")
+    sizing_options(command)
     command.set_defaults(run=size)
 
     # PLACE
@@ -148,11 +152,7 @@ def parser():
 
     # COMPILE
     command = commands.add_parser("compile", help="size, place and netlist a spec file")
-    command.add_argument("spec", type=Path, help="spec file (TOML)")
-    command.add_argument("--lut", type=Path, default=Path("build/lut"), help="folder of the lookup tables")
-    command.add_argument("--comparator", type=Path, default=Path(__file__).resolve().parent / "data" / "comparator_fit.json",
-                         help="fitted comparator model")
-    command.add_argument("--build", type=Path, default=Path("build"), help="build folder")
+    sizing_options(command)
     command.add_argument("--row", action="store_true", help="also write the row cell alone as tcam_rowB")
     command.add_argument("--leaves", action="store_true", help="also write every sized periphery cell alone")
     command.set_defaults(run=compile_spec)

@@ -1,3 +1,22 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
 def pytest_configure(config):
     config.addinivalue_line("markers", "ngspice: runs ngspice with the IHP SG13G2 models")
     config.addinivalue_line("markers", "lut: needs the full table built by python -m didcam.lut_build build/lut")
+
+
+def ngspice_output(folder, text, name="deck.sp"):
+    """Standard output of one ngspice run of a deck in folder, with the kit's .spiceinit beside it."""
+    deck = Path(folder) / name
+    deck.write_text(text)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    return run.stdout

@@ -1,10 +1,8 @@
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import ngspice_output
 
 from didcam import periphery, sizer
 from didcam.cells import tcam_bit, tcam_ctrl
@@ -82,8 +80,7 @@ def test_divider_lengths_by_hand(k, top, bottom):
 @pytest.mark.parametrize("k", [0.70, 0.72, 0.80])
 def test_divider_ratio_against_ngspice(tmp_path, k):
     top, bottom = periphery.divider_lengths(k, 100e3)
-    deck = tmp_path / "divider.sp"
-    deck.write_text(f"""rhigh divider
+    output = ngspice_output(tmp_path, f"""rhigh divider
 .lib cornerRES.lib res_typ
 vsupply vdd 0 1.2
 xtop vdd vref 0 rhigh w=0.5u l={top}u
@@ -94,14 +91,8 @@ print v(vref)
 .endc
 .end
 """)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True,
-                         text=True, timeout=120)
-    assert run.returncode == 0, run.stderr
-    values = [float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("v(vref)")]
-    assert len(values) == 1, run.stdout
+    values = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("v(vref)")]
+    assert len(values) == 1, output
     assert values[0] / 1.2 == pytest.approx(k, rel=0.005)
 
 

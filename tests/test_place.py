@@ -226,3 +226,11 @@ def test_place_and_netlist_commands(tmp_path):
     assert cli.main(["netlist", str(folder / "placement.json"), "--out", str(tmp_path / "schematic")]) == 0
     assert (tmp_path / "schematic" / "tcam_8x8.spice").is_file()
     assert (folder / "search.inc").is_file()
+
+
+def test_compile_refuses_a_spec_out_of_range(tmp_path, capsys):
+    spec = tmp_path / "tcam_8x4.toml"
+    spec.write_text((SPECS / "tcam_8x8.toml").read_text().replace("bits = 8", "bits = 4"))
+    assert cli.main(["compile", str(spec), "--build", str(tmp_path / "build")]) == 1
+    assert "bits = 4: allowed 8 to 32" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

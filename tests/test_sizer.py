@@ -1,6 +1,4 @@
 import json
-import os
-import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -8,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import ngspice_output
 
 from didcam import report, sizer
 from didcam.comparator_model import ComparatorError, ComparatorModel
@@ -355,8 +354,7 @@ def test_stack_current_against_series_resistors(devices):
 
 
 def run_ngspice(tmp_path, corner, temp, vdd, w_data):
-    deck = tmp_path / "stack.sp"
-    deck.write_text(f"""stack currents
+    output = ngspice_output(tmp_path, f"""stack currents
 .lib cornerMOSlv.lib mos_{corner}
 .temp {temp}
 vml ml 0 {vdd}
@@ -375,19 +373,13 @@ print -i(vml)
 print -i(vleak)
 .endc
 .end
-""")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True,
-                         text=True, timeout=120)
-    assert run.returncode == 0, run.stderr
+""", "stack.sp")
     values = {}
-    for line in run.stdout.splitlines():
+    for line in output.splitlines():
         if line.startswith("-i(vml)") or line.startswith("-i(vleak)"):
             name, value = line.split("=")
             values[name.strip()] = float(value)
-    assert set(values) == {"-i(vml)", "-i(vleak)"}, run.stdout
+    assert set(values) == {"-i(vml)", "-i(vleak)"}, output
     return values["-i(vml)"], values["-i(vleak)"]
 
 
