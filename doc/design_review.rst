@@ -282,8 +282,8 @@ Review of the part 2 plan
      - The search bench runs ``tran 20p`` with one thread and ngspice's KLU
        solver, and prints its own seconds as ``search.core_s``. The README
        keeps the table of every bench.
-     - 109 to 162 core-seconds per corner for tcam_16x16 (``make test`` at the
-       commit that adds this row). KLU took one run at ff_hot from 1327 s to
+     - 141 to 206 core-seconds per corner for tcam_16x16 in the run of
+       ``.ci/run`` at commit fc294bf. KLU took one run at ff_hot from 1327 s to
        103 s, with every probe within 10 nV of the default solver.
    * - T3
      - The size check and the ``compare_nfet_min`` fault cannot both work:

@@ -176,7 +176,8 @@ equation.
   a miss, every one-bit miss after a match, and the key (1,0) word.
 - ``core_s``: seconds of the run's one ngspice thread.
 
-Results on the schematic, from ``signoff run signoff/tcam.toml`` at the commit that adds this note:
+Results on the schematic, from ``signoff run signoff/tcam.toml`` in the run of ``.ci/run`` at commit
+fc294bf (8 cores, so the seconds include waiting on shared cores):
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +218,9 @@ Results on the schematic, from ``signoff run signoff/tcam.toml`` at the commit t
      - 64
      - sense_margin_key10, at least 75 (missed)
    * - core seconds
-     - 162
-     - 131
-     - 109
+     - 206
+     - 166
+     - 141
      -
 
 The miss margin is far larger than it needs to be, so SAE could fire earlier and shorten the delay.

@@ -54,4 +54,14 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 165ef2b, took 173 s of wall time on 8 cores (453 core-seconds, about 7.6 core-minutes) and 241 s on 2 cores (the same run under `taskset -c 0,1`). It builds the lookup, sizes the four specs, runs pytest and the whole CI sign-off.
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit fc294bf, took 673 s of wall time on 8 cores and 2139 core-seconds (user and system time of the whole run, about 36 core-minutes). It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, and runs the whole CI sign-off with its planted faults. The benches of that run, from ngspice's own count of each run's seconds (one thread each):
+
+| bench | runs | core-seconds |
+|---|---|---|
+| search on tcam_16x16 | tt, ss_hot, ff_hot | 513 (206, 166, 141) |
+| the same again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 507 |
+| offset on ml_sense | 40 samples at tt | 476 |
+| droop on 16 compare cells | tt, ss_hot, ff_hot | 13 |
+| butterfly on tcam_store | tt, ss_hot, ff_hot | 2 |
+
+The rest is the lookup (150 ngspice runs), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each of the two fault copies), pytest (80 s of wall time) and signoff's own DRC, LVS and extraction.
