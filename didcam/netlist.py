@@ -56,8 +56,8 @@ def leaf_subckts(placement, tables):
     compare = names[tcam_compare.NAME]
     texts = []
     try:
-        texts.append(tcam_store.schematic(*tables[tcam_store.NAME][:1], store).subckt())
-        texts.append(tcam_compare.schematic(*tables[tcam_compare.NAME][:1], compare).subckt())
+        texts.append(tcam_store.schematic(tables[tcam_store.NAME][0], store).subckt())
+        texts.append(tcam_compare.schematic(tables[tcam_compare.NAME][0], compare).subckt())
         texts.append(tcam_bit.schematic(names[tcam_bit.NAME], store, compare).subckt())
         for name, module in CELLS.items():
             if name in (tcam_store.NAME, tcam_compare.NAME):

@@ -164,8 +164,8 @@ def measure(plan, waves, vdd):
 
             # DELAY OF A ONE-BIT MISMATCH IN BIT 0 AFTER A MATCH (OR THE STARTING STATE, HIGH)
             if one_bit(value, key) == 0 and (search == 0 or previous):
-                o1, o2 = CODES[value[0]]
-                line = "xdut.slb2_0" if o1 and not CODES[key[0]][1] else "xdut.sl1_0"
+                # Stack A (SLB2 over O1) conducts where O1 is high and key line 2 is low
+                line = "xdut.slb2_0" if CODES[value[0]][0] and not CODES[key[0]][1] else "xdut.sl1_0"
                 start = crossing(time, probe(waves, line), half, edge, True, edge + period)
                 end = crossing(time, match, half, start or edge, False, edge + period)
                 if start is None or end is None:
