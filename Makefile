@@ -5,7 +5,7 @@ CELL_SOURCES := $(wildcard didcam/cells/*.py) didcam/layout.py didcam/schematic.
 SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/report.py didcam/periphery.py didcam/comparator_model.py \
                  didcam/data/comparator_fit.json didcam/lut.py
 
-.PHONY: all cells lut sizing netlists check-sizes test pytest signoff signoff-full peer clean
+.PHONY: all cells lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full peer clean
 .SECONDARY:
 
 all: cells netlists
@@ -45,7 +45,9 @@ netlists: $(NETLISTS)
 build/%/placement.json: build/%/sizing.json didcam/place.py $(CELL_SOURCES)
 	$(DIDCAM) place specs/$*.toml
 
-build/schematic/%.spice: build/%/placement.json didcam/netlist.py didcam/search_vectors.py
+STIMULUS := $(wildcard didcam/*_vectors.py)
+
+build/schematic/%.spice: build/%/placement.json didcam/netlist.py $(STIMULUS)
 	$(DIDCAM) netlist $< $(if $(filter tcam_16x16,$*),--row tcam_row16 --leaves)
 
 # SIZE CHECK: every device of every generated netlist against its sizing report
@@ -53,17 +55,34 @@ check-sizes: $(NETLISTS)
 	set -e; for name in $(COMPILED); do $(DIDCAM) check-sizes build/schematic/$$name.spice build/$$name/sizing.json; done
 	set -e; for name in tcam_row16 $(PERIPHERY); do $(DIDCAM) check-sizes build/schematic/$$name.spice build/tcam_16x16/sizing.json; done
 
+# KIT'S SRAM BIT CELL, THE LEAKAGE BENCH'S PEER, READ FROM THE KIT IN PLACE
+PEER_NETLIST := build/peer/sram_bitcell.spice
+
+$(PEER_NETLIST): didcam/peer_netlist.py
+	$(PYTHON) -m didcam.peer_netlist $@
+
 # TESTS AND SIGN-OFF
-test: pytest check-sizes signoff
+# predict reads the figures of the signoff run, so it comes after it.
+test: pytest check-sizes signoff predict
 
 pytest: cells lut netlists
 	$(PYTHON) -m pytest -q
 
-signoff: cells netlists
+signoff: cells netlists $(PEER_NETLIST)
 	$(SIGNOFF) run signoff/tcam.toml
 
-signoff-full: cells netlists
+signoff-full: cells netlists $(PEER_NETLIST)
 	$(SIGNOFF) run signoff/tcam_full.toml
+
+predict:
+	$(PYTHON) -m didcam.predict
+
+# OFFSET WITH 1000 SAMPLES, OUTSIDE CI
+MC_RUNS := build/signoff/mc-full
+
+mc-full: cells netlists
+	$(SIGNOFF) sim signoff/tcam.toml offset --schematic --samples 1000 --out $(MC_RUNS)
+	$(PYTHON) -m didcam.mc_summary $(MC_RUNS)/spec/offset doc/offset_mc.rst
 
 peer:
 	$(PYTHON) -m didcam.peer build/signoff/tcam/report.json

@@ -2,8 +2,8 @@ import json
 import math
 from pathlib import Path
 
-from didcam import place, search_vectors
-from didcam.cells import tcam_bit, tcam_compare, tcam_store
+from didcam import place, ratio_vectors, search_vectors, standby_vectors, truth_vectors, wake_vectors
+from didcam.cells import tcam_bit, tcam_compare, tcam_ctrl, tcam_store
 from didcam.periphery import CELLS
 from didcam.schematic import SizeError
 
@@ -113,7 +113,15 @@ def write(placement_path, folder, row_as=None, leaves=False, say=lambda text: No
     for name, text in texts.items():
         written.append(folder / f"{name}.spice")
         written[-1].write_text(text)
-    written += search_vectors.write(spec["name"], spec["words"], spec["bits"], Path(placement_path).parent)
+    beside = Path(placement_path).parent
+    written += search_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
+    written += ratio_vectors.write(spec["name"], spec["words"], spec["bits"], beside, row_as or row["name"])
+    written += standby_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
+    written += truth_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
+    if spec["words"] >= wake_vectors.SAMPLE_WORDS:
+        k = report["schemes"][report["built_scheme"]]["sizes"]["k"]
+        wake_up = tables[tcam_ctrl.NAME][1]["wake_up_ns"]
+        written += wake_vectors.write(spec["name"], spec["words"], spec["bits"], beside, wake_up, k)
     for path in written:
         say(f"wrote {path}")
     return written

@@ -28,6 +28,13 @@ RHIGH_HEAD_OHM = -320.0
 DECAP_W = 10.0
 DECAP_L = 10.0
 
+# WAKE-UP: after EN rises, VREF falls from VDD to k VDD through the divider onto its decoupling. The
+# stated time lets it settle within WAKE_SETTLE of k VDD at the highest supply, with the divider at the
+# kit's res_wcs sheet resistance of rhigh (1700 against 1360 ohm/sq typical).
+WAKE_SETTLE = 5e-3  # V
+RHIGH_WORST = 1700.0 / 1360.0
+WAKE_GRID = 10.0  # ns
+
 
 class PeripheryError(ValueError):
     pass
@@ -70,6 +77,19 @@ def divider_lengths(k, total):
     """rhigh lengths (um) of the top and bottom legs for VREF = k VDD from total ohms end to end."""
     top, bottom = (1 - k) * total, k * total
     return tuple(round((ohms - RHIGH_HEAD_OHM) / RHIGH_OHM_PER_UM, 2) for ohms in (top, bottom))
+
+
+def divider_resistance(top_l, bottom_l):
+    """Source resistance of VREF (ohm), the two legs in parallel at res_typ."""
+    top, bottom = (RHIGH_OHM_PER_UM * length + RHIGH_HEAD_OHM for length in (top_l, bottom_l))
+    return top * bottom / (top + bottom)
+
+
+def wake_up_ns(spec, k, top_l, bottom_l, decoupling):
+    """Time from EN rising until the first search may start (ns)."""
+    tau = RHIGH_WORST * divider_resistance(top_l, bottom_l) * decoupling
+    steps = math.log((1 - k) * spec.vdd.max / WAKE_SETTLE)
+    return math.ceil(tau * steps * 1e9 / WAKE_GRID - 1e-9) * WAKE_GRID
 
 
 def loads(spec, devices, sizes, figures, comparator):
@@ -135,6 +155,8 @@ def cell_sizes(spec, devices, sizes, figures, comparator):
     unit = float(devices.cgg(NMOS, condition, 1.0, 1.0, sizes.k * condition.vdd, 0.0)) * DECAP_W * DECAP_L
     control["decap_w"], control["decap_l"] = DECAP_W, DECAP_L
     control["decap_count"] = math.ceil(sizer.C_DECOUPLING / unit - 1e-9)
+    control["wake_up_ns"] = wake_up_ns(spec, sizes.k, control["divider_top_l"], control["divider_bottom_l"],
+                                       control["decap_count"] * unit)
     params[tcam_ctrl.NAME] = control
     return params, found
 

@@ -109,8 +109,20 @@ def include(found, spec_name):
     lines += ["vwe we 0 0"] + [f"vwsel{word} wsel{word} 0 0" for word in range(words)]
     lines += [f"vdin{line}_{bit} din{line}_{bit} 0 0" for line in (1, 2) for bit in range(bits)]
 
-    # STORED CONTENTS, MID NODES AND OUTPUTS
-    lines += ["", "* STORED CONTENTS"]
+    lines += contents(found)
+
+    # PROBES
+    probes = ["clk", "xdut.sae", "xdut.vref", "xdut.sl1_0", "xdut.slb2_0", f"xdut.sl1_{bits - 1}", f"xdut.slb2_{bits - 1}"]
+    for word in range(words):
+        probes += [f"xdut.ml{word}", f"match{word}", f"xdut.xsa{word}.oml", f"xdut.xsa{word}.oref"]
+    lines += ["", "* PROBES"] + saves(probes)
+    return "\n".join(lines) + "\n"
+
+
+def contents(found):
+    """.ic lines of the stored words, the mid nodes left at 0 V and the outputs."""
+    bits = found["bits"]
+    lines = ["", "* STORED CONTENTS"]
     for word, value in enumerate(found["stored"]):
         nodes = []
         for bit, code in enumerate(value):
@@ -123,15 +135,14 @@ def include(found, spec_name):
     for word in found["mids_at_zero"]:
         lines += _ic([f"v(xdut.xrow{word}.xbit{bit}.xcompare.{mid})=0" for bit in range(bits) for mid in ("mida", "midb")])
     lines += ["", "* EVERY OUTPUT HIGH, AS AFTER A MATCH"]
-    lines += _ic([f"v(match{word})={_level(1)}" for word in range(words)] + [f"v(xdut.xsa{word}.matchb)=0" for word in range(words)])
+    words = range(found["words"])
+    lines += _ic([f"v(match{word})={_level(1)}" for word in words] + [f"v(xdut.xsa{word}.matchb)=0" for word in words])
+    return lines
 
-    # PROBES
-    lines += ["", "* PROBES"]
-    probes = ["clk", "xdut.sae", "xdut.vref", "xdut.sl1_0", "xdut.slb2_0", f"xdut.sl1_{bits - 1}", f"xdut.slb2_{bits - 1}"]
-    for word in range(words):
-        probes += [f"xdut.ml{word}", f"match{word}", f"xdut.xsa{word}.oml", f"xdut.xsa{word}.oref"]
-    lines += [".save " + " ".join(f"v({probe})" for probe in probes[start:start + 8]) for start in range(0, len(probes), 8)]
-    return "\n".join(lines) + "\n"
+
+def saves(probes, per_line=8):
+    return [".save " + " ".join(f"v({probe})" for probe in probes[start:start + per_line])
+            for start in range(0, len(probes), per_line)]
 
 
 def _level(bit):

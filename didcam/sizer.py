@@ -96,6 +96,11 @@ class Condition:
         return f"{self.process}_{self.temp:g}C_{self.vdd:.2f}V"
 
 
+# The periphery's gate delays above and the comparator's fitted delay hold at this condition, and
+# are scaled to the others with Devices.gate_scale.
+GATE_REFERENCE = Condition("tt", 27.0, 1.2)
+
+
 def conditions(spec):
     """Typical at nominal, and every other process at both temperature ends and both supplies."""
     found = [Condition("tt", 27.0, spec.vdd.nom)]
@@ -198,6 +203,14 @@ class Devices:
         if np.any(difference[-1] > 0):
             raise SizingError(f"stack mid node above {self.max_vsb} V at {condition.name}, outside the lookup")
         return crossing(difference, bottom)
+
+    def gate_scale(self, condition):
+        """Delay of a logic gate at condition over its delay at tt, 27 C and 1.2 V: VDD over the summed
+        on currents of a unit nMOS and pMOS."""
+        def unit_delay(at):
+            return at.vdd / (self.current(NMOS, at, 1.0, L_STACK, at.vdd, at.vdd)
+                             + self.current(PMOS, at, 1.0, L_STACK, at.vdd, at.vdd))
+        return unit_delay(condition) / unit_delay(GATE_REFERENCE)
 
     def stack_curve(self, condition, w_top, w_bottom):
         """Current of one conducting stack against its ML voltage, from 50 mV to VDD."""
@@ -371,13 +384,16 @@ def evaluate(devices, comparator, spec, condition, sizes):
     ratio = (i_on + (bits - 1) * i_leak) / (bits * i_leak)
 
     # TIMING
-    t_sense = comparator.delay(sizes.w_pair, sizes.l_pair)
-    delay = T_SEARCH_LINE + c_ml * swing / i_discharge + T_MARGIN + t_sense
+    scale = devices.gate_scale(condition)
+    t_sense = comparator.delay(sizes.w_pair, sizes.l_pair) * scale
+    t_margin = T_MARGIN * scale
+    t_search_line = T_SEARCH_LINE * scale
+    delay = t_search_line + c_ml * swing / i_discharge + t_margin + t_sense
     precharge_time = c_ml * 0.95 * vdd / devices.mean_pull_up(condition, sizes.w_precharge, L_PRECHARGE)
 
     # SENSE MARGINS
     offset = comparator.offset_3sigma(sizes.w_pair, sizes.l_pair, words, C_DECOUPLING)
-    mismatch_margin = min(i_discharge * T_MARGIN / c_ml, sizes.k * vdd)
+    mismatch_margin = min(i_discharge * t_margin / c_ml, sizes.k * vdd)
     vth = devices.get(("vth",), NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0)["vth"]
     share = c_mid * max(vdd - vth, 0.0)
     coupling = (devices.cgd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd) + C_SL_ML_WIRE) * vdd
@@ -392,7 +408,7 @@ def evaluate(devices, comparator, spec, condition, sizes):
     c_foot = bits * 2 * devices.cdd(NMOS, condition, sizes.w_data, L_STACK, 0.0, 0.0) + bits * C_METAL1 * FOOT_METAL1_UM
 
     # ENERGY PER SCHEME
-    race_time = max(DELAY_TARGET - T_SEARCH_LINE - T_MARGIN - t_sense, 1e-12)
+    race_time = max(DELAY_TARGET - t_search_line - t_margin - t_sense, 1e-12)
     inputs = energy.EnergyInputs(
         words=words, bits=bits, vdd=vdd, period=spec.search_period_ns * 1e-9, c_ml=c_ml, c_sl=c_sl,
         c_foot=c_foot, c_foot_switch=C_FOOT_SWITCH, e_decision=comparator.energy(sizes.w_pair, sizes.l_pair, vdd),

@@ -128,7 +128,10 @@ def test_netlist_of_the_placement(placed, tmp_path):
     spec, found, path = placed
     written = netlist.write(path, tmp_path / "out", row_as="tcam_row8", leaves=True)
     names = {item.name for item in written}
-    assert {"tcam_8x8.spice", "tcam_row8.spice", "ml_sense.spice", "tcam_ctrl.spice", "search.inc", "search.json"} <= names
+    assert {"tcam_8x8.spice", "tcam_row8.spice", "ml_sense.spice", "tcam_ctrl.spice", "search.inc", "search.json",
+            "ratio.inc"} <= names
+    assert "wake.inc" not in names  # eight words are too few for the wake-up plan
+    assert " tcam_row8\n" in (path.parent / "ratio.inc").read_text()
     text = (tmp_path / "out" / "tcam_8x8.spice").read_text()
     defined = re.findall(r"(?m)^\.subckt (\S+)", text)
     assert len(defined) == len(set(defined))

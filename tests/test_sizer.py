@@ -339,9 +339,21 @@ def test_ratio_and_delay_of_the_sizer_follow_the_calculation(devices):
     result = sizer.evaluate(devices, model, spec(), condition, sizes)
     assert result.ratio == pytest.approx((result.i_on + 15 * result.i_leak) / (16 * result.i_leak), rel=1e-9)
     ml_fall = result.c_ml * 0.2 * 1.08 / result.i_discharge
-    assert result.delay == pytest.approx(50e-12 + ml_fall + 150e-12 + model.delay(1.0, 0.26), rel=1e-9)
+    scale = devices.gate_scale(condition)
+    assert result.delay == pytest.approx((50e-12 + 150e-12 + model.delay(1.0, 0.26)) * scale + ml_fall, rel=1e-9)
     # about 24 fF falling 216 mV at about 30 uA takes about 0.17 ns
     assert 0.10e-9 < ml_fall < 0.25e-9
+
+
+@pytest.mark.lut
+@pytest.mark.parametrize("process, temp, vdd, expected", [("ss", 125.0, 1.08, 1.629), ("ff", 125.0, 1.32, 0.761),
+                                                          ("tt", 27.0, 1.2, 1.0)])
+def test_gate_scale_against_the_device_currents(devices, process, temp, vdd, expected):
+    """VDD / (I_n + I_p) over its value at tt, 27 C, 1.2 V, from the on currents per um at L = 0.13 um
+    quoted for the kit: nMOS 400, 217 and 552 uA, pMOS 121 and 332 uA at tt, ss 1.08 V 125 C and
+    ff 1.32 V 125 C, and the pMOS at tt, 211 uA, read once from the lookup. At ss 125 C
+    (1.08 / 338) / (1.2 / 611) = 1.627; at ff 125 C (1.32 / 884) / (1.2 / 611) = 0.760."""
+    assert devices.gate_scale(sizer.Condition(process, temp, vdd)) == pytest.approx(expected, rel=0.01)
 
 
 @pytest.mark.lut

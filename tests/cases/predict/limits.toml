@@ -1,0 +1,18 @@
+# CORNERS
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.32
+temp = 125
