@@ -35,7 +35,6 @@ build/%/sizing.json: specs/%.toml $(LUT_TABLES) $(SIZER_SOURCES) $(CELL_SOURCES)
 	$(DIDCAM) size $<
 
 # PLACEMENT AND NETLISTS OF THE COMPILED SIZES
-# tcam_16x16 also gives the row cell tcam_row16 and every periphery cell alone, for sign-off.
 COMPILED := tcam_8x8 tcam_16x16 tcam_32x8
 NETLISTS := $(patsubst %,build/schematic/%.spice,$(COMPILED))
 PERIPHERY := ml_precharge ml_sense sl_driver dl_driver wl_driver tcam_ctrl
@@ -47,13 +46,18 @@ build/%/placement.json: build/%/sizing.json didcam/place.py $(CELL_SOURCES)
 
 STIMULUS := $(wildcard didcam/*_vectors.py)
 
+# Each array also gives its row cell alone (tcam_row8_8x8), and tcam_16x16 gives tcam_row16 and every
+# periphery cell alone, for sign-off.
+row_of = $(if $(filter tcam_16x16,$1),tcam_row16,tcam_row$(lastword $(subst x, ,$1))_$(subst tcam_,,$1))
+
 build/schematic/%.spice: build/%/placement.json didcam/netlist.py $(STIMULUS)
-	$(DIDCAM) netlist $< $(if $(filter tcam_16x16,$*),--row tcam_row16 --leaves)
+	$(DIDCAM) netlist $< --row $(call row_of,$*) $(if $(filter tcam_16x16,$*),--leaves)
 
 # SIZE CHECK: every device of every generated netlist against its sizing report
 check-sizes: $(NETLISTS)
 	set -e; for name in $(COMPILED); do $(DIDCAM) check-sizes build/schematic/$$name.spice build/$$name/sizing.json; done
 	set -e; for name in tcam_row16 $(PERIPHERY); do $(DIDCAM) check-sizes build/schematic/$$name.spice build/tcam_16x16/sizing.json; done
+	set -e; for name in 8x8 32x8; do $(DIDCAM) check-sizes build/schematic/tcam_row8_$$name.spice build/tcam_$$name/sizing.json; done
 
 # KIT'S SRAM BIT CELL, THE LEAKAGE BENCH'S PEER, READ FROM THE KIT IN PLACE
 PEER_NETLIST := build/peer/sram_bitcell.spice

@@ -1,4 +1,4 @@
-tcam_8x8 current ratio on its 8-bit row, ML held at VDD, one-bit mismatch in bit 0 against the all-match row
+tcam_row8_8x8 current ratio, ML held at VDD, one-bit mismatch in bit 0 against the all-match row
 .csparam vdd={vdd}
 
 vsupply vdd 0 {vdd}

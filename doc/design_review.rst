@@ -16,10 +16,11 @@ The parts built so far are the leaf cells ``tcam_store``, ``tcam_compare``,
 ``tcam_bit`` and ``tcam_bit_2x2``, drawn and taken through DRC, LVS and
 extraction by ``signoff run``, the butterfly and droop benches, the schematics of
 every periphery cell and of the arrays tcam_8x8, tcam_16x16 and tcam_32x8 from one
-placement each, ``didcam check-sizes``, and the search bench on the schematic of
-tcam_16x16 (doc/periphery.rst). Every other bench, check, planted fault and record
-named below is not built yet, and the last column names the part that will carry
-it.
+placement each, ``didcam check-sizes``, the search bench on the schematic of
+tcam_16x16 (doc/periphery.rst), and the truth, ratio, offset, leakage and wake-up
+benches with the prediction check on the schematics (doc/benches.rst). Every other
+bench, check, planted fault and record named below is not built yet, and the last
+column names the part that will carry it.
 
 First review
 ------------
@@ -191,8 +192,10 @@ Second review
        input inverter that delays the data past the closing edge. The search
        bench changes KEY 0.1 ns after each rising edge and is held by
        ``ternary_search`` (0 misses at tt, ss_hot and ff_hot on the schematic).
-       Not built yet: the truth bench, which writes through the latches with
-       the same timing.
+       The truth bench on tcam_8x8 writes every value through the latches and
+       drivers with WE, WSEL and DIN changing 0.1 ns after each rising edge,
+       held by ``truth_table_8x8`` and ``write_search_pattern`` (0 misses at
+       the three corners on the schematic, doc/benches.rst).
    * - S2
      - Nothing measures the sense margins on the extracted array. The search
        bench prints only misses and delay and runs without mismatch, while
@@ -219,10 +222,13 @@ Second review
      - A wake-up time from EN rising to the first search is stated in the
        datasheet, the Verilog model and the Liberty files. A bench searches
        at exactly that time after a settled standby, at every corner.
-     - Not built yet: ``tcam_ctrl``, the datasheet, Verilog and Liberty
-       views, and a wake-up bench. Note that the sizer now takes 10 pF of
-       decoupling against the comparators' kickback (doc/energy_study.rst),
-       which makes the time constant about 160 ns.
+     - ``tcam_ctrl`` states a wake-up time in the sizing report (1110 ns for
+       tcam_16x16, for 9.9 pF of decoupling behind 20 kOhm, doc/periphery.rst),
+       and the wake-up bench searches at exactly that time after EN rises from
+       a settled standby, held by the rows ``wake_up``, ``wake_up_vref``,
+       ``wake_up_match_margin`` and ``wake_up_miss_margin`` at tt, ss_hot and
+       ff_hot on the schematic. Not built yet: the datasheet, Verilog and
+       Liberty views that will carry the time.
    * - S4
      - Key code (1,0) raises both SL1 and SLB2. On a word stored all X whose
        mid nodes were left at 0 V by earlier writes of all 0 and all 1, both
@@ -273,8 +279,13 @@ Review of the part 2 plan
      - didcam/search_measure.py, rows ``sense_margin_match``,
        ``sense_margin_miss`` and ``sense_margin_key10``. A kick of 190 mV was
        measured on 25 fF with the 2 x 0.26 um pair, which is one reason the
-       sizer keeps 1.0 x 0.13 um. The wake-up half of T1 belongs to the
-       wake-up bench, not built yet.
+       sizer keeps 1.0 x 0.13 um. For the wake-up, benches/wake.sp prints
+       VREF - k VDD and both margins of its one search, held to the same
+       75 mV by ``wake_up_match_margin`` and ``wake_up_miss_margin``. Those
+       margins are wide at wake-up (165 mV at least on the schematic), so a
+       search at a third of the stated time still passed them at tt with
+       VREF 51 mV high. The row ``wake_up_vref`` therefore also holds VREF to
+       at most 10 mV above k VDD at the search, which that run fails.
    * - T2
      - The bench plan came to about 280 core-minutes against a budget of 100,
        from a 2 ps print step.

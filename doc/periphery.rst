@@ -108,6 +108,23 @@ ratio to ngspice within 0.5 % at k = 0.70, 0.72 and 0.80. The decoupling is eigh
 through the divider's 20 kOhm there, and the search bench reads VREF at 0.713 to 0.719 VDD over the
 three CI corners.
 
+While EN is low the switch is open and VREF sits at VDD. After EN rises the first search must wait
+for the wake-up time that tcam_ctrl states in the sizing report (parameter ``wake_up_ns``), the time
+for VREF to settle within 5 mV of k VDD at 1.32 V with the divider at its res_wcs resistance. CLK may
+stay in precharge until then. The datasheet, the Verilog model and the Liberty files will carry it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - wake-up time
+   * - tcam_8x8, tcam_32x8
+     - 1170 ns
+   * - tcam_16x16
+     - 1110 ns
+
+The wake-up bench (doc/benches.rst) searches at exactly that time from a settled standby.
+
 Placement and netlist
 ---------------------
 
@@ -237,6 +254,6 @@ Still open
 ----------
 
 - The layouts of every periphery cell, the tiler and the extracted array.
-- The truth, ratio, offset, leakage, wake-up and energy benches, and the wake-up time of tcam_ctrl.
+- The energy bench (the truth, ratio, leakage and wake-up benches are in doc/benches.rst).
 - The key (1,0) margin at ff_hot, 64 mV against 75, and the comparator's offset, 48.3 mV against 45
   at 3 sigma on the schematic (signoff/pending).

@@ -29,8 +29,10 @@ Equations
   and its source at 0 V. This is an upper bound, because the mid node of the real stack rises
   (to 0.9 V at ss, 125 C), and it keeps the stack inside the lookup's body-bias range.
 - ``ratio = (I_ON + (n - 1) I_L) / (n I_L)`` with n = B.
-- ``delay = t_SL + C_ML (1 - k) VDD / (I_ON - I_keeper) + t_margin + t_SA``, with the keeper at
-  full gate drive and (1 - k) VDD across it.
+- ``delay = (t_SL + t_margin + t_SA) g + C_ML (1 - k) VDD / (I_ON - I_keeper)``, with the keeper at
+  full gate drive and (1 - k) VDD across it. The gate delays are figures at tt, 27 C and 1.2 V, and
+  ``g`` scales them to each condition: VDD over the summed on currents of a 1 um nMOS and pMOS at
+  L = 0.13 um, against the same at tt (1.63 at ss, 125 C, 1.08 V and 0.76 at ff, 125 C, 1.32 V).
 - Mismatch-side margin: the distance a one-bit-mismatch ML falls below VREF in the margin delay
   after the replica crosses, ``I t_margin / C_ML``. In the foot-sharing scheme it is also limited
   by the level where a missing ML stops, and in the current race by the level where one stack
@@ -103,6 +105,17 @@ The periphery is not drawn yet. Its search-line delay (50 ps), margin delay (150
 (2.8 fF per row), clock nets (80 fF), divider (100 kOhm) and foot switch (0.5 fF) are taken from the
 first-cut budget and listed in every report as assumed.
 
+The gate delays were first held constant over the corners, and the prediction check
+(doc/benches.rst) found the delay at ff_hot 1.67 times the schematic's for tcam_16x16 and 1.51 to
+1.62 times for the 8-bit arrays. On the schematic of tcam_16x16 the part from the word's ML crossing
+VREF to SAE takes 174, 282 and 141 ps at tt, ss_hot and ff_hot, and SAE to MATCH 251, 437 and
+184 ps (search bench waveforms of the run of ``.ci/run`` at commit 982c01e), so both scale by 1.62
+to 1.74 at ss_hot and 0.73 to 0.81 at ff_hot, close to ``g``. With ``g`` every prediction lies within
+1.37 times the schematic's. The prediction for tcam_16x16 at ss, 125 C, 1.08 V is now 1.13 ns,
+above the 1.0 ns limit, because its ML term carries the wiring (about 10 fF of the 24.7 fF) that the
+schematic lacks. The sizes do not change, since no design on the grid meets the limit there, and
+the miss is listed in signoff/pending until the extracted array is measured.
+
 Checks
 ------
 
@@ -136,6 +149,10 @@ simulation. The figures below are from those tests and from single runs of the f
      - 4.42 nA
      - 4.26 nA
      - ngspice, stored 0 and key 0
+   * - gate-delay scale ``g``, ss and ff at 125 C
+     - 1.629, 0.761
+     - 1.627, 0.760
+     - the kit's on currents per um quoted in the architecture, pMOS at tt from the lookup
    * - hold SNM, drawn latch, 1.08 V
      - 448.0, 440.1, 389.2 mV
      - 449.0, 442.1, 389.9 mV

@@ -1,0 +1,170 @@
+Benches of the arrays and the prediction check
+==============================================
+
+Every bench here is a plain ngspice deck in benches/, run by ``signoff run signoff/tcam.toml`` at
+tt, ss_hot and ff_hot on the schematics until the arrays are tiled. The per-size stimulus is
+written by ``didcam netlist`` beside the placement (build/NAME/*.inc and *.json), and each deck
+prints its figures as ``name = value``, with ``core_s`` from ngspice's own count of its thread's
+seconds. The search bench itself is described in doc/periphery.rst.
+
+Truth bench
+-----------
+
+benches/truth.sp writes every stored value of tcam_8x8 through ``dl_driver`` and ``wl_driver``
+and then searches, 48 cycles of 2 ns. WE, WSEL, DIN and KEY change 0.1 ns after each rising CLK
+edge. Every cell starts (by ``.ic``) at the complement of its first value, (1,0) under an X, so
+every first write must flip both latches of the cell.
+
+- Nine cases (``misses``, row ``truth_table_8x8``): the words and keys of the search plan without
+  its key (1,0). Words 0 to 2 hold 0, 1 and X in bit 0, words 3 to 5 the same in bit 7, and keys X,
+  0 and 1 are searched in both bits.
+- Patterns (``pattern_misses``, row ``write_search_pattern``): all 0, all 1, all X and the
+  checkerboard, each written into all eight words and searched. After a uniform pattern one key is
+  searched, the one that tells apart the most failed writes of a word or of a single cell
+  (``truth_vectors.telling_key``). The checkerboard is searched with the patterns of words 0 and 1.
+
+Every MATCH of every search is compared with the equation. Writes go to the words in turn, so the
+DIN of each write reaches the data latches as the word line of the previous write falls. In
+scratch runs that probed the storage nodes, every cell held its written value at the end of each
+cycle at the three corners. The new data crossed VDD/2 17.8 ps (ff_hot) to 41.7 ps (ss_hot) after
+the old word line did, and moved a just-written node by 12.7 mV at most.
+
+Note that a cell left at X by a failed write matches every key, so only a search that should miss
+in exactly that bit can show it. The pattern keys cover a failed write of a whole word and most
+single cells, not every one.
+
+Current ratio
+-------------
+
+benches/ratio.sp holds the ML of two ``tcam_row16`` rows at VDD in an operating point. Every bit
+of both rows stores 0 with key 0, which leaves one device off in each stack. In an ngspice run of
+each matched state of the row at ff_hot, 1.32 V, this was the leakiest: 4.26 nA per cell, against
+4.09 nA for X with key (1,0), 2.90 nA for 0 with key X and 1.38 nA for X with key X (1 with key 1
+gives the same as 0 with key 0). The first row has key 1 in bit 0, so one stack conducts. With
+I_L the all-match row's current over n = 16 and I_ON the first row's current less (n - 1) I_L, the
+deck prints ``current_ratio = (I_ON + (n - 1) I_L) / (n I_L)``, ``i_on_ua`` and ``i_leak_na``.
+benches/ratio_8x8.sp and ratio_32x8.sp do the same on the 8-bit rows of those arrays with n = 8.
+
+Offset
+------
+
+benches/offset.sp finds the signed trip point of ML - VREF by bisection on ``ml_sense`` with 15
+companion comparators kicking back onto VREF through the divider's resistance and decoupling.
+signoff runs it with 40 fixed-seed mismatch samples at tt for ``sense_offset`` (3 sigma about the
+mean) and ``sense_offset_worst`` (every sample). ``make mc-full`` runs the same deck with 1000
+samples outside CI and writes its summary to doc/offset_mc.rst.
+
+The planted fault ``sense_pair`` (tests/faults/sense_pair.patch) gives the first ML-side finger of
+the input pair the minimum 0.15 x 0.13 um in a copy. Without mismatch it moves the trip point from
+-1.1 mV to +16.1 mV at tt in a scratch run, and the fault entry expects
+``sense_offset_worst/schematic`` to fail.
+
+Standby leakage
+---------------
+
+benches/leakage.sp holds tcam_16x16 in standby (EN, CLK and every input low, so the VREF divider
+and the clocks are off) with the search plan's words stored, and the kit's SRAM bit cell beside it
+at the same corner, both at 125 C. The SRAM cell is read in place from the kit's CDL netlist by
+``python -m didcam.peer_netlist`` into build/peer/, with its bit lines held at VDD as in a
+precharged array. The latches are set by ``.ic`` and released by a 2 ns transient, because the
+array's operating point ends in gmin stepping, which drops nodesets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 125 C
+     - ff_hot, 125 C
+   * - per_bit_pa (tcam_16x16)
+     - 7000
+     - 44766
+   * - sram_pa (kit's bit cell)
+     - 1000
+     - 7028
+   * - ratio_to_sram (stretch row at most 2.0)
+     - 7.00
+     - 6.37
+
+A split by supply pin in a scratch copy of the netlist gives the VREF decoupling's gate leakage
+as about 30 % of the total (2235 and 12064 pA per bit), the bit rows 20 and 28 %, and the drivers,
+comparators and precharge the rest. The bit cells alone are 2.0 and 2.4 times the SRAM cell,
+which has half their devices. Two levers are left for later: letting VREF fall to VSS in standby,
+which takes the decoupling out of inversion at the price of a longer wake-up, and high-threshold
+or stacked drivers.
+
+The SRAM figure was compared with the off currents of its three off devices (6.51 nA at ff_hot
+against 7.03 nA simulated, the narrow pMOS leaks more per um), and the TCAM figure with the sum of
+single tcam_bit and periphery cells at their standby bias, within 0.1 % (tests/test_peer_netlist.py).
+
+Wake-up
+-------
+
+When EN rises, VREF falls from VDD to k VDD through the divider's source resistance onto its
+decoupling. ``tcam_ctrl`` states the wake-up time in the sizing report (``leaf_cells``, parameter
+``wake_up_ns``): the time for VREF to come within 5 mV of k VDD at the highest supply, with the
+divider at the kit's res_wcs sheet resistance (1700 against 1360 ohm/sq). For tcam_16x16 the
+divider's 28.0 and 72.0 kOhm give 20.2 kOhm, on 9.9 pF a time constant of 200 ns at res_typ and
+250 ns at res_wcs, and 4.3 time constants come to 1110 ns.
+
+benches/wake.sp starts from the operating point with EN low, raises EN at 1 ns and keeps CLK low
+until the stated time, when one search is made. Its key holds 0 in bit 0, 1 in bit 15 and X in bit
+8, and words that store 0, 1 and X in one of those bits give the nine (stored, key) pairs in that
+one search. One word matches the rest of the key with its mid nodes at 0 V. The step may grow to
+2 ns while the array is quiet, and a source with a corner every 20 ps keeps the search as finely
+stepped as the search bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - row
+   * - misses
+     - 0
+     - 0
+     - 0
+     - wake_up, at most 0
+   * - VREF - k VDD (mV)
+     - -2.0
+     - -0.7
+     - -9.5
+     - wake_up_vref, at most 10 above
+   * - match margin (mV)
+     - 175
+     - 165
+     - 168
+     - wake_up_match_margin, at least 75
+   * - miss margin (mV)
+     - 547
+     - 485
+     - 507
+     - wake_up_miss_margin, at least 75
+
+The margins at wake-up are wider than those of the search bench, because every ML starts from a
+full precharge. A search at a third of the stated time (370 ns) at tt still read every word right
+with a 123 mV match margin, and VREF was 51 mV above k VDD, so the row ``wake_up_vref`` is the one
+that fails a wake-up time that is too short. The negative errors at the stated time are the
+divider's own, mostly the decoupling's gate leakage through its source resistance.
+
+Other compiled sizes
+--------------------
+
+The search deck runs on tcam_8x8 and tcam_32x8 as well (benches/search_8x8.sp, search_32x8.sp),
+and the ratio deck on their 8-bit rows. Project rows hold them to the same limits as tcam_16x16:
+no misses, a delay of at most 1.0 ns, 75 mV of each sense margin and a current ratio of at least
+100 at ff_hot.
+
+Prediction check
+----------------
+
+``make predict`` (``python -m didcam.predict``) runs after the sign-off in CI and reads its
+values (build/signoff/tcam/spec/values.csv), the sizing reports of the three compiled sizes and the
+corners of signoff/tcam.limits.toml. It holds the predicted delay at tt, ss_hot and ff_hot and the
+predicted current ratio at ff_hot, 1.08 and 1.32 V, to the simulated ones: a prediction 1.5 times
+the simulated figure or more, either way, fails, and so does a worst corner of the sizer whose
+simulated figure lies more than 5 % from the simulated worst. It takes the extracted value of a row
+where there is one and the schematic's otherwise. A failing comparison passes only where
+signoff/pending lists its key (``didcam:predict:SIZE:FIGURE:WHERE``), and a listed key under
+which nothing fails is itself a failure.
