@@ -1,17 +1,14 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from didcam.search_measure import SearchError, elapsed  # noqa: E402
+from didcam.search_measure import SearchError, elapsed, signoff_run  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SearchError("SIGNOFF_DIR is not set")
-    print(f"core_s = {elapsed(Path(folder) / 'run.log'):.1f}")
+    folder, _ = signoff_run()
+    print(f"core_s = {elapsed(folder / 'run.log'):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,29 +1,21 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from didcam.search_measure import SearchError, elapsed, load_plan, measure, read_waveforms  # noqa: E402
+from didcam.search_measure import SearchError, elapsed, load_plan, measure, read_waveforms, signoff_run  # noqa: E402
 
 
 def main(argv):
     if len(argv) != 1:
         raise SearchError("usage: search_post.py PLAN (the search.json that didcam compile wrote)")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SearchError("SIGNOFF_DIR is not set")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    try:
-        vdd = float(vdd)
-    except (TypeError, ValueError):
-        raise SearchError(f"SIGNOFF_VDD is not a number: {vdd!r}") from None
+    folder, vdd = signoff_run()
 
-    figures = measure(load_plan(argv[0]), read_waveforms(Path(folder) / "search.txt"), vdd)
+    figures = measure(load_plan(argv[0]), read_waveforms(folder / "search.txt"), vdd)
     for name in ("misses", "delay_ns", "match_margin_mv", "miss_margin_mv", "key10_misses", "key10_margin_mv",
                  "vref_ratio"):
         print(f"{name} = {figures[name]:.6g}")
-    print(f"core_s = {elapsed(Path(folder) / 'run.log'):.1f}")
+    print(f"core_s = {elapsed(folder / 'run.log'):.1f}")
     word, search = figures["slowest"][0]
     print(f"search_post: slowest one-bit mismatch in bit 0 is word {word} in search {search}", file=sys.stderr)
 

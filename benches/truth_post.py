@@ -1,29 +1,21 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from didcam.search_measure import SearchError, elapsed, read_waveforms  # noqa: E402
+from didcam.search_measure import SearchError, elapsed, read_waveforms, signoff_run  # noqa: E402
 from didcam.truth_measure import load_plan, measure  # noqa: E402
 
 
 def main(argv):
     if len(argv) != 1:
         raise SearchError("usage: truth_post.py PLAN (the truth.json that didcam compile wrote)")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SearchError("SIGNOFF_DIR is not set")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    try:
-        vdd = float(vdd)
-    except (TypeError, ValueError):
-        raise SearchError(f"SIGNOFF_VDD is not a number: {vdd!r}") from None
+    folder, vdd = signoff_run()
 
-    figures = measure(load_plan(argv[0]), read_waveforms(Path(folder) / "truth.txt"), vdd)
+    figures = measure(load_plan(argv[0]), read_waveforms(folder / "truth.txt"), vdd)
     print(f"misses = {figures['misses']}")
     print(f"pattern_misses = {figures['pattern_misses']}")
-    print(f"core_s = {elapsed(Path(folder) / 'run.log'):.1f}")
+    print(f"core_s = {elapsed(folder / 'run.log'):.1f}")
     for wrong in figures["wrong"][:8]:
         print(f"truth_post: cycle {wrong['cycle']} ({wrong['phase']}), word {wrong['word']} holding {wrong['stored']}, "
               f"key {wrong['key']}: MATCH at {wrong['level']:.2f} VDD", file=sys.stderr)

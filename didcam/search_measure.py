@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 from pathlib import Path
 
@@ -189,6 +190,19 @@ def measure(plan, waves, vdd):
         "slowest": [list(key) for key in (max(delays, key=delays.get), min(match_margins, key=match_margins.get),
                                           min(miss_margins, key=miss_margins.get))],
     }
+
+
+def signoff_run():
+    """Folder and supply of the signoff run that called a post script."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SearchError("SIGNOFF_DIR is not set")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    try:
+        vdd = float(vdd)
+    except (TypeError, ValueError):
+        raise SearchError(f"SIGNOFF_VDD is not a number: {vdd!r}") from None
+    return Path(folder), vdd
 
 
 def elapsed(log):

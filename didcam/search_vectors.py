@@ -122,8 +122,17 @@ def include(found, spec_name):
 def contents(found):
     """.ic lines of the stored words, the mid nodes left at 0 V and the outputs."""
     bits = found["bits"]
-    lines = ["", "* STORED CONTENTS"]
-    for word, value in enumerate(found["stored"]):
+    lines = ["", "* STORED CONTENTS"] + storage(found["stored"])
+    lines += ["", "* MID NODES LEFT AT 0 V BY EARLIER WRITES AND MISSES"]
+    for word in found["mids_at_zero"]:
+        lines += _ic([f"v(xdut.xrow{word}.xbit{bit}.xcompare.{mid})=0" for bit in range(bits) for mid in ("mida", "midb")])
+    return lines + outputs_high(found["words"])
+
+
+def storage(stored):
+    """.ic lines of both latches of every cell."""
+    lines = []
+    for word, value in enumerate(stored):
         nodes = []
         for bit, code in enumerate(value):
             o1, o2 = CODES[code]
@@ -131,13 +140,13 @@ def contents(found):
             nodes += [f"v({cell}.o1)={_level(o1)}", f"v({cell}.o1b)={_level(1 - o1)}",
                       f"v({cell}.o2)={_level(o2)}", f"v({cell}.o2b)={_level(1 - o2)}"]
         lines += _ic(nodes)
-    lines += ["", "* MID NODES LEFT AT 0 V BY EARLIER WRITES AND MISSES"]
-    for word in found["mids_at_zero"]:
-        lines += _ic([f"v(xdut.xrow{word}.xbit{bit}.xcompare.{mid})=0" for bit in range(bits) for mid in ("mida", "midb")])
-    lines += ["", "* EVERY OUTPUT HIGH, AS AFTER A MATCH"]
-    words = range(found["words"])
-    lines += _ic([f"v(match{word})={_level(1)}" for word in words] + [f"v(xdut.xsa{word}.matchb)=0" for word in words])
     return lines
+
+
+def outputs_high(words):
+    lines = ["", "* EVERY OUTPUT HIGH, AS AFTER A MATCH"]
+    return lines + _ic([f"v(match{word})={_level(1)}" for word in range(words)]
+                       + [f"v(xdut.xsa{word}.matchb)=0" for word in range(words)])
 
 
 def saves(probes, per_line=8):
@@ -153,13 +162,18 @@ def _ic(nodes, per_line=6):
     return [".ic " + " ".join(nodes[start:start + per_line]) for start in range(0, len(nodes), per_line)]
 
 
-def write(spec_name, words, bits, folder):
-    found = plan(words, bits)
+def save(found, spec_name, folder, stem, text):
+    """stem.inc and stem.json of one bench into folder."""
     found["spec"] = spec_name
     found["generator"] = "didcam compile"
-    found["end_ns"] = end(found)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "search.inc").write_text(include(found, spec_name))
-    (folder / "search.json").write_text(json.dumps(found, indent=1) + "\n")
-    return folder / "search.inc", folder / "search.json"
+    (folder / f"{stem}.inc").write_text(text)
+    (folder / f"{stem}.json").write_text(json.dumps(found, indent=1) + "\n")
+    return folder / f"{stem}.inc", folder / f"{stem}.json"
+
+
+def write(spec_name, words, bits, folder):
+    found = plan(words, bits)
+    found["end_ns"] = end(found)
+    return save(found, spec_name, folder, "search", include(found, spec_name))

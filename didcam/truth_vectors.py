@@ -1,6 +1,3 @@
-import json
-from pathlib import Path
-
 from didcam import place, search_vectors
 from didcam.search_vectors import CODES, FIRST_EDGE, INPUT_DELAY, PERIOD, SLEW, matches
 
@@ -104,21 +101,10 @@ def include(found, spec_name):
             source(f"din{line}_{bit}", [CODES[cycle["din"][bit]][line - 1] for cycle in cycles])
 
     # STARTING CONTENTS AND OUTPUTS
-    level = search_vectors._level
     lines += ["", "* STARTING CONTENTS",
               "* Every cell starts at the complement of its first value, (1,0) under an X, so that each first write",
               "* has to flip both latches."]
-    for word, value in enumerate(found["initial"]):
-        nodes = []
-        for bit, code in enumerate(value):
-            o1, o2 = CODES[code]
-            cell = f"xdut.xrow{word}.xbit{bit}"
-            nodes += [f"v({cell}.o1)={level(o1)}", f"v({cell}.o1b)={level(1 - o1)}",
-                      f"v({cell}.o2)={level(o2)}", f"v({cell}.o2b)={level(1 - o2)}"]
-        lines += search_vectors._ic(nodes)
-    lines += ["", "* EVERY OUTPUT HIGH, AS AFTER A MATCH"]
-    outputs = [f"v(match{word})={level(1)}" for word in range(words)]
-    lines += search_vectors._ic(outputs + [f"v(xdut.xsa{word}.matchb)=0" for word in range(words)])
+    lines += search_vectors.storage(found["initial"]) + search_vectors.outputs_high(words)
 
     # PROBES
     probes = [f"match{word}" for word in range(words)]
@@ -129,11 +115,5 @@ def include(found, spec_name):
 
 def write(spec_name, words, bits, folder):
     found = plan(words, bits)
-    found["spec"] = spec_name
-    found["generator"] = "didcam compile"
     found["end_ns"] = end(found)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "truth.inc").write_text(include(found, spec_name))
-    (folder / "truth.json").write_text(json.dumps(found, indent=1) + "\n")
-    return folder / "truth.inc", folder / "truth.json"
+    return search_vectors.save(found, spec_name, folder, "truth", include(found, spec_name))

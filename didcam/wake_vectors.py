@@ -1,6 +1,4 @@
-import json
 import random
-from pathlib import Path
 
 from didcam import place, search_vectors
 from didcam.search_vectors import CODES
@@ -82,10 +80,4 @@ def include(found, spec_name):
 
 def write(spec_name, words, bits, folder, wake_up_ns, k):
     found = plan(words, bits, wake_up_ns, k)
-    found["spec"] = spec_name
-    found["generator"] = "didcam compile"
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "wake.inc").write_text(include(found, spec_name))
-    (folder / "wake.json").write_text(json.dumps(found, indent=1) + "\n")
-    return [folder / "wake.inc", folder / "wake.json"]
+    return list(search_vectors.save(found, spec_name, folder, "wake", include(found, spec_name)))
