@@ -84,8 +84,10 @@ predict:
 # OFFSET WITH 1000 SAMPLES, OUTSIDE CI
 MC_RUNS := build/signoff/mc-full
 
+# signoff sim exits 1 when a row is missed, as the 1000 samples are expected to show. The summary
+# fails where the run of any sample is missing or holds no figure.
 mc-full: cells netlists
-	$(SIGNOFF) sim signoff/tcam.toml offset --schematic --samples 1000 --out $(MC_RUNS)
+	$(SIGNOFF) sim signoff/tcam.toml offset --schematic --samples 1000 --out $(MC_RUNS) || test $$? -eq 1
 	$(PYTHON) -m didcam.mc_summary $(MC_RUNS)/spec/offset doc/offset_mc.rst
 
 peer:

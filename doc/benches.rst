@@ -5,7 +5,8 @@ Every bench here is a plain ngspice deck in benches/, run by ``signoff run signo
 tt, ss_hot and ff_hot on the schematics until the arrays are tiled. The per-size stimulus is
 written by ``didcam netlist`` beside the placement (build/NAME/*.inc and *.json), and each deck
 prints its figures as ``name = value``, with ``core_s`` from ngspice's own count of its thread's
-seconds. The search bench itself is described in doc/periphery.rst.
+seconds. The search bench itself is described in doc/periphery.rst. The figures below are from the
+run of ``.ci/run`` at commit c17f067 unless a paragraph names a scratch run.
 
 Truth bench
 -----------
@@ -23,7 +24,8 @@ every first write must flip both latches of the cell.
   searched, the one that tells apart the most failed writes of a word or of a single cell
   (``truth_vectors.telling_key``). The checkerboard is searched with the patterns of words 0 and 1.
 
-Every MATCH of every search is compared with the equation. Writes go to the words in turn, so the
+Every MATCH of every search is compared with the equation, and both figures were 0 at tt, ss_hot
+and ff_hot. Writes go to the words in turn, so the
 DIN of each write reaches the data latches as the word line of the previous write falls. In
 scratch runs that probed the storage nodes, every cell held its written value at the end of each
 cycle at the three corners. The new data crossed VDD/2 17.8 ps (ff_hot) to 41.7 ps (ss_hot) after
@@ -52,12 +54,16 @@ benches/offset.sp finds the signed trip point of ML - VREF by bisection on ``ml_
 companion comparators kicking back onto VREF through the divider's resistance and decoupling.
 signoff runs it with 40 fixed-seed mismatch samples at tt for ``sense_offset`` (3 sigma about the
 mean) and ``sense_offset_worst`` (every sample). ``make mc-full`` runs the same deck with 1000
-samples outside CI and writes its summary to doc/offset_mc.rst.
+samples outside CI and writes its summary to doc/offset_mc.rst. Its run gave a mean of -0.4 mV and
+a sigma of 17.5 mV, so 52.8 mV at 3 sigma against the 45 mV limit (48.3 mV from the 40 samples of
+CI), and 7 of the 1000 samples lie beyond 45 mV, the largest at -65.9 mV. The 40 samples of CI meet
+``sense_offset_worst`` only because none of those seven is among them.
 
 The planted fault ``sense_pair`` (tests/faults/sense_pair.patch) gives the first ML-side finger of
 the input pair the minimum 0.15 x 0.13 um in a copy. Without mismatch it moves the trip point from
--1.1 mV to +16.1 mV at tt in a scratch run, and the fault entry expects
-``sense_offset_worst/schematic`` to fail.
+-1.1 mV to +16.1 mV at tt in a scratch run. The fault entry expects ``sense_offset_worst/schematic``
+to fail, and it did, narrowly: sample 20 went from 29.4 mV to 46.4 mV against 45, the only sample
+outside.
 
 Standby leakage
 ---------------
@@ -168,3 +174,44 @@ simulated figure lies more than 5 % from the simulated worst. It takes the extra
 where there is one and the schematic's otherwise. A failing comparison passes only where
 signoff/pending lists its key (``didcam:predict:SIZE:FIGURE:WHERE``), and a listed key under
 which nothing fails is itself a failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - where
+     - tcam_8x8
+     - tcam_16x16
+     - tcam_32x8
+   * - delay, predicted / simulated
+     - tt
+     - 0.608 / 0.491 ns
+     - 0.681 / 0.521 ns
+     - 0.608 / 0.530 ns
+   * -
+     - ss_hot
+     - 1.002 / 0.832 ns
+     - 1.131 / 0.879 ns
+     - 1.002 / 0.886 ns
+   * -
+     - ff_hot
+     - 0.468 / 0.362 ns
+     - 0.527 / 0.386 ns
+     - 0.468 / 0.389 ns
+   * - current ratio, predicted / simulated
+     - ff_hot, 1.08 V
+     - 1273 / 1325
+     - 637 / 663
+     - 1273 / 1325
+   * -
+     - ff_hot, 1.32 V
+     - 1806 / 1877
+     - 904 / 939
+     - 1806 / 1877
+
+Every prediction lies within 1.37 times the simulated figure, and the sizer's worst corner is the
+simulated worst for every row. The delay is predicted high by 13 to 36 %, mostly because the ML
+term carries the wiring that the schematic lacks (doc/sizer.rst). The simulated I_ON and I_L of
+tcam_row16 at ff_hot, 40.97 uA and 3.87 nA at 1.08 V, lie 0.1 % and 4 % from the sizer's 41.0 uA
+and 4.02 nA, whose leakage is an upper bound. Before the sizer scaled its gate delays with the
+corner, the check failed at ff_hot on all three sizes (1.51 to 1.67 times).

@@ -290,12 +290,15 @@ Review of the part 2 plan
      - The bench plan came to about 280 core-minutes against a budget of 100,
        from a 2 ps print step.
      - high
-     - The search bench runs ``tran 20p`` with one thread and ngspice's KLU
-       solver, and prints its own seconds as ``search.core_s``. The README
+     - Every bench runs ``tran 20p`` (or an operating point) with one thread,
+       the array benches with ngspice's KLU solver, and each prints its own
+       seconds as ``core_s``. The wake-up bench lets the step grow while the
+       array waits for VREF and steps its one search every 20 ps. The README
        keeps the table of every bench.
-     - 141 to 206 core-seconds per corner for tcam_16x16 in the run of
-       ``.ci/run`` at commit fc294bf. KLU took one run at ff_hot from 1327 s to
-       103 s, with every probe within 10 nV of the default solver.
+     - The run of ``.ci/run`` at commit c17f067 took 4562 core-seconds in all
+       (76 core-minutes), of which the ngspice runs of the benches and of the
+       two fault re-runs are 3788 (README). KLU took one search run at ff_hot from
+       1327 s to 103 s, with every probe within 10 nV of the default solver.
    * - T3
      - The size check and the ``compare_nfet_min`` fault cannot both work:
        the sizer puts the data device at 0.15 um but the cell is drawn at

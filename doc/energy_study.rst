@@ -5,7 +5,9 @@ The search energy row (3.0 fJ/bit at tt, 1.2 V, on the extracted 16x16 array) is
 study. This first record holds the sizer's predictions for the three sensing schemes. Nothing here
 is measured yet, because the energy bench needs the array and its periphery. The figures are from
 ``make sizing`` (``didcam size`` on the four committed specs) with the lookup of ``make lut`` and
-the comparator fit in didcam/data/comparator_fit.json, at the commit that adds this note.
+the comparator fit in didcam/data/comparator_fit.json. The tables were last written from the reports
+of the commit that scales the sizer's gate delays with the corner (doc/sizer.rst), which left the
+full-swing and foot-sharing figures of tcam_16x16 as they were.
 
 Predictions
 -----------
@@ -22,24 +24,24 @@ Energy per search and bit at tt, 27 C, 1.2 V, with the sizes the sizer chose for
      - preferred
    * - tcam_8x8
      - 9.85
-     - 8.59
-     - 10.18
+     - 8.52
+     - 10.54
      - none (see below)
    * - tcam_16x16
      - 5.75
      - 4.48
-     - 5.63
-     - foot sharing
+     - 6.28
+     - none (see below)
    * - tcam_32x8
      - 8.16
-     - 6.75
-     - 8.31
+     - 6.67
+     - 8.56
      - none (see below)
    * - tcam_64x32
-     - 4.35
-     - 3.07
-     - 3.42
-     - foot sharing
+     - 4.06
+     - 2.81
+     - 4.47
+     - none (see below)
 
 The 16x16 terms at tt (fJ per search):
 
@@ -53,7 +55,7 @@ The 16x16 terms at tt (fJ per search):
    * - match lines
      - 521.0
      - 184.7
-     - 29.8
+     - 47.2
    * - search lines
      - 221.4
      - 221.4
@@ -61,7 +63,7 @@ The 16x16 terms at tt (fJ per search):
    * - comparators
      - 486.7
      - 486.7
-     - 617.3
+     - 486.7
    * - output latches
      - 64.5
      - 64.5
@@ -73,7 +75,7 @@ The 16x16 terms at tt (fJ per search):
    * - replica row
      - 34.7
      - 34.7
-     - 29.8
+     - 47.2
    * - foot switches
      - 0
      - 11.5
@@ -85,11 +87,11 @@ The 16x16 terms at tt (fJ per search):
    * - race current
      - 0
      - 0
-     - 446.5
+     - 707.7
    * - total
      - 1472.4
      - 1147.6
-     - 1442.6
+     - 1607.9
 
 Preferred scheme
 ----------------

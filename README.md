@@ -54,14 +54,23 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit fc294bf, took 673 s of wall time on 8 cores and 2139 core-seconds (user and system time of the whole run, about 36 core-minutes). It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, and runs the whole CI sign-off with its planted faults. The benches of that run, from ngspice's own count of each run's seconds (one thread each):
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit c17f067, took 1006 s of wall time on 8 cores and 4562 core-seconds (user and system time of the whole run, about 76 core-minutes). It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
 
 | bench | runs | core-seconds |
 |---|---|---|
-| search on tcam_16x16 | tt, ss_hot, ff_hot | 513 (206, 166, 141) |
-| the same again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 507 |
-| offset on ml_sense | 40 samples at tt | 476 |
-| droop on 16 compare cells | tt, ss_hot, ff_hot | 13 |
+| truth on tcam_8x8 | tt, ss_hot, ff_hot | 776 (257, 257, 263) |
+| wake-up on tcam_16x16 | tt, ss_hot, ff_hot | 566 (162, 228, 177) |
+| search on tcam_32x8 | tt, ss_hot, ff_hot | 504 (173, 187, 144) |
+| search on tcam_16x16 | tt, ss_hot, ff_hot | 461 (133, 145, 183) |
+| offset on ml_sense | 40 samples at tt | 434 |
+| the search again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 431 |
+| the offset again for the fault sense_pair | 40 samples at tt | 404 |
+| search on tcam_8x8 | tt, ss_hot, ff_hot | 123 |
+| leakage on tcam_16x16 and the kit's SRAM bit cell | tt and ff_hot at 125 C | 70 |
+| droop on 16 compare cells | tt, ss_hot, ff_hot | 11 |
+| current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | ff_hot at 1.08 and 1.32 V | 6 |
 | butterfly on tcam_store | tt, ss_hot, ff_hot | 2 |
 
-The rest is the lookup (150 ngspice runs), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each of the two fault copies), pytest (80 s of wall time) and signoff's own DRC, LVS and extraction.
+Commit d51aed3 was run the same way under `taskset -c 0,1`: 2428 s of wall time on 2 cores and 4525 core-seconds, within the 60 minutes that CI allows on 2 cores.
+
+The rest is the lookup (150 ngspice runs, 85 core-seconds), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (125 s of wall time, of which the leakage test's own ngspice run of the bench is about 35 s) and signoff's own DRC, LVS and extraction.
