@@ -56,7 +56,7 @@ def include(found, spec_name):
              "* EN RISES FROM STANDBY, CLK STAYS LOW UNTIL THE WAKE-UP TIME",
              f"ven en 0 pwl(0 0 {found['en_edge_ns']:.3f}n 0 {found['en_edge_ns'] + slew:.3f}n {{vdd}})",
              f"vclk clk 0 pwl(0 0 {edge - slew / 2:.3f}n 0 {edge + slew / 2:.3f}n {{vdd}} "
-             f"{high - slew / 2:.3f}n {{vdd}} {high + slew / 2:.3f}n 0)", "", "* INPUTS, STEADY FROM THE START"]
+             f"{high - slew / 2:.3f}n {{vdd}} {high + slew / 2:.3f}n 0)"]
     # The deck lets the step grow to 2 ns while VREF settles. Every corner of this source is a
     # breakpoint, so the search is stepped as finely as the search bench.
     start = edge - 2 * slew
@@ -64,6 +64,7 @@ def include(found, spec_name):
     lines += ["", "* TIME STEP DURING THE SEARCH",
               "vpace pace 0 pwl(0 0 " + " ".join(f"{time:.3f}n {index % 2}m" for index, time in enumerate(corners)) + ")"]
 
+    lines += ["", "* INPUTS, STEADY FROM THE START"]
     key = found["keys"][0]
     for line in (1, 2):
         lines += [f"vkey{line}_{bit} key{line}_{bit} 0 {'{vdd}' if CODES[key[bit]][line - 1] else 0}"
