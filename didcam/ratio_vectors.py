@@ -15,7 +15,7 @@ def search_lines(key):
     return key[0], 1 - key[1]
 
 
-def include(spec_name, words, bits, row_cell):
+def include(spec_name, bits, row_cell):
     ports = place.row_cell(spec_name, bits)["ports"]
     lines = [f"* current-ratio stimulus of {spec_name}: written by didcam compile, do not edit", "",
              f".param bits={bits}", ".csparam bits={bits}", "", "* ROWS: xon has a one-bit mismatch in bit 0, xleak matches"]
@@ -57,5 +57,5 @@ def _level(bit):
 def write(spec_name, words, bits, folder, row_cell):
     path = Path(folder) / "ratio.inc"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(include(spec_name, words, bits, row_cell))
+    path.write_text(include(spec_name, bits, row_cell))
     return [path]

@@ -59,7 +59,7 @@ def test_wake_up_time_against_the_calculation():
 
 
 def test_ratio_rows_differ_only_in_bit_0():
-    text = ratio_vectors.include("tcam_16x16", 16, 16, "tcam_row16")
+    text = ratio_vectors.include("tcam_16x16", 16, "tcam_row16")
     rows = {line.split()[0]: line.split()[1:-1] for line in text.splitlines() if line.startswith(("xon ", "xleak "))}
     ports = ratio_vectors.place.row_cell("tcam_16x16", 16)["ports"]
     on, leak = (dict(zip(ports, rows[name])) for name in ("xon", "xleak"))
