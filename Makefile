@@ -5,7 +5,7 @@ CELL_SOURCES := $(wildcard didcam/cells/*.py) didcam/layout.py didcam/schematic.
 SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/report.py didcam/periphery.py didcam/comparator_model.py \
                  didcam/data/comparator_fit.json didcam/lut.py
 
-.PHONY: all cells lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full peer clean
+.PHONY: all cells lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full energy-terms peer clean
 .SECONDARY:
 
 all: cells netlists
@@ -13,8 +13,9 @@ all: cells netlists
 # DRAWN CELLS
 cells: build/cells.stamp
 
-build/cells.stamp: $(CELL_SOURCES) didcam/build_cells.py
-	$(PYTHON) -m didcam.build_cells build
+# The drawn bit cell takes its sizes from the report of tcam_16x16.
+build/cells.stamp: build/tcam_16x16/sizing.json $(CELL_SOURCES) didcam/build_cells.py
+	$(PYTHON) -m didcam.build_cells build build/tcam_16x16/sizing.json
 	touch $@
 
 # LOOKUP
@@ -44,14 +45,14 @@ netlists: $(NETLISTS)
 build/%/placement.json: build/%/sizing.json didcam/place.py $(CELL_SOURCES)
 	$(DIDCAM) place specs/$*.toml
 
-STIMULUS := $(wildcard didcam/*_vectors.py)
+STIMULUS := $(wildcard didcam/*_vectors.py) didcam/split_supply.py
 
 # Each array also gives its row cell alone (tcam_row8_8x8), and tcam_16x16 gives tcam_row16 and every
-# periphery cell alone, for sign-off.
+# periphery cell alone, for sign-off, and its split-supply variant for the energy term check.
 row_of = $(if $(filter tcam_16x16,$1),tcam_row16,tcam_row$(lastword $(subst x, ,$1))_$(subst tcam_,,$1))
 
 build/schematic/%.spice: build/%/placement.json didcam/netlist.py $(STIMULUS)
-	$(DIDCAM) netlist $< --row $(call row_of,$*) $(if $(filter tcam_16x16,$*),--leaves)
+	$(DIDCAM) netlist $< --row $(call row_of,$*) $(if $(filter tcam_16x16,$*),--leaves --energy)
 
 # SIZE CHECK: every device of every generated netlist against its sizing report
 check-sizes: $(NETLISTS)
@@ -89,6 +90,11 @@ MC_RUNS := build/signoff/mc-full
 mc-full: cells netlists
 	$(SIGNOFF) sim signoff/tcam.toml offset --schematic --samples 1000 --out $(MC_RUNS) || test $$? -eq 1
 	$(PYTHON) -m didcam.mc_summary $(MC_RUNS)/spec/offset doc/offset_mc.rst
+
+# ENERGY BY BLOCK, OUTSIDE CI: one run of the split-supply netlist and one of the energy bench, at tt,
+# recorded for the term test of tests/test_energy_bench.py
+energy-terms: netlists
+	$(PYTHON) -m didcam.energy_terms
 
 peer:
 	$(PYTHON) -m didcam.peer build/signoff/tcam/report.json

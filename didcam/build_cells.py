@@ -1,43 +1,60 @@
 import sys
 from pathlib import Path
 
+from didcam.cells.tcam_store import CellSizeError
 from didcam.layout import new_layout, write_gds
 from didcam.schematic import netlist
 
 LEAVES = ["tcam_store", "tcam_compare"]
 CELLS = LEAVES + ["tcam_bit", "tcam_bit_2x2"]
+USAGE = "usage: python -m didcam.build_cells ROOT SIZING (for example build build/tcam_16x16/sizing.json)"
 
 
-def schematics():
+def leaf_sizes(sizing):
+    """params of both leaf cells, read from a sizing report."""
+    from didcam.cells import tcam_compare, tcam_store
+    return {tcam_store.NAME: tcam_store.report_sizes(sizing), tcam_compare.NAME: tcam_compare.report_sizes(sizing)}
+
+
+def schematics(sizes):
     from didcam.cells import tcam_bit, tcam_bit_2x2, tcam_compare, tcam_store
-    modules = (tcam_store, tcam_compare, tcam_bit, tcam_bit_2x2)
-    return {module.NAME: module.schematic() for module in modules}
+    library = {module.NAME: module.schematic(module.device_sizes(sizes[module.NAME]))
+               for module in (tcam_store, tcam_compare)}
+    library |= {module.NAME: module.schematic() for module in (tcam_bit, tcam_bit_2x2)}
+    return library
 
 
-def layout():
+def layout(sizes):
     from didcam.cells import tcam_bit, tcam_bit_2x2, tcam_compare, tcam_store
     drawn = new_layout()
-    store = tcam_store.draw(drawn)
-    compare = tcam_compare.draw(drawn)
+    store = tcam_store.draw(drawn, sizes[tcam_store.NAME])
+    compare = tcam_compare.draw(drawn, sizes[tcam_compare.NAME])
     bit = tcam_bit.draw(drawn, store, compare)
     tcam_bit_2x2.draw(drawn, bit)
     return drawn
 
 
-def build(root):
+def build(root, sizing):
+    sizes = leaf_sizes(sizing)
+    library = schematics(sizes)
+    drawn = layout(sizes)
     root = Path(root)
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "schematic").mkdir(parents=True, exist_ok=True)
-    library = schematics()
-    drawn = layout()
     for name in CELLS:
         write_gds(drawn, name, root / "gds" / f"{name}.gds")
     for name in CELLS:
         (root / "schematic" / f"{name}.spice").write_text(netlist(library[name], library))
 
 
-def main():
-    build(sys.argv[1] if len(sys.argv) > 1 else "build")
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) != 2:
+        sys.exit(USAGE)
+    try:
+        build(*arguments)
+    except CellSizeError as error:
+        sys.exit(f"build_cells: {error}")
 
 
 if __name__ == "__main__":

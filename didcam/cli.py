@@ -16,7 +16,7 @@ def say(text):
 
 
 def size(options):
-    from didcam import periphery, report, sizer
+    from didcam import energy_budget, periphery, report, sizer
     from didcam.comparator_model import ComparatorError, ComparatorModel
 
     spec = load(options.spec)
@@ -25,13 +25,19 @@ def size(options):
         comparator = ComparatorModel.load(options.comparator)
         result = sizer.size(spec, devices, comparator, say=say)
         sizes, figures = result["schemes"][periphery.SCHEME][:2]
-        cells, loads = periphery.leaf_cells(spec, devices, sizes, figures[periphery.typical(spec).name], comparator)
-    except (sizer.SizingError, ComparatorError, periphery.PeripheryError, ValueError) as error:
+        typical = figures[periphery.typical(spec).name]
+        cells, loads = periphery.leaf_cells(spec, devices, sizes, typical, comparator)
+        c_ml_wire = spec.bits * (sizer.C_METAL3 * sizer.ML_METAL3_UM + sizer.C_METAL1 * sizer.ML_METAL1_UM)
+        c_sl_wire = spec.words * sizer.C_METAL2 * sizer.SL_METAL2_UM
+        built_energy = energy_budget.built_terms(spec, devices, cells, typical.energy_inputs, periphery.SCHEME,
+                                                 c_ml_wire, c_sl_wire)
+    except (sizer.SizingError, ComparatorError, periphery.PeripheryError, energy_budget.BudgetError,
+            ValueError) as error:
         say(f"{options.spec}: {error}")
         return 1
     sources = {"lookup": str(options.lut), "comparator": str(options.comparator)}
     folder = Path(options.build) / spec.name
-    built = {"scheme": periphery.SCHEME, "leaf_cells": cells, "loads_ff": loads}
+    built = {"scheme": periphery.SCHEME, "leaf_cells": cells, "loads_ff": loads, "energy_fj": built_energy}
     report.write(report.to_json(spec, result, sources, built), folder)
     say(f"{spec.name}: wrote {folder / 'sizing.json'} and {folder / 'sizing.md'}")
     return 0
@@ -73,7 +79,7 @@ def netlist(options):
     from didcam.place import PlacementError
 
     try:
-        netlister.write(options.placement, options.out, options.row, options.leaves, say=say)
+        netlister.write(options.placement, options.out, options.row, options.leaves, options.energy, say=say)
     except (netlister.NetlistError, PlacementError) as error:
         say(str(error))
         return 1
@@ -142,6 +148,8 @@ def parser():
     command.add_argument("--out", type=Path, default=Path("build/schematic"), help="folder of the netlists")
     command.add_argument("--row", metavar="NAME", help="also write the row cell alone, as the subcircuit NAME")
     command.add_argument("--leaves", action="store_true", help="also write every sized periphery cell alone")
+    command.add_argument("--energy", action="store_true",
+                         help="also write the energy bench's stimulus and the split-supply variant beside the placement")
     command.set_defaults(run=netlist)
 
     # CHECK-SIZES

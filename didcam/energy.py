@@ -4,15 +4,15 @@ from dataclasses import dataclass, fields
 
 SCHEMES = ("full_swing", "foot_sharing", "current_race")
 STREAMS = ("random", "complement")
-TERMS = ("match_lines", "search_lines", "comparators", "latches", "clocks", "replica", "feet", "vref_divider",
-         "race")
+TERMS = ("match_lines", "search_lines", "input_latches", "comparators", "latches", "clocks", "replica", "feet",
+         "vref_divider", "race")
 
 # Share of the columns whose key bit changes from one search to the next
 CHANGING = {"random": 0.5, "complement": 1.0}
 
 POSITIVE = ("vdd", "period", "c_ml", "r_divider")
 NON_NEGATIVE = ("c_sl", "c_foot", "c_foot_switch", "e_decision", "c_latch", "c_clock", "c_replica", "i_race",
-                "t_eval")
+                "t_eval", "c_sl_driver", "c_input_latch", "c_keeper")
 
 
 class EnergyError(ValueError):
@@ -37,6 +37,9 @@ class EnergyInputs:
     k: float  # VREF / VDD
     i_race: float  # A, race source of one row
     t_eval: float  # s, race source on
+    c_sl_driver: float = 0.0  # F, switched in the driver of one bit's search lines
+    c_input_latch: float = 0.0  # F, switched in every input latch and its clock
+    c_keeper: float = 0.0  # F, keeper inverter of one word that misses
 
     def __post_init__(self):
         for field in fields(self):
@@ -94,21 +97,22 @@ def search_energy(scheme, inputs, stream="random"):
 
     # MATCH LINES
     if scheme == "full_swing":
-        terms["match_lines"] = misses * inputs.c_ml * square
+        terms["match_lines"] = misses * (inputs.c_ml + inputs.c_keeper) * square
     elif scheme == "foot_sharing":
         shared = inputs.c_ml * inputs.c_foot / (inputs.c_ml + inputs.c_foot)
-        terms["match_lines"] = misses * shared * square
+        terms["match_lines"] = misses * (shared + inputs.c_keeper) * square
     else:
         # The source stops delivering charge once the line reaches VDD.
         terms["match_lines"] = vdd * min(inputs.i_race * inputs.t_eval, inputs.c_ml * vdd)
 
     # SEARCH LINES
     if scheme == "current_race":
-        terms["search_lines"] = CHANGING[stream] * inputs.bits * inputs.c_sl * square
+        terms["search_lines"] = CHANGING[stream] * inputs.bits * (inputs.c_sl + inputs.c_sl_driver) * square
     else:
-        terms["search_lines"] = inputs.bits * inputs.c_sl * square
+        terms["search_lines"] = inputs.bits * (inputs.c_sl + inputs.c_sl_driver) * square
 
     # PERIPHERY
+    terms["input_latches"] = inputs.c_input_latch * square
     terms["comparators"] = inputs.words * inputs.e_decision
     terms["latches"] = inputs.words * inputs.c_latch * square
     terms["clocks"] = inputs.c_clock * square

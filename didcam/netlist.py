@@ -2,7 +2,8 @@ import json
 import math
 from pathlib import Path
 
-from didcam import place, ratio_vectors, search_vectors, standby_vectors, truth_vectors, wake_vectors
+from didcam import (energy_vectors, place, ratio_vectors, search_vectors, split_supply, standby_vectors, truth_vectors,
+                    wake_vectors)
 from didcam.cells import tcam_bit, tcam_compare, tcam_ctrl, tcam_store
 from didcam.periphery import CELLS
 from didcam.schematic import SizeError
@@ -83,10 +84,35 @@ def composite(cell, placement):
     return "\n".join(lines) + "\n"
 
 
-def write(placement_path, folder, row_as=None, leaves=False, say=lambda text: None):
+def split_netlist(placement, tables, name):
+    """The array with every block on its own supply pin, for the energy term check alone."""
+    subckt_of = {leaf: item["subckt"] for leaf, item in placement["leaves"].items()}
+    ports_of = {leaf: item["ports"] for leaf, item in placement["leaves"].items()}
+    texts = leaf_subckts(placement, tables)[:3]
+    try:
+        for leaf, module in CELLS.items():
+            if leaf in (tcam_store.NAME, tcam_compare.NAME):
+                continue
+            table, params = tables[leaf]
+            schematic = module.schematic(table, subckt_of[leaf], params)
+            if leaf in split_supply.DEVICE_BLOCKS:
+                schematic, _ = split_supply.split_cell(schematic, leaf)
+                ports_of[leaf] = schematic.ports
+            texts.append(schematic.subckt())
+    except (SizeError, KeyError, TypeError) as error:
+        raise NetlistError(f"sizing report: {type(error).__name__} {error}") from None
+    for cell in placement["cells"][:-1]:
+        texts.append(composite(cell, placement))
+        subckt_of[cell["name"]], ports_of[cell["name"]] = cell["name"], cell["ports"]
+    texts.append(split_supply.split_array(placement["cells"][-1], ports_of, subckt_of, name))
+    return "\n".join(texts)
+
+
+def write(placement_path, folder, row_as=None, leaves=False, energy=False, say=lambda text: None):
     """The array's netlist into folder, with row_as the row cell alone under that name, and with
-    leaves every sized periphery cell alone under its plain name. The search bench's stimulus of
-    this array goes beside the placement."""
+    leaves every sized periphery cell alone under its plain name. The benches' stimulus of this
+    array goes beside the placement, and with energy the energy bench's stimulus, the split-supply
+    variant and its stimulus as well."""
     placement = place.load(placement_path)
     report, tables = load_sizing(placement["sizing"])
     spec = placement["spec"]
@@ -118,6 +144,16 @@ def write(placement_path, folder, row_as=None, leaves=False, say=lambda text: No
     written += ratio_vectors.write(spec["name"], spec["words"], spec["bits"], beside, row_as or row["name"])
     written += standby_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
     written += truth_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
+    if energy:
+        name = f"{array['name']}_split"
+        try:
+            text = split_netlist(placement, tables, name)
+            written += energy_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
+            written += energy_vectors.write_split(spec["name"], spec["words"], spec["bits"], beside, name)
+        except (split_supply.SplitError, energy_vectors.PlanError) as error:
+            raise NetlistError(str(error)) from None
+        written.append(beside / f"{name}.spice")
+        written[-1].write_text(header.format(name=name) + text)
     if spec["words"] >= wake_vectors.SAMPLE_WORDS:
         k = report["schemes"][report["built_scheme"]]["sizes"]["k"]
         wake_up = tables[tcam_ctrl.NAME][1]["wake_up_ns"]

@@ -145,6 +145,18 @@ def cell_sizes(spec, devices, sizes, figures, comparator):
     control["enable_n_w"], control["enable_p_w"] = driver(devices, condition, found["sense_enable"])
     control["enable_pre_n_w"], control["enable_pre_p_w"] = predriver(devices, condition, control["enable_n_w"],
                                                                     control["enable_p_w"])
+
+    # WRITE-LATCH CLOCK: two data latches of every column and the word-select latch of every row
+    write_latches = 2 * bits + spec.words
+    wire = sizer.C_METAL1 * (bits * tcam_bit.WIDTH + spec.words * tcam_bit.HEIGHT) / 1000
+    opened = write_latches * (gate_capacitance(devices, condition, NMOS, control["pass_n_w"])
+                              + gate_capacitance(devices, condition, PMOS, control["feedback_p_w"])) + wire
+    closed = write_latches * gate_capacitance(devices, condition, NMOS, control["feedback_n_w"]) + wire
+    enable = write_latches * gate_capacitance(devices, condition, PMOS, control["pass_p_w"]) + wire
+    n_w, p_w = driver(devices, condition, opened)
+    control["write_open_n_w"], control["write_open_p_w"] = n_w, p_w
+    control["write_close_n_w"], control["write_close_p_w"] = driver(devices, condition, closed)
+    control["write_en_n_w"], control["write_en_p_w"] = driver(devices, condition, enable)
     control |= {"replica_nand_n_w": search["nand_n_w"], "replica_nand_p_w": search["nand_p_w"],
                 "replica_n_w": search["driver_n_w"], "replica_p_w": search["driver_p_w"]}
     control["divider_w"] = RHIGH_W

@@ -81,7 +81,8 @@ def array_cell(spec_name, words, bits, row):
         pins |= {port: port for port in row["ports"] if "_" in port}
         instances.append(instance(f"ROW{word}", row["name"], (west, y), orientation, pins))
         instances.append(instance(f"WLD{word}", wl_driver.NAME, (0, y), orientation,
-                                  {"WSEL": f"WSEL{word}", "WE": "WE", "CLK": "CLK", "WL": f"WL{word}",
+                                  {"WSEL": f"WSEL{word}", "WEL": "WEL", "CLK": "CLK", "WOPEN": "WOPEN", "WCLOSE": "WCLOSE",
+                                   "WEN": "WEN", "WL": f"WL{word}",
                                    "VDD": "VDD", "VSS": "VSS"}))
         instances.append(instance(f"PRE{word}", ml_precharge.NAME, (east, y), orientation,
                                   {"ML": f"ML{word}", "PREB": "PREB", "VDD": "VDD", "VSS": "VSS"}))
@@ -96,14 +97,16 @@ def array_cell(spec_name, words, bits, row):
                                   {"KEY1": f"KEY1_{bit}", "KEY2": f"KEY2_{bit}", "CLK": "CLK", "SE": "SE",
                                    "SL1": f"SL1_{bit}", "SLB2": f"SLB2_{bit}", "VDD": "VDD", "VSS": "VSS"}))
         instances.append(instance(f"DLD{bit}", dl_driver.NAME, (x, 0), "R0",
-                                  {"DIN1": f"DIN1_{bit}", "DIN2": f"DIN2_{bit}", "CLK": "CLK",
+                                  {"DIN1": f"DIN1_{bit}", "DIN2": f"DIN2_{bit}", "CLK": "CLK", "WOPEN": "WOPEN",
+                                   "WCLOSE": "WCLOSE", "WEN": "WEN",
                                    "D1": f"D1_{bit}", "D1B": f"D1B_{bit}", "D2": f"D2_{bit}", "D2B": f"D2B_{bit}",
                                    "VDD": "VDD", "VSS": "VSS"}))
 
     # CONTROL IN THE SOUTH-EAST CORNER
     instances.append(instance("CTRL", tcam_ctrl.NAME, (east, 0), "R0",
                               {"EN": "EN", "CLK": "CLK", "WE": "WE", "RML": "RML", "RSL": "RSL", "PREB": "PREB",
-                               "SE": "SE", "SAE": "SAE", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}))
+                               "SE": "SE", "SAE": "SAE", "WEL": "WEL", "WOPEN": "WOPEN", "WCLOSE": "WCLOSE", "WEN": "WEN",
+                               "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}))
 
     # REPLICA ROW: stack A of the first bits conducts as soon as RSL rises, whatever the key
     top = south + words * tcam_bit.HEIGHT

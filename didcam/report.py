@@ -3,15 +3,12 @@ from dataclasses import asdict
 from pathlib import Path
 
 from didcam import energy, sizer
-from didcam.cells import tcam_compare, tcam_store
 
 UNITS = {"c_ml": ("fF", 1e15), "c_mid": ("fF", 1e15), "c_sl": ("fF", 1e15), "c_foot": ("fF", 1e15),
          "i_on": ("uA", 1e6), "i_keeper": ("uA", 1e6), "i_discharge": ("uA", 1e6), "i_leak": ("nA", 1e9),
          "ratio": ("", 1), "delay": ("ns", 1e9), "precharge_time": ("ns", 1e9), "offset_3sigma": ("mV", 1e3),
          "mismatch_margin": ("mV", 1e3), "match_margin": ("mV", 1e3), "match_margin_key10": ("mV", 1e3),
          "energy_per_bit": ("fJ", 1e15)}
-DRAWN = {"w_access": tcam_store.W_ACCESS, "w_pulldown": tcam_store.W_PULLDOWN, "w_pullup": tcam_store.W_PULLUP,
-         "w_search": tcam_compare.W_SEARCH, "w_data": tcam_compare.W_DATA}
 
 
 def devices(sizes):
@@ -60,7 +57,6 @@ def to_json(spec, result, sources, built=None):
         }
     choice = preferred(result)
     built = built or {"scheme": "full_swing", "leaf_cells": {}, "loads_ff": {}}
-    sizes = result["schemes"][built["scheme"]][0]
     return {
         "generator": "didcam size",
         "spec": asdict(spec),
@@ -75,9 +71,8 @@ def to_json(spec, result, sources, built=None):
         "schemes": schemes,
         "preferred": choice,
         "built_scheme": built["scheme"],
-        "drawn_differs": {name: {"drawn_um": value, "sized_um": getattr(sizes, name)}
-                          for name, value in DRAWN.items() if abs(getattr(sizes, name) - value) > 1e-9},
         "loads_ff": built["loads_ff"],
+        "built_energy_fj": built.get("energy_fj", {}),
         "leaf_cells": built["leaf_cells"],
     }
 
@@ -136,13 +131,20 @@ def to_markdown(report):
     if report["loads_ff"]:
         lines += ["", "Loads of the periphery drivers at the typical corner (fF): "
                   + ", ".join(f"{name.replace('_', ' ')} {value:.1f}" for name, value in report["loads_ff"].items()) + "."]
+    built = report.get("built_energy_fj") or {}
+    if built:
+        wirings = ("wired", "schematic")
+        lines += ["", "Energy of the array as built at the typical corner (fJ per search), from the switched "
+                  "capacitance of the sized periphery. The schematic columns leave out the ML and search-line "
+                  "wiring, as the netlist does:", "",
+                  "| term | " + " | ".join(f"{stream} {wiring}" for stream in built for wiring in wirings) + " |",
+                  "|---|" + "---|" * (len(built) * len(wirings))]
+        names = list(next(iter(built.values()))["wired"])
+        lines += [f"| {name} | " + " | ".join(f"{built[stream][wiring][name]:.{3 if name == 'per_bit' else 1}f}"
+                                              for stream in built for wiring in wirings) + " |" for name in names]
     lines += ["", "## Drawn cells", ""]
-    if report["drawn_differs"]:
-        lines += ["The drawn cells differ from the sizing of the built scheme; the next layout change follows "
-                  "the sizing:", "", "| size | drawn (um) | sized (um) |", "|---|---|---|"]
-        lines += [f"| {name} | {item['drawn_um']:g} | {item['sized_um']:g} |" for name, item in report["drawn_differs"].items()]
-    else:
-        lines.append("The drawn tcam_store and tcam_compare have the sizes above.")
+    lines.append("The drawn tcam_store and tcam_compare of the library take their sizes from the report of "
+                 "tcam_16x16 (make cells).")
     lines += ["", "## Assumed figures", "",
               "The periphery is not drawn yet, so these figures of the first-cut budget stand in for it:", ""]
     lines += [f"- {name} = {value:g}" for name, value in report["assumed_periphery"].items()]

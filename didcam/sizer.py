@@ -69,6 +69,7 @@ T_SEARCH_LINE = 50e-12
 T_MARGIN = 150e-12
 C_LATCH = 2.8e-15  # per row and search
 C_CLOCK = 80e-15  # per search
+C_INPUT_LATCH = 100e-15  # per search, every KEY, DIN, WSEL and WE latch with its clock
 R_DIVIDER = 100e3
 C_FOOT_SWITCH = 0.5e-15
 # The comparator fit at 1 pF gave a -26 mV mean from the other comparators' kickback on VREF,
@@ -76,7 +77,7 @@ C_FOOT_SWITCH = 0.5e-15
 C_DECOUPLING = 10e-12
 ASSUMED = {
     "t_search_line_s": T_SEARCH_LINE, "t_margin_s": T_MARGIN, "c_latch_f": C_LATCH,
-    "c_clock_f": C_CLOCK, "r_divider_ohm": R_DIVIDER, "c_foot_switch_f": C_FOOT_SWITCH,
+    "c_clock_f": C_CLOCK, "c_input_latch_f": C_INPUT_LATCH, "r_divider_ohm": R_DIVIDER, "c_foot_switch_f": C_FOOT_SWITCH,
     "c_vref_decoupling_f": C_DECOUPLING,
 }
 
@@ -413,7 +414,8 @@ def evaluate(devices, comparator, spec, condition, sizes):
         words=words, bits=bits, vdd=vdd, period=spec.search_period_ns * 1e-9, c_ml=c_ml, c_sl=c_sl,
         c_foot=c_foot, c_foot_switch=C_FOOT_SWITCH, e_decision=comparator.energy(sizes.w_pair, sizes.l_pair, vdd),
         c_latch=C_LATCH, c_clock=C_CLOCK, c_replica=c_ml, r_divider=R_DIVIDER, k=sizes.k,
-        i_race=min(sizes.k * vdd + offset + SENSE_EXTRA, vdd) * c_ml / race_time, t_eval=race_time)
+        i_race=min(sizes.k * vdd + offset + SENSE_EXTRA, vdd) * c_ml / race_time, t_eval=race_time,
+        c_input_latch=C_INPUT_LATCH)
     # SCHEME MARGINS
     # foot_sharing: a missing ML stops at the shared level. current_race: the matching ML must climb
     # past VREF by SAE, and a one-bit mismatch must hold ML below VREF against the race source.

@@ -72,6 +72,28 @@ def latch(table, name, d, q, clock, clock_bar):
     return devices
 
 
+def gated_latch(table, name, d, q, opened, closed, clock, enable_bar):
+    """Latch with q = d, transparent while opened is high, which must be while clock and enable_bar
+    are both low; closed is the complement of opened.
+
+    The pMOS half of the pass gate is two devices in series, gated by clock and enable_bar
+    themselves, so the latch closes on the rising clock edge as fast as one clocked by clock alone.
+    """
+    inner, store, middle = f"{name}DN", f"{name}S", f"{name}M"
+    devices = inverter(table, f"{name}IN", d, inner)
+    devices += [mos(table, f"N{name}T", NMOS, store, opened, inner),
+                mos(table, f"P{name}TC", PMOS, middle, clock, inner),
+                mos(table, f"P{name}TE", PMOS, store, enable_bar, middle)]
+    devices += inverter(table, f"{name}F", store, q)
+
+    # FEEDBACK, ON WHILE THE LATCH IS CLOSED
+    devices += [mos(table, f"P{name}B1", PMOS, f"{name}BP", q, "VDD"),
+                mos(table, f"P{name}B2", PMOS, store, opened, f"{name}BP"),
+                mos(table, f"N{name}B2", NMOS, store, closed, f"{name}BN"),
+                mos(table, f"N{name}B1", NMOS, f"{name}BN", q, "VSS")]
+    return devices
+
+
 # SIZE TABLE ENTRIES: {device: (model, w, l)}
 def inverter_sizes(name, n_w, p_w, length, p_length=None):
     return {f"N{name}": (NMOS, n_w, length), f"P{name}": (PMOS, p_w, p_length or length)}
@@ -107,6 +129,13 @@ def latch_sizes(name, sizes):
         found[f"P{name}B{index}"] = (PMOS, sizes["feedback_p_w"], length)
         found[f"N{name}B{index}"] = (NMOS, sizes["feedback_n_w"], length)
     return found
+
+
+def gated_latch_sizes(name, sizes):
+    found = latch_sizes(name, sizes)
+    del found[f"P{name}T"]
+    return found | {f"P{name}TC": (PMOS, sizes["pass_p_w"], sizes["length"]),
+                    f"P{name}TE": (PMOS, sizes["pass_p_w"], sizes["length"])}
 
 
 # Sizes that every input latch and small gate of the periphery takes

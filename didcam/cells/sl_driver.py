@@ -1,5 +1,6 @@
 from didcam.cells import tcam_compare
-from didcam.cells.gates import LATCH_SIZES, gate_sizes, inverter, inverter_sizes, latch, latch_sizes, nand
+from didcam.cells.gates import (LATCH_SIZES, gate_sizes, gated_latch, gated_latch_sizes, inverter, inverter_sizes, nand,
+                                nor)
 from didcam.schematic import Schematic
 
 NAME = "sl_driver"
@@ -12,14 +13,19 @@ SIZES = {
     "nand_p_w": 0.45,
     "driver_n_w": 0.6,
     "driver_p_w": 1.2,
+    "open_n_w": 0.3,
+    "open_p_w": 0.6,
+    "close_n_w": 0.15,
+    "close_p_w": 0.3,
 }
 
 
 def device_sizes(sizes=None):
     sizes = {**SIZES, **(sizes or {})}
     length = sizes["length"]
-    found = inverter_sizes("CLK", sizes["clock_n_w"], sizes["clock_p_w"], length)
-    found |= latch_sizes("K1", sizes) | latch_sizes("K2", sizes)
+    found = gate_sizes("KON", 2, sizes["open_n_w"], sizes["open_p_w"], length)
+    found |= inverter_sizes("KCL", sizes["close_n_w"], sizes["close_p_w"], length)
+    found |= gated_latch_sizes("K1", sizes) | gated_latch_sizes("K2", sizes)
     found |= inverter_sizes("Q2", sizes["latch_n_w"], sizes["latch_p_w"], length)
     for line in ("S1", "S2"):
         found |= gate_sizes(f"{line}N", 2, sizes["nand_n_w"], sizes["nand_p_w"], length)
@@ -30,11 +36,14 @@ def device_sizes(sizes=None):
 def schematic(devices=None, name=NAME, sizes=None):
     """devices gives every W and L."""
     devices = devices or device_sizes(sizes)
-    placed = inverter(devices, "CLK", "CLK", "CLKB")
 
-    # KEY LATCHES, TRANSPARENT WHILE CLK IS LOW
-    placed += latch(devices, "K1", "KEY1", "Q1", "CLK", "CLKB")
-    placed += latch(devices, "K2", "KEY2", "Q2", "CLK", "CLKB")
+    # KEY LATCHES, TRANSPARENT WHILE CLK AND SE ARE BOTH LOW
+    # SE falls a few gates after CLK. A latch that opened with CLK would pass the next key onto the
+    # search lines while SE is still high, and pulse a search line of every changed bit.
+    placed = nor(devices, "KON", ["CLK", "SE"], "KOPEN")
+    placed += inverter(devices, "KCL", "KOPEN", "KCLOSE")
+    placed += gated_latch(devices, "K1", "KEY1", "Q1", "KOPEN", "KCLOSE", "CLK", "SE")
+    placed += gated_latch(devices, "K2", "KEY2", "Q2", "KOPEN", "KCLOSE", "CLK", "SE")
     placed += inverter(devices, "Q2", "Q2", "Q2B")
 
     # SL1 = SE and KEY1, SLB2 = SE and not KEY2

@@ -4,7 +4,7 @@ from didcam.cells.gates import (LATCH_SIZES, aoi22, aoi22_sizes, gate_sizes, inv
 from didcam.schematic import NMOS, RHIGH, Resistor, Schematic, SizeError, sized
 
 NAME = "tcam_ctrl"
-PORTS = ["EN", "CLK", "WE", "RML", "RSL", "PREB", "SE", "SAE", "VREF", "VDD", "VSS"]
+PORTS = ["EN", "CLK", "WE", "RML", "RSL", "PREB", "SE", "SAE", "WEL", "WOPEN", "WCLOSE", "WEN", "VREF", "VDD", "VSS"]
 
 # SIZES (um)
 SIZES = {
@@ -33,6 +33,12 @@ SIZES = {
     "enable_p_w": 2.4,
     "enable_pre_n_w": 0.6,
     "enable_pre_p_w": 1.2,
+    "write_en_n_w": 0.3,  # WEN, WOPEN and WCLOSE drivers
+    "write_en_p_w": 0.6,
+    "write_open_n_w": 0.6,
+    "write_open_p_w": 2.4,
+    "write_close_n_w": 0.3,
+    "write_close_p_w": 0.6,
     "divider_w": 0.5,
     "divider_top_l": 8.75,
     "divider_bottom_l": 22.33,
@@ -51,6 +57,9 @@ def device_sizes(sizes=None):
         raise SizeError(f"delay_stages = {stages!r}, not an even whole number")
     found = inverter_sizes("CLK", sizes["clock_n_w"], sizes["clock_p_w"], length)
     found |= latch_sizes("LW", sizes) | inverter_sizes("WEB", sizes["latch_n_w"], sizes["latch_p_w"], length)
+    found |= inverter_sizes("WEN", sizes["write_en_n_w"], sizes["write_en_p_w"], length)
+    found |= gate_sizes("WOP", 2, sizes["write_open_n_w"], sizes["write_open_p_w"], length)
+    found |= inverter_sizes("WCL", sizes["write_close_n_w"], sizes["write_close_p_w"], length)
     found |= gate_sizes("CKN", 2, sizes["nand_n_w"], sizes["nand_p_w"], length)
     found |= inverter_sizes("CKE", sizes["latch_n_w"], sizes["latch_p_w"], length)
     found |= gate_sizes("PRN", 2, sizes["nor_n_w"], sizes["nor_p_w"], length)
@@ -78,9 +87,16 @@ def schematic(devices=None, name=NAME, sizes=None):
     devices = devices or device_sizes(sizes)
     placed = inverter(devices, "CLK", "CLK", "CLKB")
 
-    # WE LATCH, TRANSPARENT WHILE CLK IS LOW
-    placed += latch(devices, "LW", "WE", "QWE", "CLK", "CLKB")
-    placed += inverter(devices, "WEB", "QWE", "WEB")
+    # WE LATCH, TRANSPARENT WHILE CLK IS LOW; EVERY WORD-LINE DRIVER TAKES ITS OUTPUT (WEL)
+    placed += latch(devices, "LW", "WE", "WEL", "CLK", "CLKB")
+    placed += inverter(devices, "WEB", "WEL", "WEB")
+
+    # WRITE-LATCH CLOCK: WOPEN is high while CLK is low in a write cycle, so the data and word-select
+    # latches are clocked in writes alone. WEN is taken from the pin, as WE is set up ahead of the
+    # rising edge that latches it.
+    placed += inverter(devices, "WEN", "WE", "WEN")
+    placed += nor(devices, "WOP", ["CLK", "WEN"], "WOPEN")
+    placed += inverter(devices, "WCL", "WOPEN", "WCLOSE")
 
     # CLOCK, OFF WHILE EN IS LOW
     placed += nand(devices, "CKN", ["CLK", "EN"], "CKN")
@@ -123,5 +139,6 @@ def schematic(devices=None, name=NAME, sizes=None):
 WIDTH = 40000
 HEIGHT = 36000
 PINS = {"EN": (20000, 0), "CLK": (22000, 0), "WE": (24000, 0), "RML": (0, HEIGHT - 2000), "RSL": (0, HEIGHT - 3000),
-        "PREB": (0, HEIGHT - 500), "SE": (0, 3000), "SAE": (1000, HEIGHT), "VREF": (2000, HEIGHT),
+        "PREB": (0, HEIGHT - 500), "SE": (0, 3000), "WEL": (0, 5000), "WOPEN": (0, 6000), "WCLOSE": (0, 7000),
+        "WEN": (0, 8000), "SAE": (1000, HEIGHT), "VREF": (2000, HEIGHT),
         "VDD": (0, HEIGHT - 120), "VSS": (0, 120)}

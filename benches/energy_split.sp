@@ -1,0 +1,20 @@
+tcam_16x16 search energy by block, on the split-supply variant of the array
+.csparam vdd={vdd}
+
+* ENABLE AND CLOCK: rising edges at 1, 3, 5 ns and on, 50 ps slews
+ven en 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
+
+* ARRAY, ONE SUPPLY PER BLOCK, INPUTS, STORED CONTENTS AND PROBES (written by didcam compile)
+.include $ROOT/build/tcam_16x16/energy_split.inc
+
+.control
+option num_threads=1
+option klu
+tran 20p $&tstop
+set wr_vecnames
+set wr_singlescale
+wrdata energy_split.txt all
+rusage everything
+.endc
+.end
