@@ -7,7 +7,7 @@ or the reason for none, and the bench, row, planted fault or record that will
 hold the fix. Rows R1 to R11 are the findings of the design review of the first
 plan, where some cases were worked with small ngspice runs on the PDK models.
 Rows S1 to S4 come from a second review, which read the plan and the
-specification and simulated nothing. Rows T1 to T3 come from a review of the
+specification and simulated nothing. Rows T1 to T5 come from a review of the
 part 2 plan (placement, netlister, periphery and benches). The figures are those
 of the reviews and of the first-cut budget unless a row names the run that made
 them.
@@ -313,3 +313,30 @@ Review of the part 2 plan
        tests/test_check_sizes.py. Both ``compare_nfet_min`` entries are listed
        in signoff/pending as not caught, because the data device is already
        at the minimum width.
+   * - T4
+     - The energy of each block cannot be measured on an array with one VDD
+       pin, and the input latches of KEY, DIN, WSEL and WE, clocked every
+       cycle, were in no term of the energy model, so a check of the total
+       alone would pass with a block missing.
+     - high
+     - The netlister writes a split-supply variant of tcam_16x16 from the
+       same placement, with nine supply pins (bit array with precharge and
+       keepers, search-line drivers, input latches, comparators, output
+       latches, control and clocks, replica row, VREF divider, write
+       drivers), used for the term check alone. didcam.energy has an
+       input-latch term.
+     - ``make energy-terms`` records one run of the split netlist beside one
+       of the energy bench, and tests/test_energy_bench.py holds every term
+       of the model for the array as built to its block within 1.5 times,
+       and the sum of the blocks to the bench (doc/energy_study.rst).
+   * - T5
+     - The energy study must show that every other row still holds, but the
+       ratio, truth and offset benches were planned for a later issue than the
+       study, and the row's out_of_reach entry belongs to the locked table.
+     - medium
+     - The benches came first (truth, ratio, offset, leakage and wake-up on
+       the schematics), so each change of the study runs against every row of
+       ``.ci/run``. An out_of_reach entry is amended in the lock, never in the
+       project.
+     - Issue order; the records of doc/energy_study.rst each name the run of
+       the rows that held.

@@ -140,9 +140,9 @@ def gated_latch_sizes(name, sizes):
 
 # Sizes that every input latch and small gate of the periphery takes
 LATCH_SIZES = {
-    "latch_in_n_w": 0.15, "latch_in_p_w": 0.3,
-    "pass_n_w": 0.3, "pass_p_w": 0.3,
-    "latch_n_w": 0.3, "latch_p_w": 0.6,
+    "latch_in_n_w": 0.15, "latch_in_p_w": 0.15,
+    "pass_n_w": 0.15, "pass_p_w": 0.15,
+    "latch_n_w": 0.15, "latch_p_w": 0.3,
     "feedback_n_w": 0.15, "feedback_p_w": 0.15,
     "clock_n_w": 0.3, "clock_p_w": 0.6,
     "length": 0.13,

@@ -13,10 +13,10 @@ SIZES = {
     "nand_p_w": 0.45,
     "driver_n_w": 0.6,
     "driver_p_w": 1.2,
-    "open_n_w": 0.3,
-    "open_p_w": 0.6,
+    "open_n_w": 0.15,
+    "open_p_w": 0.3,
     "close_n_w": 0.15,
-    "close_p_w": 0.3,
+    "close_p_w": 0.15,
 }
 
 
