@@ -39,7 +39,7 @@ COMPANIONS = 15  # other comparators on VREF in a 16-word array
 # MONTE CARLO
 SAMPLES = 40
 FIRST_SEED = 1
-SWEEP = ((1.0, 0.13), (4.0, 0.13), (2.0, 0.26), (2.6, 0.5))  # input pair W x L (um), one side
+SWEEP = ((1.0, 0.13), (1.0, 0.26), (2.0, 0.26), (2.6, 0.5))  # input pair W x L (um), one side
 FINGER_MAX = 1.0  # um
 MAX_JOBS = 4
 
@@ -297,12 +297,14 @@ def size_label(sizes):
 
 
 # DECKS
-# Device groups whose mismatch a study can keep alone; the kit's mm_ok=0 turns it off in the rest
+# Device groups whose mismatch a study can keep alone; the kit's mm_ok=0 turns it off in the rest.
+# The latch group is the whole second stage, its clamps and its tail included.
+LATCH_DEVICES = ("NLAT", "PLAT", "NCLAMP")
 MISMATCH_GROUPS = {
     "all": lambda name: True,
     "pair": lambda name: name.startswith("NIN"),
-    "latch": lambda name: name.startswith(("NLAT", "PLAT")),
-    "other": lambda name: not name.startswith(("NIN", "NLAT", "PLAT")),
+    "latch": lambda name: name.startswith(LATCH_DEVICES),
+    "other": lambda name: not name.startswith(("NIN", *LATCH_DEVICES)),
 }
 
 
@@ -658,7 +660,7 @@ def model_document(summaries, timing, version, samples, first_seed, command):
         "format": FORMAT,
         "generator": f"{GENERATOR} fit",
         "command": command,
-        "about": "ml_sense (StrongARM comparator and SR latch, schematic) against the input pair's W x L, "
+        "about": "ml_sense (double-tail comparator and SR latch, schematic) against the input pair's W x L, "
                  "fitted from ngspice runs of this generator; W and L are one side of the pair in um",
         "run": {
             "corner": CORNER, "temp_c": TEMP, "vdd": VDD,

@@ -154,6 +154,27 @@ with a 123 mV match margin, and VREF was 51 mV above k VDD, so the row ``wake_up
 that fails a wake-up time that is too short. The negative errors at the stated time are the
 divider's own, mostly the decoupling's gate leakage through its source resistance.
 
+Energy bench
+------------
+
+benches/energy.sp runs tcam_16x16 at tt alone, as its rows ask, for 17 searches of 2 ns. The stored
+words and the keys come from ``didcam/energy_vectors.py`` with a fixed seed (build/tcam_16x16/
+energy.json). Search 0 is the warm-up, searches 1 to 8 have pseudo-random binary keys, and each
+of searches 9 to 16 has the complement of the key before it. Every key matches exactly one word,
+drawn as a random word that agrees with the key wherever it stores no X. didcam/energy_measure.py
+integrates the current of the VDD source from the clock's fall ahead of each stream's first
+precharge to the fall that ends its eighth evaluation, and divides by eight searches and 256 bits:
+``fj_per_bit`` (row search_energy) for the random keys and ``worst_fj_per_bit`` (stretch row
+search_energy_worst) for the complementary ones. Every MATCH of every search is read before the
+next rising edge and compared with the equation, and a wrong or undecided output fails the run,
+because its energy would not be that of the stated searches. The energy drawn from the bench's own
+CLK and KEY sources is not counted; those pins are loads on the logic that drives the macro.
+
+The split-supply variant (build/tcam_16x16/tcam_16x16_split.spice, written by ``didcam netlist
+--energy`` from the same placement) puts each block on its own supply pin. ``make energy-terms``
+runs it and the energy bench side by side and records both in tests/cases/energy/split_record.json.
+doc/energy_study.rst gives the figures and the test that holds the energy model to them.
+
 Other compiled sizes
 --------------------
 

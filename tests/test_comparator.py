@@ -169,10 +169,10 @@ def test_deck_without_companions_drops_exactly_fifteen():
         comparator.offset_deck(bench.replace("xcompanion15 ", "* xcompanion15 "), ml_sense.SIZES, 3, companions=False)
 
 
-@pytest.mark.parametrize("group, kept", [("all", 27), ("pair", 4), ("latch", 4), ("other", 19)])
+@pytest.mark.parametrize("group, kept", [("all", 32), ("pair", 4), ("latch", 7), ("other", 21)])
 def test_mismatch_kept_in_one_group(group, kept):
     lines = comparator.cell_netlist(ml_sense.SIZES, group).split("\n")[1:-1]
-    assert len(lines) == 27
+    assert len(lines) == 32
     assert sum(not line.endswith(" mm_ok=0") for line in lines) == kept
 
 
@@ -318,6 +318,30 @@ def test_schematic_ports_and_dummies():
     assert "m=" not in schematic.subckt()
 
 
+def test_schematic_accepts_sizes_at_the_limits():
+    sizes = {"clamp_w": 0.15, "clamp_l": 0.13, "latch_p_l": 0.13, "stop_w": 0.15}
+    devices = ml_sense.device_sizes(sizes)
+    assert devices["NCLAMPML"][1:] == (0.15, 0.13) and devices["NSTOPREF"][1:] == (0.15, 0.13)
+
+
+def test_first_stage_stops_once_either_output_falls():
+    devices = {device.name: device for device in ml_sense.schematic().devices}
+    tail, first, second = devices["NTAIL1"], devices["NSTOPML"], devices["NSTOPREF"]
+    assert (tail.drain, tail.gate, tail.source) == ("TAIL", "SAE", first.drain)
+    assert (first.gate, first.source) == ("OML", second.drain)
+    assert (second.gate, second.source) == ("OREF", "VSS")
+
+
+def test_second_stage_sides():
+    devices = {device.name: device for device in ml_sense.schematic().devices}
+    for side, node, other, first, output in (("ML", "SET", "CLEAR", "FML", "OML"), ("REF", "CLEAR", "SET", "FREF", "OREF")):
+        assert (devices[f"NCLAMP{side}"].drain, devices[f"NCLAMP{side}"].gate) == (node, first)
+        assert (devices[f"PLAT{side}"].drain, devices[f"PLAT{side}"].gate, devices[f"PLAT{side}"].source) == (node, other, "LTOP")
+        assert (devices[f"NLAT{side}"].drain, devices[f"NLAT{side}"].gate) == (node, other)
+        assert (devices[f"P{node}"].drain, devices[f"P{node}"].gate) == (output, node)
+    assert (devices["PLATTAIL"].gate, devices["PSAEB"].drain, devices["PSAEB"].gate) == ("SAEB", "SAEB", "SAE")
+
+
 def test_schematic_repeats_fingers():
     sizes = {"pair_w": 4.0, "pair_l": 0.13, "pair_fingers": 4}
     schematic = ml_sense.schematic(ml_sense.device_sizes(sizes), sizes=sizes)
@@ -327,7 +351,8 @@ def test_schematic_repeats_fingers():
 
 
 @pytest.mark.parametrize("sizes", [{"pair_fingers": 3}, {"pair_w": 0.29, "pair_fingers": 2}, {"pair_w": 2.005},
-                                   {"pair_l": 0.12}, {"pair_l": 0.255}, {"reset_w": 0.14}, {"pair_fingers": 2.0}, {"pair_width": 2.0}])
+                                   {"pair_l": 0.12}, {"pair_l": 0.255}, {"reset_w": 0.14}, {"pair_fingers": 2.0}, {"pair_width": 2.0},
+                                   {"clamp_l": 0.12}, {"latch_p_l": 0.255}, {"stop_w": 0.14}, {"latch_tail_w": 0.305}])
 def test_schematic_refuses_sizes(sizes):
     with pytest.raises(ml_sense.SizeError):
         ml_sense.device_sizes(sizes)

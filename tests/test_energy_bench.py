@@ -48,8 +48,8 @@ def test_plan_refuses_small_arrays(words, bits):
 
 def test_windows_run_from_fall_to_fall():
     found = energy_vectors.plan(16, 16)
-    assert window(found, "random") == pytest.approx((2e-9, 18e-9))
-    assert window(found, "complement") == pytest.approx((18e-9, 34e-9))
+    assert window(found, "random") == pytest.approx((2e-9, 18e-9), rel=1e-9, abs=0)
+    assert window(found, "complement") == pytest.approx((18e-9, 34e-9), rel=1e-9, abs=0)
     assert energy_vectors.window_ns(found, "random") == pytest.approx((2.0, 18.0))
 
 
@@ -65,7 +65,7 @@ def test_split_stimulus_drives_every_block(tmp_path):
 def _waves(found, current, match_levels=None):
     """Waveforms of a run that draws current (A) from vsupply and reads MATCH as the plan says."""
     stop = found["first_edge_ns"] + found["period_ns"] * len(found["keys"])
-    time = np.linspace(0, stop * 1e-9, 4001)
+    time = np.linspace(0, stop * 1e-9, 40001)
     waves = {"time": time, "vsupply#branch": -current(time)}
     for word, value in enumerate(found["stored"]):
         level = np.zeros_like(time)

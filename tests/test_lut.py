@@ -355,10 +355,10 @@ def test_build_assembles_the_stored_quantities(stand_in, tmp_path):
         assert table.meta["ngspice"] == "ngspice-45"
         point = {"corner": "tt", "temp": 27.0, "l": 0.13e-6, "w": 0.3e-6, "vsb": 0.0, "vgs": 0.02, "vds": 0.04}
         values = table.evaluate(QUANTITIES, **point)
-        assert values["id"] == pytest.approx(1.06e-6, rel=1e-12)
-        assert values["cgg"] == pytest.approx(1.6e-15, rel=1e-12)
-        assert values["cgd"] == pytest.approx(4e-16, rel=1e-12)
-        assert values["cdd"] == pytest.approx(9e-16, rel=1e-12)
+        assert values["id"] == pytest.approx(1.06e-6, rel=1e-12, abs=0)
+        assert values["cgg"] == pytest.approx(1.6e-15, rel=1e-12, abs=0)
+        assert values["cgd"] == pytest.approx(4e-16, rel=1e-12, abs=0)
+        assert values["cdd"] == pytest.approx(9e-16, rel=1e-12, abs=0)
         assert values["vth"] == 0.4
     assert not list((tmp_path / "lut").glob("*.partial"))
 

@@ -66,7 +66,7 @@ def test_loads_by_hand(spec):
     assert found["word_line"] == pytest.approx(16 * (4 * CG_N * 0.15 + sizer.C_METAL3 * bit_width))
     assert found["data_line"] == pytest.approx(16 * (CD_N * 0.15 + sizer.C_METAL2 * bit_height))
     assert found["precharge"] == pytest.approx(17 * (CG_P * 0.8 + sizer.C_METAL2 * bit_height))
-    assert found["sense_enable"] == pytest.approx(16 * (3.64e-15 + sizer.C_METAL2 * bit_height))
+    assert found["sense_enable"] == pytest.approx(16 * (3.64e-15 + sizer.C_METAL2 * bit_height), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("k, top, bottom", [(0.72, 8.75, 22.33), (0.70, 9.36, 21.72), (0.80, 6.28, 24.81)])

@@ -242,7 +242,7 @@ def test_ratio_and_delay_against_the_calculation():
     assert (i_on + (n - 1) * i_leak) / (n * i_leak) == pytest.approx(391.56, rel=1e-4)
     c_ml, k, vdd, current, t_sense = 24e-15, 0.7, 1.08, 23e-6, 0.2e-9
     ml_fall = c_ml * (1 - k) * vdd / current  # 24 fF x 0.324 V / 23 uA = 338 ps
-    assert ml_fall == pytest.approx(338.1e-12, rel=1e-3)
+    assert ml_fall == pytest.approx(338.1e-12, rel=1e-3, abs=0)
     assert 50e-12 + ml_fall + 150e-12 + t_sense == pytest.approx(0.7381e-9, rel=1e-3)
 
 
@@ -250,15 +250,15 @@ def test_comparator_model_lines():
     model = ComparatorModel.load(MODEL)
     # sigma = 4.5 mV um / sqrt(1 um x 0.26 um) = 8.83 mV, so 3 sigma plus the 1 mV mean is 27.5 mV
     assert model.offset_3sigma(1.0, 0.26, 16, 1e-12) == pytest.approx(0.02748, rel=1e-3)
-    assert model.input_capacitance(1.0, 0.26) == pytest.approx(0.92e-15)
-    assert model.energy(1.0, 0.26, 1.08) == pytest.approx(10.6e-15 * 0.81)
+    assert model.input_capacitance(1.0, 0.26) == pytest.approx(0.92e-15, rel=1e-6, abs=0)
+    assert model.energy(1.0, 0.26, 1.08) == pytest.approx(10.6e-15 * 0.81, rel=1e-6, abs=0)
 
 
 def test_sae_capacitance_of_the_model(tmp_path):
     model = ComparatorModel.load(MODEL)
-    assert model.sae_capacitance(1.0, 0.26) == pytest.approx(3.6e-15 + 0.02e-15 * 0.26)
+    assert model.sae_capacitance(1.0, 0.26) == pytest.approx(3.6e-15 + 0.02e-15 * 0.26, rel=1e-6, abs=0)
     # The committed fit, 3.640 fF plus 0.0172 fF per um2 of the pair
-    assert ComparatorModel.load().sae_capacitance(1.0, 0.13) == pytest.approx(3.642e-15, rel=1e-3)
+    assert ComparatorModel.load().sae_capacitance(1.0, 0.13) == pytest.approx(3.642e-15, rel=1e-3, abs=0)
     data = json.loads(MODEL.read_text())
     del data["sae_capacitance"]
     path = tmp_path / "model.json"
@@ -320,14 +320,14 @@ def test_match_line_capacitance_against_the_calculation(devices):
 
     Per bit, read once from the lookup and rounded: C_d of a 0.15 um search device with ML at VDD
     0.137 fF, a mid node between two 0.15 um devices 0.387 fF, and wire 5.76 um of Metal3 at
-    65.1 aF/um plus 3.06 um of Metal1 at 84.8 aF/um, 0.634 fF. The ends: a 0.5 um precharge drain
+    65.1 aF/um plus 1.96 um of Metal1 at 84.8 aF/um, 0.541 fF. The ends: a 0.5 um precharge drain
     0.442 fF, a 0.15/0.5 um keeper drain 0.422 fF, the test model's comparator input 0.92 fF.
-    16 (2 x 0.137 + 0.387 + 0.634) + 0.442 + 0.422 + 0.92 = 22.5 fF.
+    16 (2 x 0.137 + 0.387 + 0.541) + 0.442 + 0.422 + 0.92 = 21.0 fF.
     """
     condition = sizer.Condition("tt", 27.0, 1.2)
     sizes = sizer.Sizes(w_data=0.15, w_precharge=0.5, l_keeper=0.5)
     result = sizer.evaluate(devices, ComparatorModel.load(MODEL), spec(), condition, sizes)
-    assert result.c_ml == pytest.approx(22.5e-15, rel=0.02)
+    assert result.c_ml == pytest.approx(21.0e-15, rel=0.02, abs=0)
 
 
 @pytest.mark.lut
