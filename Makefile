@@ -2,7 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 DIDCAM = $(PYTHON) -m didcam
 CELL_SOURCES := $(wildcard didcam/cells/*.py) didcam/layout.py didcam/schematic.py
-SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/report.py didcam/periphery.py didcam/comparator_model.py \
+SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/energy_budget.py didcam/split_supply.py didcam/report.py \
+                 didcam/periphery.py didcam/comparator_model.py \
                  didcam/data/comparator_fit.json didcam/lut.py
 
 .PHONY: all cells lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full energy-terms peer clean

@@ -8,9 +8,9 @@ from didcam.periphery import CELLS, typical
 from didcam.schematic import Device
 
 # RISING EDGES PER SEARCH of every net that switches, by stream: (pattern on the net, random,
-# complement). Nets of the bit array and ML are left to the sizer's C_ML and C_SL, and the nodes
-# inside a comparator to its fitted energy per decision. A net that matches no pattern does not
-# switch in a search: the storage nodes, WEL and WEB, the write path, VREF.
+# complement). Nets of the bit array and ML are left to the sizer's C_ML and C_SL. A net that
+# matches no pattern does not switch in a search: the storage nodes, WEL and WEB, the write path,
+# VREF.
 def activities(words):
     miss = (words - 1) / words
     change = energy.CHANGING  # share of key bits that change between searches
@@ -27,15 +27,22 @@ def activities(words):
         # keeper inverters of the words that miss, and of the replica
         (r"PRE\d+\.MLB", miss, miss),
         (r"RPRE\.MLB", 1.0, 1.0),
-        # output latches: SET or CLEAR rises in every decision, MATCH where a word turns from miss to match
+        # comparators: the VREF side of the first stage discharges in every decision, the ML side only
+        # in the word that matches, since a missing ML lies far below VREF; the tail nodes swing about
+        # half the supply, and one side of the latch rises
+        (r"SA\d+\.FREF", 1.0, 1.0),
+        (r"SA\d+\.FML", 1 / words, 1 / words),
+        (r"SA\d+\.(TAIL|STOP\d+)", 0.5, 0.5),
+        (r"SA\d+\.(SAEB|LTOP)", 1.0, 1.0),
         (r"SA\d+\.(SET|CLEAR)", 0.5, 0.5),
+        # output latches: OML or OREF in every decision, MATCH where a word turns from miss to match
+        (r"SA\d+\.(OML|OREF)", 0.5, 0.5),
         (r"(MATCH\d+|SA\d+\.MATCHB)", miss / words, miss / words),
     ]
 
 
-# Nets whose energy is taken elsewhere: ML by the sizer's C_ML, the comparator's nodes by its
-# fitted energy, pins driven from outside the array
-SKIPPED = re.compile(r"(ML\d+|SA\d+\.(FML|FREF|OML|OREF|TAIL.*)|CLK|EN|WE|KEY[12]_\d+|DIN[12]_\d+|WSEL\d+|VDD|VSS)")
+# Nets whose energy is taken elsewhere: ML by the sizer's C_ML, pins driven from outside the array
+SKIPPED = re.compile(r"(ML\d+|CLK|EN|WE|KEY[12]_\d+|DIN[12]_\d+|WSEL\d+|VDD|VSS)")
 
 
 class BudgetError(ValueError):
@@ -105,12 +112,14 @@ def switched(spec, devices, cells, condition=None):
 
 def built_inputs(inputs, blocks, c_ml_wire=0.0, c_sl_wire=0.0):
     """The sizer's energy inputs of one scheme with the switched capacitance of the sized periphery
-    (blocks, one stream of switched()), so that didcam.energy gives the built array's terms. The
-    wire parts of C_ML and C_SL are taken off where the netlist has no wiring."""
+    (blocks, one stream of switched()), so that didcam.energy gives the built array's terms; the
+    comparator's energy per decision is its switched capacitance times VDD squared. The wire parts
+    of C_ML and C_SL are taken off where the netlist has no wiring."""
     bits, words = inputs.bits, inputs.words
     misses = max(words - 1, 1)
     return replace(inputs, c_ml=inputs.c_ml - c_ml_wire, c_sl=inputs.c_sl - c_sl_wire,
                    c_keeper=blocks.get("array", 0.0) / misses, c_sl_driver=blocks.get("search_drivers", 0.0) / bits,
+                   e_decision=blocks.get("comparators", 0.0) * inputs.vdd ** 2 / words,
                    c_input_latch=blocks.get("input_latches", 0.0), c_latch=blocks.get("output_latches", 0.0) / words,
                    c_clock=blocks.get("control", 0.0), c_replica=blocks.get("replica", 0.0))
 

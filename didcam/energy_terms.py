@@ -2,12 +2,12 @@ import argparse
 import datetime
 import hashlib
 import json
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from didcam.comparator import FAILED_LINE
 from didcam.energy_measure import EnergyError, load_plan, measure
 from didcam.energy_vectors import BLOCKS
 from didcam.lut_build import BuildError, MODEL_LIBRARY, kit_folder, ngspice_environment, ngspice_version
@@ -46,6 +46,12 @@ TERM_BLOCKS = {
 BOUND = 1.5  # a predicted term at this ratio to its block, either way, fails
 
 
+# Log lines that void a run. A singular-matrix warning is left out: ngspice prints it for the storage
+# nodes while it steps gmin to the operating point from the .ic values, and recovers.
+FAILED_LINE = re.compile(r"^\s*(error|fatal)\b|\baborted\b|iteration limit|no convergence|timestep too small|"
+                         r"is not available|no such vector|can't evaluate|undefined parameter", re.IGNORECASE)
+
+
 class TermError(ValueError):
     pass
 
@@ -73,13 +79,14 @@ def _start(kit, folder, bench, netlist):
     folder.mkdir(parents=True)
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     (folder / "run.sp").write_text(deck(bench, netlist, kit))
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=ngspice_environment(kit),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=ngspice_environment(kit), stdout=log,
+                                stderr=subprocess.STDOUT, text=True)
 
 
 def _finish(process, folder):
-    log = process.communicate()[0]
-    (folder / "run.log").write_text(log)
+    process.wait()
+    log = (folder / "run.log").read_text(errors="replace")
     failure = next((line.strip() for line in log.split("\n") if FAILED_LINE.search(line)), None)
     if process.returncode != 0 or failure:
         raise TermError(f"{folder}: ngspice failed (exit {process.returncode}), {failure or 'see run.log'}")

@@ -1,10 +1,11 @@
 Match-line sense amplifier
 ==========================
 
-Each word has one ``ml_sense``, a clocked StrongARM comparator that holds ML against VREF = 0.8
-VDD when SAE rises, followed by two inverters and a NOR SR latch that holds MATCH until the next
-decision. The generator didcam/cells/ml_sense.py writes the schematic from a table of sizes. The
-layout is not drawn yet.
+Each word has one ``ml_sense``, a double-tail comparator that holds ML against VREF when SAE
+rises, followed by two inverters and a NAND SR latch that holds MATCH until the next decision.
+The first stage is a clocked input pair that turns off again once the decision is made. The
+generator didcam/cells/ml_sense.py writes the schematic from a table of sizes. The layout is not
+drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -31,19 +32,33 @@ layout is not drawn yet.
 Operation
 ---------
 
-While SAE is low, four pMOS switches hold the input-pair drains (FML, FREF) and the latch nodes
-(OML, OREF) at VDD and the tail is off. Both inverters then drive SET and CLEAR low and the NOR
-latch holds MATCH. When SAE rises, the tail pulls TAIL down and the input pair discharges FML
-and FREF at rates set by ML and VREF. The cross-coupled nMOS and pMOS then regenerate OML and OREF
-to the rails. OML falls when ML is above VREF, so SET rises and MATCH goes high. Otherwise OREF
-falls, CLEAR rises and MATCH goes low.
+While SAE is low, two pMOS switches hold the drains of the input pair (FML, FREF) at VDD and the
+tail is off. An inverter in the cell makes SAEB, which is high, so the latch tail is off as well.
+FML and FREF hold the clamps on, and these keep the latch nodes SET and CLEAR at ground. Both
+output inverters then drive OML and OREF high and the NAND latch holds MATCH.
 
-The inverters are there to avoid a memory. In a first version the NAND latch sat directly on OML
-and OREF, and the input device of a NAND gate loads its latch node with a full channel in one
-latch state and almost none in the other. The dynamic run of ``python -m didcam.comparator run
---w 2.0 --l 0.26`` (below) then read ML 10 mV above VREF after a miss as another miss. The two
-inverters load OML and OREF equally whatever MATCH holds, and every dynamic run now checks that
-each cycle flips MATCH.
+When SAE rises, the tail draws current through the pair, and FML and FREF fall at rates set by
+ML and VREF. SAEB falls and the latch tail feeds the cross-coupled latch from LTOP. The node whose
+clamp lets go first rises, and the cross-coupled pair regenerates SET and CLEAR to the rails.
+FML falls first when ML is above VREF, so SET rises, OML falls and MATCH goes high. Otherwise
+CLEAR rises, OREF falls and MATCH goes low.
+
+The tail of the first stage runs through two series nMOS gated by OML and OREF. Once either output
+has fallen the tail opens, and FML and FREF stay where they were instead of falling to ground (0.35
+to 0.4 V at tt). This saves part of their swing, and it leaves the pair's channel at a small
+overdrive, so the pair draws less charge from ML than a first stage that runs to ground. The design
+study below gives the figures.
+
+The inverters are there to avoid a memory. In a first version of the StrongARM cell a NAND latch
+sat directly on the comparator's latch nodes, and the input device of a NAND gate loads its node
+with a full channel in one latch state and almost none in the other. The dynamic run then read ML
+10 mV above VREF after a miss as another miss. The inverters load SET and CLEAR equally whatever
+MATCH holds, and every dynamic run of ``python -m didcam.comparator`` checks that each cycle flips
+MATCH.
+
+The names OML, OREF and MATCHB are kept from the StrongARM version. OML and OREF are high in
+reset and one of them falls at the decision, which is what the search and wake-up testbenches
+probe, and MATCHB is the node they initialise.
 
 Devices
 -------
@@ -65,48 +80,174 @@ The other devices are fixed, and every characterisation below used them.
      - dummies at the row ends, drain, gate, source and bulk on VSS
    * - NINML1, NINML2
      - nMOS
-     - 1.0 / 0.26 each (default pair 2.0 / 0.26 a side)
+     - 0.5 / 0.26 each (default pair 1.0 / 0.26 a side)
      - ML side of the input pair, FML to TAIL
    * - NINVREF1, NINVREF2
      - nMOS
-     - 1.0 / 0.26 each
+     - 0.5 / 0.26 each
      - VREF side of the input pair, FREF to TAIL
    * - NTAIL1
      - nMOS
-     - 0.5 / 0.26
-     - tail switch, TAIL to VSS, gate SAE
-   * - NLATML, NLATREF
+     - 0.15 / 0.26
+     - first-stage tail, TAIL to STOP1, gate SAE
+   * - NSTOPML, NSTOPREF
      - nMOS
-     - 1.0 / 0.26
-     - latch, OML to FML and OREF to FREF, gates crossed
-   * - PLATML, PLATREF
+     - 0.15 / 0.13
+     - in series from STOP1 to VSS, gates OML and OREF
+   * - PRSTFML, PRSTFREF
      - pMOS
-     - 0.5 / 0.13
-     - latch, OML and OREF to VDD, gates crossed
-   * - PRSTFML, PRSTFREF, PRSTOML, PRSTOREF
+     - 0.15 / 0.13
+     - reset of FML and FREF to VDD while SAE is low
+   * - PSAEB, NSAEB
+     - pMOS, nMOS
+     - 0.15 / 0.13
+     - inverter SAE to SAEB
+   * - PLATTAIL
      - pMOS
      - 0.3 / 0.13
-     - reset of FML, FREF, OML and OREF to VDD while SAE is low
+     - latch tail, VDD to LTOP, gate SAEB
+   * - PLATML, PLATREF
+     - pMOS
+     - 0.3 / 0.26
+     - latch, LTOP to SET and CLEAR, gates crossed
+   * - NLATML, NLATREF
+     - nMOS
+     - 0.15 / 0.13
+     - latch, SET and CLEAR to VSS, gates crossed
+   * - NCLAMPML, NCLAMPREF
+     - nMOS
+     - 0.2 / 0.2
+     - clamps, SET to VSS gated by FML and CLEAR to VSS gated by FREF
    * - PSET, NSET, PCLEAR, NCLEAR
      - pMOS, nMOS
-     - 0.4 / 0.13, 0.2 / 0.13
-     - inverters OML to SET and OREF to CLEAR
+     - 0.15 / 0.13
+     - inverters SET to OML and CLEAR to OREF
    * - PMATCHA, PMATCHB, NMATCHA, NMATCHB
      - pMOS, nMOS
-     - 0.6 / 0.13, 0.3 / 0.13
-     - MATCH = NOR(CLEAR, MATCHB)
+     - 0.15 / 0.13
+     - MATCH = NAND(OML, MATCHB), nMOS in series through MATCHMID
    * - PMATCHBA, PMATCHBB, NMATCHBA, NMATCHBB
      - pMOS, nMOS
-     - 0.6 / 0.13, 0.3 / 0.13
-     - MATCHB = NOR(SET, MATCH)
+     - 0.15 / 0.13
+     - MATCHB = NAND(OREF, MATCH), nMOS in series through MATCHBMID
 
-The tail and the latch nMOS are longer than minimum to keep the latch's mismatch small at the
-input. A weak tail keeps the input pair near threshold while FML and FREF fall, where its
-gm/ID and so the gain ahead of the latch are higher. These two sizes came from exploratory runs
-during the design (16 samples without companions, by scripts that were not kept). In those, a
-1.0 / 0.13 tail with 0.5 / 0.13 latch nMOS gave about 18 mV of sigma from the latch nMOS alone
-at the default pair, and a tail 1 um long left MATCH undecided 1 ns after SAE. The price of the
-chosen sizes is about 330 ps from SAE to MATCH.
+The first-stage tail is weak so that the pair works near threshold, where its gm/ID and so the
+gain ahead of the latch are higher. The clamps and the latch pMOS are larger than minimum
+because their mismatch, divided by that gain, is the second part of the offset (see below).
+
+Design study
+------------
+
+The StrongARM cell that came before this one took about 30 fJ per decision, the largest term of
+search_energy, and its 1.0 x 0.13 um pair missed sense_offset (48.3 mV). Making its latch small
+saves energy, but the latch's mismatch then reaches the input undivided. We therefore compared
+three designs with the ports and outputs of ml_sense:
+
+- (a) the StrongARM with a smaller latch: tail 0.5 / 0.26, latch nMOS and pMOS 0.3 / 0.13,
+  resets 0.15 / 0.13,
+- (b) a double-tail comparator, the cell above without NSTOPML and NSTOPREF, so its first stage
+  runs to ground,
+- (c) the double-tail comparator with the first-stage stop, as built.
+
+The output stage of all three has every device at 0.15 / 0.13. (a) drives a NOR latch from its
+inverters, as the StrongARM cell did, and (b) and (c) drive the NAND latch above, because their
+inverter outputs are high in reset. The present cell is listed with its own sizes.
+
+The dynamic figures come from one comparator at tt, 27 C and 1.2 V with the divider of
+benches/offset.sp (16 kOhm and 10 pF, no companions), SAE high for 1 ns in every 2 ns cycle with
+30 ps edges, and the comparator and its output stage on separate supplies. For the energy, ML
+alternates every cycle between VDD (a match) and VREF - 100 mV (a one-bit miss), and the energy
+of each supply is taken over the cycle and averaged over three matches and three misses. The SAE
+capacitance is the charge drawn from SAE while it is high over VDD, and its energy is that
+charge times VDD. For the delay and the kickback, ML steps between VREF + 30 mV and VREF - 30 mV.
+The delay is from SAE to MATCH at VDD/2, the slower of the two, at tt and at ss_hot (ss, 125 C,
+1.08 V). The kickback is the charge that the ML source delivers while SAE is high with ML 30 mV
+above VREF, and beside it the part delivered before the first latch node crosses VDD/2. These
+runs used a study testbench that is not kept in the repository (ngspice-45, 2026-12-23).
+
+The offsets are from ``signoff sim signoff/tcam.toml offset --schematic --samples 40 -j 4`` on a
+copy of the tree with each design as build/schematic/ml_sense.spice (2026-12-23). The present
+cell's offset is that of the previous fit at 1.0 x 0.13 (the same bench and seeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - design, pair W x L (um)
+     - energy from VDD, comparator / output stage (fJ)
+     - SAE (fF)
+     - energy with SAE (fJ)
+     - delay tt / ss_hot (ps)
+     - kickback on ML, SAE high / before the decision (fC)
+     - offset mean, sigma (mV)
+     - mean - 3 sigma / mean + 3 sigma, worst sample (mV)
+   * - present cell, 1.0 x 0.13
+     - 18.3 / 8.8
+     - 3.67
+     - 32.4
+     - 299 / 499
+     - 1.42 / 1.19
+     - +1.48, 15.61
+     - -45.4 / +48.3, +29.4 (seed 20)
+   * - (a), 1.0 x 0.13
+     - 10.8 / 3.2
+     - 2.61
+     - 17.7
+     - 222 / 393
+     - 1.42 / 1.31
+     - +0.54, 21.13
+     - -62.8 / +63.9, -51.6 (seed 39)
+   * - (a), 1.0 x 0.26
+     - 13.5 / 3.2
+     - 2.63
+     - 20.5
+     - 246 / 440
+     - 2.37 / 2.15
+     - -1.06, 26.25
+     - -79.8 / +77.7, -61.4 (seed 39)
+   * - (b), 1.0 x 0.26
+     - 17.6 / 3.1
+     - 1.65
+     - 23.1
+     - 282 / 470
+     - 2.38 / 1.72
+     - +1.12, 16.59
+     - -48.7 / +50.9, +37.9 (seed 13)
+   * - (c), 1.0 x 0.26
+     - 14.7 / 3.5
+     - 1.44
+     - 20.2
+     - 308 / 509
+     - 1.42 / 1.13
+     - +2.42, 12.42
+     - -34.8 / +39.7, +38.1 (seed 28)
+
+We chose (c). It is the only design that holds both 45 mV rows, by 5.3 mV (sense_offset) and
+6.9 mV (the worst sample). It draws no more charge from ML than the present pair, although its
+pair has twice the area, and it takes 20.2 fJ per decision with SAE, 38 % less than the present
+cell. Its SAE load is 1.44 fF against 3.67 fF. It is 10 ps slower than the present cell at 30 mV,
+because its first stage is weak.
+
+- (a) misses both offset rows at either pair. With the longer pair the offset grows, so the
+  small latch's mismatch, not the pair's, sets it.
+- (b) has the devices of (c), but its first stage runs to ground. It takes 2.9 fJ more, draws
+  2.38 fC from ML and misses both offset rows. The stop is what brings (c) under 45 mV in these
+  40 samples. We have not traced why it lowers the sigma as well as the kickback.
+
+(c) misses the 12 fJ per decision that the energy budget aimed at. Its 20.2 fJ split by supply
+(same testbench) as 6.0 fJ through the first-stage resets, 7.4 fJ through the latch tail, 1.3 fJ
+through the SAEB inverter, 3.5 fJ in the output stage and 2.1 fJ from SAE. Of the 6.2 fC that
+the latch tail delivers per decision, 5.8 fC leaves through the clamps, either while FML and
+FREF are still high or when SET or CLEAR is reset, so a latch tail that turns on later is the
+next thing to try. The first stage's share is mostly the pair's channel charge, which the
+0.26 um2 pair needs for its offset. With MATCH steady, as it is for most words of a search (a
+miss in every cycle), the output stage takes 1.4 fJ instead of 3.5 fJ.
+
+At ff_hot (ff, 125 C, 1.32 V) the winning clamp is still partly on after the stop, because FML or
+FREF stays near 0.5 V, and it draws a static current from the latch tail while SAE is high. At
+ff_hot (c) takes 35.4 fJ per decision with SAE. A series nMOS on each clamp, gated by that side's
+output, with SET and CLEAR reset by SAEB (four more devices), removes the current and brings
+ff_hot to 31.8 fJ, but it costs 1.3 fJ and 22 ps at tt. We have not taken it, because
+search_energy is judged at tt.
 
 Offset testbench
 ----------------
@@ -116,7 +257,7 @@ mismatch, ``.option seed=N``, the temperature, ``.param vdd`` and the ml_sense n
 the deck once per sample. The deck holds:
 
 - VREF behind the divider's 16 kOhm source resistance from an ideal 0.8 VDD, with 10 pF of
-  decoupling to ground (the value the sizer assumes for tcam_ctrl, see below),
+  decoupling to ground (the value the sizer assumes for tcam_ctrl),
 - the comparator under test with ML driven by an ideal source at the divider's open-circuit
   level plus the step under test,
 - 15 companion comparators on the same VREF node, each with ML held at VDD (a matched word),
@@ -140,15 +281,20 @@ signoff cannot run the deck until ml_sense is drawn and extracted.
 The kit draws the mismatch of each device instance with ``agauss`` when ngspice reads the
 netlist, in netlist order, from the seed that ``.option seed=N`` sets. The same seed repeats
 every sample exactly and two seeds give different devices (tests/test_comparator.py runs both
-cases). The draw survives ``alter`` of the step source between transients. ML comes from an ideal
-source, so the kickback onto ML is not in the offset. It is a figure of its own below, and the
-sizer turns it into a droop with its ML capacitance.
+cases). The draw survives ``alter`` of the step source between transients. Because the draws
+follow the netlist order, reordering the devices of ml_sense changes every sample. ML comes from
+an ideal source, so the kickback onto ML is not in the offset. It is a figure of its own below,
+and the sizer turns it into a droop with its ML capacitance.
+
+With 1 pF of decoupling the companions of the StrongARM cell moved the trip point by -10 to
+-26 mV, which led to the 10 pF. At 10 pF they move the trip point of this cell by less than
+1 mV (the nominal trip points below).
 
 Characterisation
 ----------------
 
 ``python -m didcam.comparator fit`` builds the model file didcam/data/comparator_fit.json. For
-each of four input-pair sizes it runs:
+each of four input-pair sizes (1.0 x 0.13, 1.0 x 0.26, 2.0 x 0.26 and 2.6 x 0.5 um) it runs:
 
 - 40 samples of benches/offset.sp at tt, 27 C and 1.2 V with ``.lib cornerMOSlv.lib
   mos_tt_mismatch`` and ``.option seed=1`` to ``seed=40``, the same seeds at every size,
@@ -157,6 +303,10 @@ each of four input-pair sizes it runs:
   of 2 ns (high for 1 ns) with ML - VREF at -30, +30, -30, +10 and -10 mV,
 - an AC run at 1 MHz with SAE low and ML at 0.96 V and at 1.2 V.
 
+The sweep holds 1.0 x 0.26 because that is where this cell meets the 45 mV rows, and the sizer
+can only choose a swept size. It replaced 4.0 x 0.13, which has the area of 2.0 x 0.26 with
+twice the drain capacitance.
+
 The command prepends to the deck what signoff would (models, seed, ``.temp``, the ml_sense
 netlist and ``.param vdd``), reads ``offset_mv``, bisects the echoed decisions again in Python and
 fails when the two disagree. Every run has its own folder under build/comparator/ with the kit's
@@ -164,24 +314,24 @@ fails when the two disagree. Every run has its own folder under build/comparator
 workers share the cores. Any failed run, error line, undecided MATCH or missing figure fails the
 command. ``python -m didcam.comparator run --w W --l L`` does the same for one size and writes no
 model, and ``--mismatch-in pair|latch|other`` keeps the mismatch of one group of devices only,
-through the kit's ``mm_ok=0`` on the rest.
+through the kit's ``mm_ok=0`` on the rest. The latch group is the whole second stage (NLAT*,
+PLAT* with PLATTAIL, NCLAMP*).
 
 In the dynamic run the delay is taken from SAE at VDD/2 to MATCH at VDD/2. The energy is the
-supply energy over one 2 ns cycle from 0.1 ns before SAE rises. The kickback is the charge that
-the ML source delivers into ML while SAE is high (from 20 ps before the edge to 20 ps before it
-falls), which equals the charge a floating ML would lose. The same charge is taken on the VREF
-pin, on the falling edge and from the SAE source. Each measured cycle must flip MATCH once while
-SAE is high and hold it until SAE falls.
+supply energy over one 2 ns cycle from 0.1 ns before SAE rises, and it does not include SAE,
+whose load is a figure of its own (the sizer counts SAE with the clock nets). The kickback is
+the charge that the ML source delivers into ML while SAE is high (from 20 ps before the edge to
+20 ps before it falls), which equals the charge a floating ML would lose. The same charge is
+taken on the VREF pin, on the falling edge and from the SAE source. Each measured cycle must flip
+MATCH once while SAE is high and hold it until SAE falls.
 
-The run recorded in the model file took 176 ngspice runs, 1758 ngspice core-seconds and 443 s
-of wall time on 4 workers of 8 cores.
+The committed fit (``python -m didcam.comparator fit --jobs 4``, 2026-12-23, ngspice-45) took 176
+ngspice runs, 2779 ngspice core-seconds and 700 s of wall time on 4 workers of 8 cores.
 
 Offset
 ------
 
-The committed fit (``python -m didcam.comparator fit``, recorded in
-didcam/data/comparator_fit.json: tt, 27 C, 1.2 V, 40 samples with seeds 1 to 40 at every size,
-15 companions on 10 pF, 176 ngspice runs in 491 s on 4 workers, 1944 core-seconds) gave, in mV:
+The committed fit gave, in mV (sigma with n - 1, as signoff takes it):
 
 .. list-table::
    :header-rows: 1
@@ -193,112 +343,49 @@ didcam/data/comparator_fit.json: tt, 27 C, 1.2 V, 40 samples with seeds 1 to 40 
      - mean - 3 sigma / mean + 3 sigma
      - worst sample
      - trip point, no mismatch, with companions / alone
-   * - 1 x 0.13, 2
-     - 1.48
-     - 15.61
-     - 46.8
-     - -45.4 / +48.3
-     - 29.4 (seed 20)
-     - -1.12 / -0.12
-   * - 4 x 0.13, 4
-     - -2.32
-     - 8.37
-     - 25.1
-     - -27.4 / +22.8
-     - 24.1 (seed 29)
-     - -2.62 / -0.12
-   * - 2 x 0.26, 2
-     - -1.04
-     - 9.62
-     - 28.9
-     - -29.9 / +27.8
-     - -23.9 (seed 39)
-     - -1.62 / -0.12
-   * - 2.6 x 0.5, 4
-     - -2.20
-     - 8.39
-     - 25.2
-     - -27.4 / +23.0
-     - 25.6 (seed 29)
-     - -2.12 / -0.12
-
-With 10 pF the companions move the trip point by 1 to 2.5 mV, and the fitted mean is
-+1.93 -1.23 W mV. Sigma is fitted as sqrt(A^2 / (W L) + floor^2) with
-A = 5.14 mV um and a floor of 6.15 mV (the single-term A_off is 6.14 mV um). The sizer reads
-both, and scales the mean to the array's word count and VREF decoupling. The three larger sizes
-hold the sizer's 33 mV and both 45 mV rows with their mean counted.
-
-The first fit, below, was run with 1 pF of decoupling. Its companions moved the trip point by
--10 to -26 mV, which led to the 10 pF above. Its tables are kept as the record of that run; the
-fitted figures other than the offset moved by less than 3 % between the two runs.
-
-The figures are from ``python -m didcam.comparator fit`` (the run recorded in
-didcam/data/comparator_fit.json), in mV. Sigma is the sample standard deviation of the 40
-samples (with n - 1, as signoff takes it), and the worst sample names its seed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - pair W x L (um), fingers a side
-     - mean
-     - sigma
-     - 3 sigma
-     - mean - 3 sigma
-     - worst sample
-     - trip point, no mismatch, with companions / alone
    * - 1.0 x 0.13, 2
-     - -7.41
-     - 15.72
-     - 47.2
-     - -54.6
-     - -38.1 (seed 39)
-     - -9.88 / -0.63
-   * - 4.0 x 0.13, 4
-     - -25.82
-     - 8.40
-     - 25.2
-     - -51.0
-     - -37.6 (seed 11)
-     - -26.13 / -2.13
+     - +3.44
+     - 16.25
+     - 48.8
+     - -45.3 / +52.2
+     - +47.4 (seed 28)
+     - -0.62 / -0.12
+   * - 1.0 x 0.26, 2
+     - +2.42
+     - 12.42
+     - 37.3
+     - -34.8 / +39.7
+     - +38.1 (seed 28)
+     - -0.62 / -0.38
    * - 2.0 x 0.26, 2
-     - -14.86
-     - 9.51
+     - +1.49
+     - 9.50
      - 28.5
-     - -43.4
-     - -37.4 (seed 39)
-     - -15.38 / -1.38
+     - -27.0 / +30.0
+     - +31.1 (seed 28)
+     - -0.62 / +0.12
    * - 2.6 x 0.5, 4
-     - -20.03
-     - 8.01
-     - 24.0
-     - -44.1
-     - -34.9 (seed 24)
-     - -19.88 / -2.13
+     - +0.56
+     - 9.61
+     - 28.8
+     - -28.3 / +29.4
+     - +22.1 (seed 34)
+     - -1.12 / -0.12
 
-The mean is systematic. Without mismatch the trip point of a comparator alone is -0.6 to -2.1 mV,
-and the 15 companions move it to -10 to -26 mV, within 2.5 mV of each sample mean. Every
-comparator pulls charge out of VREF into its input channel as SAE rises, and 16 of them on 1 pF
-lower VREF while the decision is still being made, so a word reads as a match with ML below
-VREF. This shift grows with W rather than W L, because it is the part of the kickback that
-arrives before the decision.
-
-Against the 45 mV rows, 2.0 x 0.26 and 2.6 x 0.5 hold both (mean - 3 sigma of -43.4 and
--44.1 mV, worst samples -37.4 and -34.9 mV), and the other two sizes fail sense_offset by their
-mean - 3 sigma. None reaches the sizer's 33 mV once the mean is counted. The 3 sigma about the
-mean alone is below 33 mV at the three larger sizes.
+The three larger sizes hold both 45 mV rows, and the two largest also hold the sizer's 33 mV.
+The 1.0 x 0.26 samples are the signoff samples of design (c) above, as the netlists are the
+same device for device. The mean is positive at every size, while the trip point without
+mismatch is within 1.2 mV of zero, so it is not the companions' kickback. It is fitted as
++4.41 - 1.48 W mV. Sigma is fitted as sqrt(A^2 / (W L) + floor^2) with A = 5.15 mV um and a
+floor of 7.49 mV (the single-term A_off is 6.40 mV um). The sizer reads both, and scales the
+mean to the array's word count and VREF decoupling.
 
 Fitted models
 -------------
 
-The table below is that of the first (1 pF) fit. The committed file holds the 10 pF fit, whose
-offset terms are given above and whose other figures lie within 3 % of these.
-
 The model file holds each figure against the pair's W and L (one side, um), fitted by least
 squares over the four sizes, with its residuals. The sizer reads a + b W L. For each linear
-figure the fit a_w + b_w W is stored beside it. W follows the four sizes more closely only for
-the input capacitance and the mean offset. The latch's share of the offset does not shrink with
-the pair, so the single-term Pelgrom fit leaves residuals of up to 2.6 mV, and a fit with a
-floor (also stored) follows the four sizes within 0.9 mV.
+figure the fit a_w + b_w W is stored beside it.
 
 .. list-table::
    :header-rows: 1
@@ -307,33 +394,30 @@ floor (also stored) follows the four sizes within 0.9 mV.
      - model
      - residuals at the four sizes
    * - offset sigma
-     - A_off / sqrt(W L), A_off = 6.13 mV um
-     - -1.29, -0.10, +1.01, +2.63 mV
+     - A_off / sqrt(W L), A_off = 6.40 mV um
+     - -1.49, -0.13, +0.63, +4.00 mV
    * - offset sigma with a floor
-     - sqrt(A^2 / (W L) + floor^2), A = 5.25 mV um, floor = 5.77 mV
-     - +0.06, -0.89, +0.22, +0.63 mV
+     - sqrt(A^2 / (W L) + floor^2), A = 5.15 mV um, floor = 7.49 mV
+     - +0.14, -0.15, -0.84, +0.87 mV
    * - offset mean
-     - -2.29 - 6.14 W mV (a fit in W L leaves up to 9.6 mV)
-     - +1.02, +1.04, -0.29, -1.77 mV
+     - +4.41 - 1.48 W mV
+     - +0.51, -0.52, +0.03, -0.02 mV
    * - input capacitance
-     - 1.70 + 2.08 W L fF (0.35 + 1.10 W fits better, within 0.78 fF)
-     - -0.85, +1.56, -0.29, -0.43 fF
-   * - energy per decision
-     - 27.7 + 20.8 W L fJ
-     - -2.0, +3.7, -0.7, -1.0 fJ
+     - 0.82 + 2.48 W L fF
+     - -0.05, -0.22, +0.36, -0.10 fF
+   * - energy per decision from VDD
+     - 17.3 + 8.8 W L fJ
+     - -0.2, -0.4, +0.8, -0.2 fJ
    * - delay at 30 mV
-     - 285 + 88 W L ps
-     - +1.9, +0.4, -3.2, +0.9 ps
+     - 290 + 89 W L ps
+     - +1.6, -5.0, +4.2, -0.8 ps
    * - kickback onto ML
-     - 0.80 + 7.88 W L fC
-     - -0.40, +0.80, -0.19, -0.20 fC
+     - 0.99 + 1.54 W L fC
+     - -0.14, +0.04, +0.16, -0.06 fC
    * - SAE load
-     - 3.64 + 0.02 W L fF
-     - within 0.01 fF
+     - 1.52 - 0.12 W L fF
+     - within 0.04 fF
 
-The order of the residuals is that of the table above. In that first run the key
-``offset.mean`` held the sample mean of the largest magnitude (-25.8 mV); the sizer now reads the
-fitted mean against W instead.
 The per-size figures are in the file under ``sizes``.
 
 .. list-table::
@@ -347,38 +431,37 @@ The per-size figures are in the file under ``sizes``.
      - kickback on ML / VREF at SAE rising (fC)
      - SAE load (fF)
    * - 1.0 x 0.13
-     - 1.12 / 1.12
-     - 28.6 / 28.4
-     - 298 / 248
-     - 337 / 286
-     - 1.42 / 1.40
-     - 3.64
-   * - 4.0 x 0.13
-     - 4.32 / 4.35
-     - 42.5 / 41.9
-     - 331 / 281
-     - 366 / 319
-     - 5.70 / 5.58
-     - 3.64
+     - 1.09 / 1.10
+     - 18.3 / 18.3
+     - 269 / 303
+     - 320 / 353
+     - 1.05 / 1.03
+     - 1.53
+   * - 1.0 x 0.26
+     - 1.25 / 1.25
+     - 19.2 / 19.2
+     - 276 / 308
+     - 327 / 359
+     - 1.42 / 1.36
+     - 1.50
    * - 2.0 x 0.26
-     - 2.50 / 2.50
-     - 38.1 / 37.5
-     - 328 / 274
-     - 364 / 314
-     - 4.71 / 4.55
-     - 3.66
+     - 2.47 / 2.47
+     - 22.8 / 22.6
+     - 308 / 340
+     - 358 / 391
+     - 1.94 / 1.84
+     - 1.42
    * - 2.6 x 0.5
-     - 3.99 / 3.95
-     - 54.4 / 53.1
-     - 401 / 345
-     - 444 / 392
-     - 10.85 / 10.31
-     - 3.66
+     - 3.95 / 3.92
+     - 28.9 / 28.2
+     - 375 / 404
+     - 428 / 459
+     - 2.93 / 2.64
+     - 1.38
 
-A match (ML above VREF) is about 50 ps slower than a miss, because MATCH rises through the
-series pMOS of its NOR gate after MATCHB has fallen. The kickback on the falling edge returns
-the same charge within 2 %. In reset the pair is near threshold, so its input capacitance is
-mostly overlap and follows W more than W L.
+A miss (ML below VREF) is about 30 ps slower than a match, because MATCH falls through the series
+nMOS of its NAND gate after MATCHB has risen. The kickback on the falling edge returns the same
+charge within about 3 %.
 
 Hand calculation
 ----------------
@@ -400,22 +483,20 @@ scaled with area), which this estimate leaves out.
      - Monte Carlo, whole comparator (mV)
    * - 1.0 x 0.13
      - 15.3
-     - 15.7
-   * - 4.0 x 0.13
-     - 7.6
-     - 8.4
+     - 16.3
+   * - 1.0 x 0.26
+     - 10.8
+     - 12.4
    * - 2.0 x 0.26
      - 7.6
      - 9.5
    * - 2.6 x 0.5
      - 4.8
-     - 8.0
+     - 9.6
 
-The fitted A_off of 6.13 mV um is 11 % above the pair's 5.5 mV um, but the two differ more in
-shape than in size. At the smallest pair the estimate and the Monte Carlo agree within 3 %,
-and at the largest the whole comparator has 65 % more sigma than its pair. To see where the rest
-comes from, we ran ``python -m didcam.comparator run --w 2.0 --l 0.26 --mismatch-in GROUP`` with
-the same 40 seeds for each group (44 runs and 350 to 376 core-seconds each):
+The second stage adds a term that does not shrink with the pair, the floor of the fit. To see
+its size, we ran ``python -m didcam.comparator run --w 1.0 --l 0.26 --mismatch-in GROUP`` with
+the same 40 seeds for each group (2026-12-23, 44 runs and 656 to 739 core-seconds each):
 
 .. list-table::
    :header-rows: 1
@@ -423,31 +504,85 @@ the same 40 seeds for each group (44 runs and 350 to 376 core-seconds each):
    * - mismatch in
      - sigma (mV)
    * - input pair only (NIN*)
-     - 8.30
-   * - latch only (NLAT*, PLAT*)
-     - 7.05
+     - 11.39
+   * - second stage only (NLAT*, PLAT*, NCLAMP*)
+     - 7.37
    * - every other device
-     - 1.20
+     - 0.72
    * - all (the fit)
-     - 9.51
+     - 12.42
 
-The pair alone gives 8.3 mV against the 7.6 mV of its VT, which the mobility and the absolute W
-and L draws account for. The latch adds a term that does not shrink with the pair, and at the
-largest pair it is as large as the pair's own. The parts add in quadrature to 11.0 mV against
-9.5 mV for all devices together. A sigma from 40 samples carries about 11 % of statistical error,
-so this split is approximate.
+The pair alone gives 11.4 mV against the 10.8 mV of its VT, which the mobility and the absolute
+W and L draws account for. The second stage's 7.4 mV is the clamp and latch mismatch divided by
+the first stage's gain, which is about 5 when the clamps let go. The parts add in quadrature to
+13.6 mV against 12.4 mV for all devices together. A sigma from 40 samples carries about 11 % of
+statistical error, so this split is approximate.
+
+Sign-off
+--------
+
+After ``make sizing netlists`` with this model file the sizer chose the 1.0 x 0.26 um pair for
+tcam_16x16, tcam_8x8 and tcam_32x8 (2.0 x 0.26 um for tcam_64x32) and VREF = 0.72 VDD for
+tcam_16x16. signoff then gave, on the schematic (2026-12-23):
+
+- ``signoff sim signoff/tcam.toml offset --schematic --samples 40``: sense_offset 39.7 mV
+  (mean - 3 sigma -34.8 mV, mean + 3 sigma +39.7 mV) and sense_offset_worst 38.1 mV (sample 28),
+  both met against 45 mV,
+- ``signoff sim signoff/tcam.toml search --schematic``, at tt, ss_hot and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ff_hot
+     - limit
+   * - search_delay (ns)
+     - 0.549
+     - 0.912
+     - 0.431
+     - at most 1.0
+   * - sense_margin_match (mV)
+     - 112.4
+     - 101.3
+     - 125.8
+     - at least 75
+   * - sense_margin_miss (mV)
+     - 405.7
+     - 348.7
+     - 333.3
+     - at least 75
+   * - sense_margin_key10 (mV)
+     - 127.5
+     - 106.2
+     - 67.5
+     - at least 75
+   * - ternary_search, search_key10 (misses)
+     - 0
+     - 0
+     - 0
+     - 0
+
+sense_margin_key10 is missed at ff_hot. It was missed before this cell as well (74.9 mV on the
+tree just before the change, with VREF = 0.71 VDD). On that earlier sizing, in a scratch copy of
+the tree with only ml_sense replaced, this cell gave 78.6 mV at ff_hot, 0.907 ns of
+search_delay at ss_hot and 114.7 mV of sense_margin_match. The new model file moved the sizer
+to VREF = 0.72 VDD, 13 mV higher at ff_hot, which takes the same from every match margin. The
+sizer's own estimate misses search_delay by 13 % in both cases (build/tcam_16x16/sizing.md), and
+we have not traced which of the model's figures moved its choice of VREF.
 
 Open points
 -----------
 
-- The systematic mean from the 15 companions' kickback decided, at 1 pF, which sizes met the 45 mV
-  rows. tcam_ctrl must provide the 10 pF now assumed, or the mean returns in proportion.
-- The kickback onto ML is 1.4 to 10.9 fC per SAE rising edge. On an ML of about 25 fF (the 16
-  extracted bits of benches/droop.sp hold about 24 fF) that is a droop of 57 to 430 mV over the
-  SAE-high phase, of which only the part before the decision acts on it. The sizer's match
-  margin has to carry it.
-- The energy per decision is 28 to 54 fJ from VDD, and the SAE driver adds about 5 fJ for the
-  3.7 fF of SAE load. At the default pair, 16 comparators take 2.4 fJ of the 3 fJ per bit that
-  search_energy allows a 16 x 16 array.
+- sense_margin_key10 is 67.5 mV at ff_hot with the sizer's VREF = 0.72 VDD. The sizer's choice of
+  VREF, not the comparator, decides this row now.
+- The energy per decision is 20.2 fJ with SAE at tt, against the 12 fJ aimed at. Turning the
+  latch tail on later, once FML or FREF has fallen, is the next step (see the design study).
+- At ff_hot the winning clamp draws a static current while SAE is high (35.4 fJ per decision
+  there, 31.8 fJ with the clamp cut of the design study).
+- The offset rows hold by 5.3 mV (sense_offset) and 6.9 mV (the worst sample) at 1.0 x 0.26 um.
+  The systematic mean of +2.4 mV is not from the companions and has not been traced.
+- tcam_ctrl must provide the 10 pF of VREF decoupling that the offset testbench assumes.
 - The layout, with the dummies drawn here and the guard rings, is not drawn, so signoff holds
   sense_offset and sense_offset_worst pending.

@@ -12,6 +12,8 @@ Cycle
 While CLK is low the match lines are precharged to VDD, the search lines are low and the
 comparators are reset. KEY, WE, WSEL and DIN pass through latches that are transparent while CLK
 is low and close when CLK rises, so the user's flip-flops may change them right after the edge.
+The key latches open only once SE has fallen after CLK, and the DIN and WSEL latches only in a
+write cycle, so neither changes a search line or draws clock energy in a search.
 In a search cycle the search lines rise two gate delays after the precharge is released, a
 mismatching ML discharges, and the replica ML times SAE. In a write cycle the word line of the
 selected word is high while CLK is high, the data lines carry the latched DIN and the search lines
@@ -66,25 +68,34 @@ to the generator.
      - precharge pMOS (0.8 / 0.13 um), feedback keeper (0.15 / 1.0 um) gated by an inverter of ML
    * - ml_sense
      - ML VREF SAE MATCH VDD VSS
-     - StrongARM comparator and NOR latch of doc/comparator.rst, with the pair the sizer chose
-       (1.0 / 0.13 um in two fingers for tcam_16x16)
+     - comparator and SR latch of doc/comparator.rst, with the pair the sizer chose
+       (1.0 / 0.26 um in two fingers for tcam_16x16)
    * - sl_driver
      - KEY1 KEY2 CLK SE SL1 SLB2 VDD VSS
-     - two input latches; SL1 = SE and KEY1, SLB2 = SE and not KEY2
+     - two key latches, transparent while CLK and SE are both low (KOPEN = CLK nor SE); SL1 = SE and
+       KEY1, SLB2 = SE and not KEY2
    * - dl_driver
-     - DIN1 DIN2 CLK D1 D1B D2 D2B VDD VSS
-     - two input latches and four line drivers
+     - DIN1 DIN2 CLK WOPEN WCLOSE WEN D1 D1B D2 D2B VDD VSS
+     - two data latches, transparent while WOPEN is high, and four line drivers
    * - wl_driver
-     - WSEL WE CLK WL VDD VSS
-     - two input latches; WL = CLK and WE and WSEL, with CLK straight from the pin so that the word
-       line falls before the data latches open
+     - WSEL WEL CLK WOPEN WCLOSE WEN WL VDD VSS
+     - a word-select latch, transparent while WOPEN is high; WL = CLK and WEL and WSEL, with CLK
+       straight from the pin so that the word line falls before the data latches open
    * - tcam_ctrl
-     - EN CLK WE RML RSL PREB SE SAE VREF VDD VSS
-     - WE latch, clock gating by EN, precharge interlock, SE hold (an AOI22), replica search-line
-       driver, replica detector and SAE buffers, VREF divider and decoupling
+     - EN CLK WE RML RSL PREB SE SAE WEL WOPEN WCLOSE WEN VREF VDD VSS
+     - WE latch (its output WEL goes to every word-line driver), the write-latch clock (WEN = not WE,
+       WOPEN = CLK nor WEN, WCLOSE = not WOPEN), clock gating by EN, precharge interlock, SE hold
+       (an AOI22), replica search-line driver, replica detector and SAE buffers, VREF divider and
+       decoupling
 
 Each input latch is a pass gate with a clocked feedback inverter, behind an input inverter that
-delays the data past the closing edge. The output drivers are sized for a fanout of four from the
+delays the data past the closing edge. The WE latch is clocked by CLK alone. In the key, data and
+word-select latches the pMOS half of the pass gate is two devices in series, gated by CLK and by
+SE (key) or WEN (data and word select), so each closes on the rising edge with no gate delay, as a
+latch clocked by CLK alone does, while its nMOS half and feedback take KOPEN or WOPEN one gate
+later. A first version clocked the data and word-select latches by a gated clock four gates behind
+CLK, and the truth bench at ss_hot found them taking DIN and WSEL of the next cycle
+(doc/energy_study.rst). The output drivers are sized for a fanout of four from the
 load that each line carries at the typical corner (didcam/periphery.py). For tcam_16x16 the loads
 are 9.6 fF on a search line, 24.1 fF on a word line, 7.3 fF on a data line, 25.2 fF on PREB and
 63.4 fF on SAE (``loads_ff`` in build/tcam_16x16/sizing.json).

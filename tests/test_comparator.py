@@ -398,9 +398,12 @@ def test_short_monte_carlo(tmp_path):
 
 @pytest.mark.ngspice
 def test_trip_point_past_the_deck_range_fails(tmp_path):
-    # Without mismatch, 15 companions on 10 pF put the trip point near -1.6 mV at this size, so +-1 mV cannot hold it.
+    # Without mismatch the trip point lies within 1 mV of zero at this size, so a 5 mV source moves ML
+    # down and the trip point to about +4.4 mV, which +-1 mV cannot hold.
     kit = comparator.kit_folder()
     bench = comparator.BENCH.read_text().replace(".param range_mv = 128", ".param range_mv = 1")
+    assert bench.count("vstep ml divider 0\n") == 1
+    bench = bench.replace("vstep ml divider 0\n", "vshift shifted divider -5m\nvstep ml shifted 0\n")
     with pytest.raises(ComparatorError, match="ngspice failed"):
         comparator.offset_run(kit, tmp_path, bench, comparator.cell_sizes(2.0, 0.26), 1, mismatch=False)
-    assert "trip point lies below the range" in (tmp_path / "ngspice.log").read_text()
+    assert "trip point lies above the range" in (tmp_path / "ngspice.log").read_text()
