@@ -21,6 +21,10 @@ def include(spec_name, words, bits):
             o1, o2 = CODES[code]
             cell = f"xdut.xrow{word}.xbit{bit}"
             lines.append(f".ic v({cell}.o1)={_level(o1)} v({cell}.o2)={_level(o2)}")
+    lines += ["", "* DATA AND WORD-SELECT LATCHES, CLOSED OUTSIDE WRITES, AS AFTER A WRITE OF 0 TO WORD 0"]
+    nodes = [f"v(xdut.xdld{bit}.q{line})=0" for bit in range(bits) for line in (1, 2)]
+    nodes += [f"v(xdut.xwld{word}.qs)=0" for word in range(words)]
+    lines += [".ic " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
     lines += ["", "* MATCH LATCHES, WHICH HOLD WITH SET AND CLEAR BOTH LOW"]
     lines += [".ic " + " ".join(f"v(match{word})=0" for word in range(start, min(start + 4, words)))
               for start in range(0, words, 4)]

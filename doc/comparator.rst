@@ -564,6 +564,11 @@ tcam_16x16. signoff then gave, on the schematic (2026-12-23):
      - 0
      - 0
 
+``signoff sim signoff/tcam.toml energy --schematic --corner tt`` gave 4.81 fJ per bit
+(1231 fJ per search) for search_energy, still missed against 3.0 fJ. The same bench on a copy of
+the tree with the StrongARM cell put back into tcam_16x16 gave 5.48 fJ per bit (1403 fJ per
+search), so this cell saves 172 fJ per search, 10.7 fJ per word.
+
 sense_margin_key10 is missed at ff_hot. It was missed before this cell as well (74.9 mV on the
 tree just before the change, with VREF = 0.71 VDD). On that earlier sizing, in a scratch copy of
 the tree with only ml_sense replaced, this cell gave 78.6 mV at ff_hot, 0.907 ns of

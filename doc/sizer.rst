@@ -95,11 +95,12 @@ Choices
   preferred scheme is the least typical energy among the schemes that miss no specification limit,
   and none is preferred when every scheme misses one.
 
-With the fitted comparator no design on the grid meets every limit. The larger pairs meet the
-offset limit, but their kickback (4.9 fC against 1.8 fC for 1.0 x 0.13 um) takes the key (1,0)
-margin below 75 mV, to -6 mV at best for 2.0 x 0.26 um on tcam_16x16. Every scheme of the four
-committed specs therefore keeps the 1.0 x 0.13 um pair, misses sense_offset, and no scheme is
-preferred.
+With the StrongARM comparator of the first cut no design on the grid met every limit: the larger
+pairs met the offset limit, but their kickback took the key (1,0) margin below 75 mV. The
+double-tail comparator that replaced it (doc/comparator.rst) kicks ML less with a larger pair, and
+the sizer now takes its 1.0 x 0.26 um pair on tcam_16x16. Its full-swing and foot-sharing designs
+still miss the delay limit by prediction (the wired C_ML and the scaled gate delays, listed in
+signoff/pending), and the 8-bit arrays the key (1,0) margin as well, so no scheme is preferred.
 
 The periphery is not drawn yet. Its search-line delay (50 ps), margin delay (150 ps), output latch
 (2.8 fF per row), clock nets (80 fF), divider (100 kOhm) and foot switch (0.5 fF) are taken from the

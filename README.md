@@ -2,7 +2,7 @@
 
 didcam is a sizing tool and array compiler for NOR-type ternary CAM on IHP SG13G2, built from the thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) at 1.2 V. A spec file goes in, and a sizing report, a SPICE netlist, a GDS built by make, LEF, Liberty per corner, a behavioural Verilog model and a datasheet come out. Every compiled array is signed off on what the build has just produced.
 
-The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The search, truth, current-ratio, offset, standby-leakage and wake-up benches hold the arrays on their schematics, and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The periphery layouts, the tiler, the energy bench and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches).
+The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics, and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts, the tiler and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches).
 
 ## Setting up and running
 
@@ -14,7 +14,7 @@ This installs what the project uses (a Python venv in .venv with numpy, scipy, k
 
     PATH=$PWD/.venv/bin:$PATH make test
 
-which is pytest, `make check-sizes`, `signoff run signoff/tcam.toml` (the whole CI configuration) and `make predict`, which reads the sign-off's figures and holds the sizer's predictions to them (`python -m didcam.predict`). `make signoff-full` runs the ten-corner table of signoff/tcam_full.toml outside CI, and `make mc-full` runs the offset bench with 1000 samples and writes its summary to doc/offset_mc.rst.
+which is pytest, `make check-sizes`, `signoff run signoff/tcam.toml` (the whole CI configuration) and `make predict`, which reads the sign-off's figures and holds the sizer's predictions to them (`python -m didcam.predict`). `make signoff-full` runs the ten-corner table of signoff/tcam_full.toml outside CI, and `make mc-full` runs the offset bench with 1000 samples and writes its summary to doc/offset_mc.rst. `make energy-terms` runs the split-supply variant of tcam_16x16 beside the energy bench at tt (about 730 core-seconds in two threads) and records both in tests/cases/energy/split_record.json, which the term test of tests/test_energy_bench.py reads; it must be run again whenever the netlist of tcam_16x16 changes, and that test says so.
 
 `make lut` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice into the gm/ID lookup in build/lut (doc/lut.rst). It took 16 to 20 s of wall time on 8 cores with 6 workers and 49 s with 2 workers, about 2 core-minutes either way, so CI builds the whole grid before the tests.
 
