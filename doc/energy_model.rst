@@ -2,7 +2,7 @@ Search energy model
 ===================
 
 The array has W words of B bits. Each word discharges its match line ML through the compare
-stacks of its bits, a StrongARM comparator holds ML against VREF = k VDD when SAE fires, and an
+stacks of its bits, a clocked comparator holds ML against VREF = k VDD when SAE fires, and an
 SR latch keeps the result. The search lines SL1 and SLB2 of each column carry the key, and a
 replica match line times SAE. didcam.energy gives the supply energy of one search cycle
 (precharge and evaluate) for the three sensing schemes, term by term, so the sizer can add it to
@@ -18,7 +18,7 @@ Interface
 ---------
 
 ``search_energy(scheme, inputs, stream="random")`` returns a dict of J per search with the keys
-``match_lines``, ``search_lines``, ``comparators``, ``latches``, ``clocks``, ``replica``,
+``match_lines``, ``search_lines``, ``input_latches``, ``comparators``, ``latches``, ``clocks``, ``replica``,
 ``feet``, ``vref_divider``, ``race``, ``total`` and ``per_bit``. Every scheme returns every key,
 and a term that does not apply is 0. ``foot_sharing_level(inputs)`` returns the level in V at
 which a missing ML settles in the foot-sharing scheme. Both take an ``EnergyInputs`` record.
@@ -74,6 +74,15 @@ which a missing ML settles in the foot-sharing scheme. Both take an ``EnergyInpu
    * - t_eval
      - s
      - time the race source is on
+   * - c_sl_driver
+     - F
+     - switched in the driver of one column's search lines (default 0)
+   * - c_input_latch
+     - F
+     - switched in every input latch and its clock per search (default 0)
+   * - c_keeper
+     - F
+     - keeper inverter output of one word that misses (default 0)
 
 The record refuses a value that is not a finite number (or an integer for W and B), W or B below
 1, VDD, the period, C_ML or R_divider of 0 or less, any other input below 0, k outside the open
@@ -88,6 +97,7 @@ The terms common to all three schemes are
 
 .. math::
 
+   E_\mathrm{input\,latches} = C_\mathrm{input\,latch} V_{DD}^2, \qquad
    E_\mathrm{comparators} = W E_\mathrm{decision}, \qquad
    E_\mathrm{latches} = W C_\mathrm{latch} V_{DD}^2, \qquad
    E_\mathrm{clocks} = C_\mathrm{clock} V_{DD}^2, \qquad
@@ -122,6 +132,13 @@ The others depend on the scheme.
      - 0
      - 0
      - :math:`(W-1) I_\mathrm{race} V_{DD} t_\mathrm{eval}`
+
+Three inputs default to 0 and add to these terms: c_keeper, the keeper inverter's output of each
+missing word, to the match lines; c_sl_driver, switched in the driver of one column's search lines,
+to the search lines; and c_input_latch, every input latch with its clock, is the input-latch term.
+The sizer takes a first-cut c_input_latch of 100 fF and leaves the other two at 0. For the array as
+built, didcam/energy_budget.py fills every periphery input from the switched capacitance of the
+sized cells (doc/energy_study.rst), and that version is held to the energy bench.
 
 Every term counts charge drawn from VDD at VDD. Charge returned to VSS costs nothing, so a
 discharge is free and a line that falls while its partner rises adds no energy.
@@ -171,7 +188,6 @@ Not modelled
 
 - contention current between the keeper and the discharging stacks
 - the charge that uncontacted mid nodes take from a matching ML and its recharge
-- the input latches for KEY, WE, WSEL and DIN, unless their clock load is part of C_clock
 - leakage
 
 Check against the first-cut budget

@@ -190,7 +190,12 @@ one ngspice thread each, on 2026-12-23.
        model
      - 4.810
      - 5.064
-     - 4.810OWS
+     - the run of ``.ci/run`` at commit 379e651 (every row of the CI at its corners, and 4.80984
+       fJ/bit from the energy bench there): sense_offset met at 39.7 mV (48.3 before) and
+       sense_offset_worst at 38.1 mV; search_delay 0.912 ns at ss_hot; every miss count 0; sense
+       margins at least 101 mV (match) and 333 mV (miss); sense_margin_key10 67.5 mV at ff_hot,
+       missed as before (74.4 mV at record 1, 63.6 mV at record 0). The fit moved k from 0.71 to
+       0.72.
 
 Sensing scheme
 --------------

@@ -2,7 +2,7 @@
 
 didcam is a sizing tool and array compiler for NOR-type ternary CAM on IHP SG13G2, built from the thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) at 1.2 V. A spec file goes in, and a sizing report, a SPICE netlist, a GDS built by make, LEF, Liberty per corner, a behavioural Verilog model and a datasheet come out. Every compiled array is signed off on what the build has just produced.
 
-The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics, and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts, the tiler and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches).
+The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics, and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit (the run of `.ci/run` at commit 379e651) against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts, the tiler and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches).
 
 ## Setting up and running
 
@@ -54,23 +54,26 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit c17f067, took 1006 s of wall time on 8 cores and 4562 core-seconds (user and system time of the whole run, about 76 core-minutes). It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 379e651, took 1085 s of wall time on 8 cores and 5013 core-seconds (user and system time of the whole run, about 84 core-minutes). It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. (That run ended with SIGNOFF FAIL on two rows of signoff/pending that the new comparator had made stale, so its prediction check was run afterwards in the same tree; the next commit mends the list and changes no bench.) The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
 
 | bench | runs | core-seconds |
 |---|---|---|
-| truth on tcam_8x8 | tt, ss_hot, ff_hot | 776 (257, 257, 263) |
-| wake-up on tcam_16x16 | tt, ss_hot, ff_hot | 566 (162, 228, 177) |
-| search on tcam_32x8 | tt, ss_hot, ff_hot | 504 (173, 187, 144) |
-| search on tcam_16x16 | tt, ss_hot, ff_hot | 461 (133, 145, 183) |
-| offset on ml_sense | 40 samples at tt | 434 |
-| the search again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 431 |
-| the offset again for the fault sense_pair | 40 samples at tt | 404 |
-| search on tcam_8x8 | tt, ss_hot, ff_hot | 123 |
-| leakage on tcam_16x16 and the kit's SRAM bit cell | tt and ff_hot at 125 C | 70 |
-| droop on 16 compare cells | tt, ss_hot, ff_hot | 11 |
-| current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | ff_hot at 1.08 and 1.32 V | 6 |
+| truth on tcam_8x8 | tt, ss_hot, ff_hot | 618 |
+| the offset again for the fault sense_pair | 40 samples at tt | 599 |
+| offset on ml_sense | 40 samples at tt | 563 |
+| wake-up on tcam_16x16 | tt, ss_hot, ff_hot | 523 |
+| search on tcam_32x8 | tt, ss_hot, ff_hot | 493 |
+| the search again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 479 |
+| search on tcam_16x16 | tt, ss_hot, ff_hot | 450 |
+| energy on tcam_16x16 | tt | 373 |
+| search on tcam_8x8 | tt, ss_hot, ff_hot | 106 |
+| leakage on tcam_16x16 and the kit's SRAM bit cell | tt and ff_hot at 125 C | 79 |
+| droop on 16 compare cells | tt, ss_hot, ff_hot | 9 |
+| current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | ff_hot at 1.08 and 1.32 V | 5 |
 | butterfly on tcam_store | tt, ss_hot, ff_hot | 2 |
 
-Commit d51aed3 was run the same way under `taskset -c 0,1`: 2428 s of wall time on 2 cores and 4525 core-seconds, within the 60 minutes that CI allows on 2 cores.
+The energy bench prints 4.810 fJ per bit (row search_energy) and 5.064 fJ per bit with complementary keys (search_energy_worst) in that run, the figures of the recorded split-supply run to four digits.
+
+Commit d51aed3, before the energy bench, was run the same way under `taskset -c 0,1`: 2428 s of wall time on 2 cores and 4525 core-seconds, within the 60 minutes that CI allows on 2 cores. The run above adds about 500 core-seconds, about 4 minutes on 2 cores; it has not been repeated on 2 cores.
 
 The rest is the lookup (150 ngspice runs, 85 core-seconds), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (125 s of wall time, of which the leakage test's own ngspice run of the bench is about 35 s) and signoff's own DRC, LVS and extraction.
