@@ -2,7 +2,7 @@
 
 didcam is a sizing tool and array compiler for NOR-type ternary CAM on IHP SG13G2, built from the thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) at 1.2 V. A spec file goes in, and a sizing report, a SPICE netlist, a GDS built by make, LEF, Liberty per corner, a behavioural Verilog model and a datasheet come out. Every compiled array is signed off on what the build has just produced.
 
-The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics, and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit (the run of `.ci/run` at commit 379e651) against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts, the tiler and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches).
+The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics, and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit (the run of `.ci/run` at commit 321fead) against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts, the tiler and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches).
 
 ## Setting up and running
 
@@ -54,21 +54,21 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 379e651, took 1085 s of wall time on 8 cores and 5013 core-seconds (user and system time of the whole run, about 84 core-minutes). It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. (That run ended with SIGNOFF FAIL on two rows of signoff/pending that the new comparator had made stale, so its prediction check was run afterwards in the same tree; the next commit mends the list and changes no bench.) The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 321fead, took 1138 s of wall time on 8 cores and 5214 core-seconds (user and system time of the whole run, about 87 core-minutes), and ended SIGNOFF OPEN with the prediction check passing. It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
 
 | bench | runs | core-seconds |
 |---|---|---|
-| truth on tcam_8x8 | tt, ss_hot, ff_hot | 618 |
-| the offset again for the fault sense_pair | 40 samples at tt | 599 |
-| offset on ml_sense | 40 samples at tt | 563 |
-| wake-up on tcam_16x16 | tt, ss_hot, ff_hot | 523 |
-| search on tcam_32x8 | tt, ss_hot, ff_hot | 493 |
-| the search again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 479 |
-| search on tcam_16x16 | tt, ss_hot, ff_hot | 450 |
-| energy on tcam_16x16 | tt | 373 |
-| search on tcam_8x8 | tt, ss_hot, ff_hot | 106 |
-| leakage on tcam_16x16 and the kit's SRAM bit cell | tt and ff_hot at 125 C | 79 |
-| droop on 16 compare cells | tt, ss_hot, ff_hot | 9 |
+| truth on tcam_8x8 | tt, ss_hot, ff_hot | 702 |
+| the offset again for the fault sense_pair | 40 samples at tt | 624 |
+| offset on ml_sense | 40 samples at tt | 612 |
+| wake-up on tcam_16x16 | tt, ss_hot, ff_hot | 503 |
+| the search again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 485 |
+| search on tcam_32x8 | tt, ss_hot, ff_hot | 481 |
+| search on tcam_16x16 | tt, ss_hot, ff_hot | 475 |
+| energy on tcam_16x16 | tt | 385 |
+| search on tcam_8x8 | tt, ss_hot, ff_hot | 104 |
+| leakage on tcam_16x16 and the kit's SRAM bit cell | tt and ff_hot at 125 C | 80 |
+| droop on 16 compare cells | tt, ss_hot, ff_hot | 10 |
 | current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | ff_hot at 1.08 and 1.32 V | 5 |
 | butterfly on tcam_store | tt, ss_hot, ff_hot | 2 |
 
