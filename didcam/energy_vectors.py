@@ -1,7 +1,7 @@
 import random
 
 from didcam import place, search_vectors
-from didcam.search_vectors import CODES, matches
+from didcam.search_vectors import matches
 
 SEED = 10
 RANDOM_SEARCHES = 8
@@ -80,13 +80,7 @@ def include(found, spec_name, cell=None, supplies=None):
     if supplies:
         lines += ["", "* ONE SUPPLY PER BLOCK"] + [f"vdd_{block} vdd_{block} 0 {{vdd}}" for block in supplies]
 
-    lines += ["", "* INPUTS"]
-    for line in (1, 2):
-        for bit in range(bits):
-            levels = [CODES[key[bit]][line - 1] for key in found["keys"]]
-            lines.append(f"vkey{line}_{bit} key{line}_{bit} 0 {search_vectors.pwl(levels + [levels[-1]], found)}")
-    lines += ["vwe we 0 0"] + [f"vwsel{word} wsel{word} 0 0" for word in range(words)]
-    lines += [f"vdin{line}_{bit} din{line}_{bit} 0 0" for line in (1, 2) for bit in range(bits)]
+    lines += ["", "* INPUTS"] + search_vectors.inputs(found)
 
     lines += ["", "* STORED CONTENTS"] + search_vectors.storage(found["stored"])
     lines += search_vectors.outputs_high(words)

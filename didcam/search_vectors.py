@@ -101,13 +101,7 @@ def include(found, spec_name):
              "", "* ARRAY",
              f"xdut {' '.join('0' if port == 'VSS' else port.lower() for port in ports)} {spec_name}", "", "* INPUTS"]
 
-    # Key of search n is applied after the edge of search n - 1, the first one from the start.
-    for line in (1, 2):
-        for bit in range(bits):
-            levels = [CODES[key[bit]][line - 1] for key in found["keys"]]
-            lines.append(f"vkey{line}_{bit} key{line}_{bit} 0 {pwl(levels + [levels[-1]], found)}")
-    lines += ["vwe we 0 0"] + [f"vwsel{word} wsel{word} 0 0" for word in range(words)]
-    lines += [f"vdin{line}_{bit} din{line}_{bit} 0 0" for line in (1, 2) for bit in range(bits)]
+    lines += inputs(found)
 
     lines += contents(found)
 
@@ -117,6 +111,20 @@ def include(found, spec_name):
         probes += [f"xdut.ml{word}", f"match{word}", f"xdut.xsa{word}.oml", f"xdut.xsa{word}.oref"]
     lines += ["", "* PROBES"] + saves(probes)
     return "\n".join(lines) + "\n"
+
+
+def inputs(found):
+    """Source lines of the key of every search, with WE, WSEL and DIN held low."""
+    words, bits = found["words"], found["bits"]
+    lines = []
+
+    # Key of search n is applied after the edge of search n - 1, the first one from the start.
+    for line in (1, 2):
+        for bit in range(bits):
+            levels = [CODES[key[bit]][line - 1] for key in found["keys"]]
+            lines.append(f"vkey{line}_{bit} key{line}_{bit} 0 {pwl(levels + [levels[-1]], found)}")
+    lines += ["vwe we 0 0"] + [f"vwsel{word} wsel{word} 0 0" for word in range(words)]
+    return lines + [f"vdin{line}_{bit} din{line}_{bit} 0 0" for line in (1, 2) for bit in range(bits)]
 
 
 def contents(found):

@@ -276,3 +276,12 @@ def test_write_drivers_draw_leakage_alone():
     record = energy_terms.load_record()
     blocks = record["streams"]["random"]["blocks_fj_per_search"]
     assert blocks["write_drivers"] < 0.01 * sum(blocks.values())
+
+
+def test_budget_without_a_cell_of_the_report_fails():
+    from types import SimpleNamespace
+
+    from didcam import energy_budget
+    spec = SimpleNamespace(name="tcam_16x16", words=16, bits=16, vdd=SimpleNamespace(nom=1.2))
+    with pytest.raises(energy_budget.BudgetError, match="no sizes"):
+        energy_budget.switched(spec, None, {})
