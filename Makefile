@@ -3,13 +3,14 @@ SIGNOFF ?= signoff
 DIDCAM = $(PYTHON) -m didcam
 CELL_SOURCES := $(wildcard didcam/cells/*.py) didcam/layout.py didcam/schematic.py
 SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/energy_budget.py didcam/split_supply.py didcam/report.py \
-                 didcam/periphery.py didcam/comparator_model.py \
-                 didcam/data/comparator_fit.json didcam/lut.py
+                 didcam/periphery.py didcam/comparator_model.py didcam/data/comparator_fit.json didcam/lut.py \
+                 didcam/wiring.py didcam/data/wiring.json didcam/held.py didcam/data/held_design.json
 
-.PHONY: all cells lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full energy-terms peer clean
+.PHONY: all cells tiles wiring lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full energy-terms \
+        wired peer clean
 .SECONDARY:
 
-all: cells netlists
+all: cells tiles netlists
 
 # DRAWN CELLS
 cells: build/cells.stamp
@@ -48,12 +49,35 @@ build/%/placement.json: build/%/sizing.json didcam/place.py $(CELL_SOURCES)
 
 STIMULUS := $(wildcard didcam/*_vectors.py) didcam/split_supply.py
 
+# TILED ROW CELLS, each named as the netlister names it
+TILES := build/gds/tcam_row16.gds build/gds/tcam_row8_8x8.gds build/gds/tcam_row8_32x8.gds
+TILER := didcam/tile.py didcam/place.py $(CELL_SOURCES)
+
+tiles: $(TILES)
+
+build/gds/tcam_row16.gds: build/tcam_16x16/placement.json $(TILER)
+	$(DIDCAM) tile $< --row tcam_row16
+
+build/gds/tcam_row8_8x8.gds: build/tcam_8x8/placement.json $(TILER)
+	$(DIDCAM) tile $< --row tcam_row8_8x8
+
+build/gds/tcam_row8_32x8.gds: build/tcam_32x8/placement.json $(TILER)
+	$(DIDCAM) tile $< --row tcam_row8_32x8
+
+# WIRING RECORD: the tiled rows extracted by signoff and their wiring per bit written into
+# didcam/data/wiring.json, which the sizer reads. It is committed; run this after a change of the
+# bit cell's drawing and commit the record with it.
+wiring: $(TILES)
+	$(PYTHON) -m didcam.wiring record
+
 # Each array also gives its row cell alone (tcam_row8_8x8), and tcam_16x16 gives tcam_row16 and every
-# periphery cell alone, for sign-off, and its split-supply variant for the energy term check.
+# periphery cell alone, for sign-off, and its split-supply variant for the energy term check. The wired
+# variant comes from the same placement in the same run.
 row_of = $(if $(filter tcam_16x16,$1),tcam_row16,tcam_row$(lastword $(subst x, ,$1))_$(subst tcam_,,$1))
 
-build/schematic/%.spice: build/%/placement.json didcam/netlist.py $(STIMULUS)
-	$(DIDCAM) netlist $< --row $(call row_of,$*) $(if $(filter tcam_16x16,$*),--leaves --energy)
+build/schematic/%.spice build/wired/%.spice: build/%/placement.json didcam/netlist.py didcam/wiring.py \
+                                             didcam/data/wiring.json $(STIMULUS)
+	$(DIDCAM) netlist $< --row $(call row_of,$*) $(if $(filter tcam_16x16,$*),--leaves --energy) --wired build/wired
 
 # SIZE CHECK: every device of every generated netlist against its sizing report
 check-sizes: $(NETLISTS)
@@ -71,13 +95,13 @@ $(PEER_NETLIST): didcam/peer_netlist.py
 # predict reads the figures of the signoff run, so it comes after it.
 test: pytest check-sizes signoff predict
 
-pytest: cells lut netlists
+pytest: cells tiles lut netlists
 	$(PYTHON) -m pytest -q
 
-signoff: cells netlists $(PEER_NETLIST)
+signoff: cells tiles netlists $(PEER_NETLIST)
 	$(SIGNOFF) run signoff/tcam.toml
 
-signoff-full: cells netlists $(PEER_NETLIST)
+signoff-full: cells tiles netlists $(PEER_NETLIST)
 	$(SIGNOFF) run signoff/tcam_full.toml
 
 predict:
@@ -96,6 +120,22 @@ mc-full: cells netlists
 # recorded for the term test of tests/test_energy_bench.py
 energy-terms: netlists
 	$(PYTHON) -m didcam.energy_terms
+
+# WIRED VARIANTS, OUTSIDE CI: the search, truth and wake-up benches on the arrays with their recorded
+# wiring and on the plain schematics, at four corners, six ngspice runs at a time. signoff sim exits 1
+# where a run fails; the summary shows every failure with its message and then fails itself.
+WIRED_RUNS := build/wired/runs
+WIRED_BENCHES := search search_8x8 search_32x8 random truth truth_16x16 wake wake_8x8
+WIRED_CORNERS := tt,ss_hot,ff_hot,ss_cold
+SCHEMATIC_CORNERS := tt,ss_hot,ff_hot,ss_cold
+
+wired: $(NETLISTS) $(patsubst %,build/wired/%.spice,$(COMPILED))
+	$(SIGNOFF) sim signoff/wired.toml $(WIRED_BENCHES) --corner $(WIRED_CORNERS) -j 6 --out $(WIRED_RUNS)/wired \
+	    || test $$? -eq 1
+	$(SIGNOFF) sim signoff/wired.toml $(WIRED_BENCHES) -D netlist=schematic --corner $(SCHEMATIC_CORNERS) -j 6 \
+	    --out $(WIRED_RUNS)/schematic || test $$? -eq 1
+	$(PYTHON) -m didcam.wired_summary $(WIRED_RUNS) build/wired --benches "$(WIRED_BENCHES)" \
+	    --wired $(WIRED_CORNERS) --schematic $(SCHEMATIC_CORNERS)
 
 peer:
 	$(PYTHON) -m didcam.peer build/signoff/tcam/report.json

@@ -22,23 +22,13 @@ cdecouple vref 0 10p
 vstep ml divider 0
 xdut ml vref sae match vdd 0 ml_sense
 
-* 15 COMPANIONS ON VREF, ML AT THE MATCHED LEVEL
+* THE OTHER 15 WORDS ON VREF, ML AT THE MATCHED LEVEL
+* One ml_sense_companion (ml_sense of tcam_16x16 with every width times 15) kicks VREF as the 15 would.
+* It stays after xdut, because the kit draws mismatch in netlist order and each seed must give the DUT
+* the draw it has with 15 separate companions.
+.include $ROOT/build/tcam_16x16/offset.inc
 vmatched matched 0 {vdd}
-xcompanion1 matched vref sae companion1 vdd 0 ml_sense
-xcompanion2 matched vref sae companion2 vdd 0 ml_sense
-xcompanion3 matched vref sae companion3 vdd 0 ml_sense
-xcompanion4 matched vref sae companion4 vdd 0 ml_sense
-xcompanion5 matched vref sae companion5 vdd 0 ml_sense
-xcompanion6 matched vref sae companion6 vdd 0 ml_sense
-xcompanion7 matched vref sae companion7 vdd 0 ml_sense
-xcompanion8 matched vref sae companion8 vdd 0 ml_sense
-xcompanion9 matched vref sae companion9 vdd 0 ml_sense
-xcompanion10 matched vref sae companion10 vdd 0 ml_sense
-xcompanion11 matched vref sae companion11 vdd 0 ml_sense
-xcompanion12 matched vref sae companion12 vdd 0 ml_sense
-xcompanion13 matched vref sae companion13 vdd 0 ml_sense
-xcompanion14 matched vref sae companion14 vdd 0 ml_sense
-xcompanion15 matched vref sae companion15 vdd 0 ml_sense
+xcompanion matched vref sae companion vdd 0 ml_sense_companion
 
 .control
 option num_threads=1

@@ -16,26 +16,44 @@ def say(text):
 
 
 def size(options):
-    from didcam import energy_budget, periphery, report, sizer
+    from didcam import energy_budget, held, periphery, report, sizer
     from didcam.comparator_model import ComparatorError, ComparatorModel
 
     spec = load(options.spec)
     try:
         devices = sizer.Devices(options.lut)
         comparator = ComparatorModel.load(options.comparator)
-        result = sizer.size(spec, devices, comparator, say=say)
+        wiring = sizer.Wiring.from_record(spec.bits, options.wiring)
+        kept = held.load(spec.name, options.held)
+        say(f"{spec.name}: bit-array wiring from {options.wiring} ({wiring.row}), ML {1e15 * wiring.ml:.3f} fF per bit")
+        result = sizer.size(spec, devices, comparator, wiring, say=say)
         sizes, figures = result["schemes"][periphery.SCHEME][:2]
         typical = figures[periphery.typical(spec).name]
-        cells, loads = periphery.leaf_cells(spec, devices, sizes, typical, comparator)
-        c_ml_wire = spec.bits * (sizer.C_METAL3 * sizer.ML_METAL3_UM + sizer.C_METAL1 * sizer.ML_METAL1_UM)
-        c_sl_wire = spec.words * sizer.C_METAL2 * sizer.SL_METAL2_UM
+        cells, loads = periphery.leaf_cells(spec, devices, sizes, typical, comparator, wiring)
+        if kept:
+            # The built design stays the held one: its figures on the recorded wiring replace the
+            # sizer's choice, which the report keeps beside it.
+            _, _, limits, margins = result["schemes"][periphery.SCHEME]
+            own = {"sizes": sizes, "missed_limits": limits, "missed_margins": margins,
+                   "params": {name: cell["params"] for name, cell in cells.items()}}
+            results, limits, margins = sizer.appraise(spec, devices, comparator, wiring, kept.sizes, periphery.SCHEME)
+            result["schemes"][periphery.SCHEME] = (kept.sizes, results, limits, margins)
+            result["held"] = {"commit": kept.commit, "reason": kept.reason, "own_choice": own}
+            typical = results[periphery.typical(spec).name]
+            cells = held.leaf_cells(kept)
+            loads = {name: value * 1e15 for name, value in
+                     periphery.loads(spec, devices, kept.sizes, typical, comparator, wiring).items()}
+            say(f"{spec.name}: built design held at {kept.commit}")
+        c_ml_wire = spec.bits * wiring.ml
+        c_sl_wire = spec.words * wiring.search_line
         built_energy = energy_budget.built_terms(spec, devices, cells, typical.energy_inputs, periphery.SCHEME,
                                                  c_ml_wire, c_sl_wire)
     except (sizer.SizingError, ComparatorError, periphery.PeripheryError, energy_budget.BudgetError,
-            ValueError) as error:
+            held.HeldError, ValueError) as error:
         say(f"{options.spec}: {error}")
         return 1
-    sources = {"lookup": str(options.lut), "comparator": str(options.comparator)}
+    sources = {"lookup": str(options.lut), "comparator": str(options.comparator),
+               "wiring": f"{options.wiring} ({wiring.row})"}
     folder = Path(options.build) / spec.name
     built = {"scheme": periphery.SCHEME, "leaf_cells": cells, "loads_ff": loads, "energy_fj": built_energy}
     report.write(report.to_json(spec, result, sources, built), folder)
@@ -79,8 +97,20 @@ def netlist(options):
     from didcam.place import PlacementError
 
     try:
-        netlister.write(options.placement, options.out, options.row, options.leaves, options.energy, say=say)
+        netlister.write(options.placement, options.out, options.row, options.leaves, options.energy, options.wired,
+                        options.wiring, say=say)
     except (netlister.NetlistError, PlacementError) as error:
+        say(str(error))
+        return 1
+    return 0
+
+
+def tile(options):
+    from didcam import tile as tiler
+
+    try:
+        tiler.tile(options.placement, options.out, options.row, say=say)
+    except tiler.TileError as error:
         say(str(error))
         return 1
     return 0
@@ -120,6 +150,10 @@ def sizing_options(command):
     command.add_argument("--comparator", type=Path, default=Path(__file__).resolve().parent / "data" / "comparator_fit.json",
                          help="fitted comparator model")
     command.add_argument("--build", type=Path, default=Path("build"), help="build folder, of build/NAME/sizing.*")
+    command.add_argument("--wiring", type=Path, default=Path(__file__).resolve().parent / "data" / "wiring.json",
+                         help="wiring record of the tiled row cells (make wiring)")
+    command.add_argument("--held", type=Path, default=Path(__file__).resolve().parent / "data" / "held_design.json",
+                         help="designs held for the compiled sizes; a size not in it is built as the sizer chooses")
 
 
 def parser():
@@ -150,7 +184,18 @@ def parser():
     command.add_argument("--leaves", action="store_true", help="also write every sized periphery cell alone")
     command.add_argument("--energy", action="store_true",
                          help="also write the energy bench's stimulus and the split-supply variant beside the placement")
+    command.add_argument("--wired", type=Path, metavar="FOLDER",
+                         help="also write the array with the recorded wiring lumped on its lines into FOLDER (a design aid)")
+    command.add_argument("--wiring", type=Path, default=Path(__file__).resolve().parent / "data" / "wiring.json",
+                         help="wiring record of the tiled row cells (make wiring), read with --wired")
     command.set_defaults(run=netlist)
+
+    # TILE
+    command = commands.add_parser("tile", help="write the GDS of every cell of a placement whose leaves are drawn")
+    command.add_argument("placement", type=Path, help="build/NAME/placement.json")
+    command.add_argument("--out", type=Path, default=Path("build/gds"), help="folder of the GDS files")
+    command.add_argument("--row", metavar="NAME", help="name of the row cell, as the netlister's --row")
+    command.set_defaults(run=tile)
 
     # CHECK-SIZES
     command = commands.add_parser("check-sizes", help="hold every device of a netlist to the sizing report, within 1 %%")

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+from didcam import offset_vectors
 from didcam.cells import ml_sense
 from didcam.lut_build import BuildError, MODEL_LIBRARY, check_corners, kit_folder, ngspice_environment, \
     ngspice_version, read_raw
@@ -318,14 +319,21 @@ def cell_netlist(sizes, mismatch_in="all"):
 
 
 def offset_deck(bench, sizes, seed, mismatch=True, companions=True, mismatch_in="all"):
-    """benches/offset.sp with the lines that signoff would put ahead of it."""
+    """benches/offset.sp with the lines that signoff would put ahead of it. The bench includes the
+    companion of tcam_16x16; here it is built from the sizes under test, or dropped with its instance."""
     title, _, body = bench.partition("\n")
-    if not companions:
-        lines = body.split("\n")
-        kept = [line for line in lines if not re.match(r"(?i)xcompanion\d+\s", line)]
-        if len(lines) - len(kept) != COMPANIONS:
-            raise ComparatorError(f"the offset bench has {len(lines) - len(kept)} companions, not {COMPANIONS}")
-        body = "\n".join(kept)
+    lines = body.split("\n")
+    include = [line for line in lines if re.match(r"(?i)\.include\s+\S*offset\.inc\s*$", line)]
+    instance = [line for line in lines if re.match(rf"(?i)xcompanion\s.*\s{offset_vectors.NAME}\s*$", line)]
+    if len(include) != 1 or len(instance) != 1:
+        raise ComparatorError(f"the offset bench has {len(include)} companion includes and {len(instance)} "
+                              f"{offset_vectors.NAME} instances, not one of each")
+    if companions:
+        wide = offset_vectors.companion({ml_sense.NAME: (ml_sense.device_sizes(sizes), sizes)}, COMPANIONS + 1)
+        lines = [wide.subckt().rstrip("\n") if line == include[0] else line for line in lines]
+    else:
+        lines = [line for line in lines if line not in (include[0], instance[0])]
+    body = "\n".join(lines)
     section = f"mos_{CORNER}_mismatch" if mismatch else f"mos_{CORNER}"
     head = [f".lib {MODEL_LIBRARY} {section}", f".option seed={seed}", f".temp {TEMP:g}",
             cell_netlist(sizes, mismatch_in), f".param vdd={VDD:g}"]

@@ -2,8 +2,8 @@ import json
 import math
 from pathlib import Path
 
-from didcam import (energy_vectors, place, ratio_vectors, search_vectors, split_supply, standby_vectors, truth_vectors,
-                    wake_vectors)
+from didcam import (energy_vectors, offset_vectors, place, random_vectors, ratio_vectors, search_vectors,
+                    split_supply, standby_vectors, truth_vectors, wake_vectors, wiring)
 from didcam.cells import tcam_bit, tcam_compare, tcam_ctrl, tcam_store
 from didcam.periphery import CELLS
 from didcam.schematic import SizeError
@@ -84,6 +84,117 @@ def composite(cell, placement):
     return "\n".join(lines) + "\n"
 
 
+# WIRED VARIANT
+def pin_at(item, leaf, pin):
+    """Position (nm) of a leaf's pin as placed."""
+    x, y = leaf["pins"][pin]
+    return item["origin"][0] + x, item["origin"][1] + (-y if item["orientation"] == "MX" else y)
+
+
+def manhattan(first, second):
+    return abs(first[0] - second[0]) + abs(first[1] - second[1])
+
+
+def replica_runs(placement):
+    """Lengths (nm) of the replica's ML from the east end of its row to tcam_ctrl's RML pin, and of its
+    search line from tcam_ctrl's RSL pin to the conducting stacks, with the stacks' pin name."""
+    leaves, array = placement["leaves"], placement["cells"][-1]
+    controls = [item for item in array["instances"] if item["cell"] == tcam_ctrl.NAME]
+    if len(controls) != 1:
+        raise NetlistError(f"{array['name']}: {len(controls)} instances of {tcam_ctrl.NAME}, not one")
+    control, frame = controls[0], leaves[tcam_ctrl.NAME]
+    compare = leaves[tcam_compare.NAME]
+    replica = [item for item in array["instances"]
+               if item["cell"] == tcam_compare.NAME and item["pins"]["ML"] == control["pins"]["RML"]]
+    stacks = [(item, pin) for item in replica for pin in ("SL1", "SLB2") if item["pins"][pin] == control["pins"]["RSL"]]
+    if not replica or not stacks:
+        raise NetlistError(f"{array['name']}: no replica row on {control['pins']['RML']} with stacks on "
+                           f"{control['pins']['RSL']}")
+
+    # ML crosses each compare cell at its pin's height
+    east = max(replica, key=lambda item: item["origin"][0])
+    end = (east["origin"][0] + compare["width_nm"], pin_at(east, compare, "ML")[1])
+    ml_run = manhattan(end, pin_at(control, frame, "RML"))
+
+    # To the nearest stack, then along the stacks
+    points = [pin_at(item, compare, pin) for item, pin in stacks]
+    source = pin_at(control, frame, "RSL")
+    span = max(x for x, _ in points) - min(x for x, _ in points) + max(y for _, y in points) - min(y for _, y in points)
+    sl_run = min(manhattan(source, point) for point in points) + span
+    names = sorted({pin for _, pin in stacks})
+    if len(names) != 1:
+        raise NetlistError(f"{array['name']}: the replica's stacks use {' and '.join(names)}, not one search line")
+    return {"ml_net": control["pins"]["RML"], "sl_net": control["pins"]["RSL"], "bits": len(replica),
+            "stacks": len(stacks), "ml_nm": ml_run, "sl_nm": sl_run, "sl_line": names[0]}
+
+
+def lumped_wiring(placement, rows):
+    """Wiring capacitance (fF) of every line of the row cell and of the array, from the record's row of
+    the array's bits, with the replica's runs."""
+    spec = placement["spec"]
+    name, row = wiring.row_for(rows, spec["bits"])
+    own = placement["cells"][0]["name"]
+    if own != name and rows.get(own, {}).get("bits") == spec["bits"]:
+        name, row = own, rows[own]
+    if row["bits"] != spec["bits"]:
+        raise NetlistError(f"the wiring record has no row of {spec['bits']} bits; run make wiring")
+    bit = placement["leaves"][tcam_bit.NAME]
+    if list(row["pitch_nm"]) != [bit["width_nm"], bit["height_nm"]]:
+        raise NetlistError(f"the wiring record's {name} has the bit pitch {row['pitch_nm']} nm, not the placement's "
+                           f"{[bit['width_nm'], bit['height_nm']]}; run make wiring")
+    per_bit = {line: row["lines"][line]["total_ff"] for line in wiring.LINES}
+    runs = replica_runs(placement)
+    ml_per_um = per_bit["ML"] / (row["pitch_nm"][0] / 1000)
+    sl_per_um = per_bit[runs["sl_line"]] / (row["pitch_nm"][1] / 1000)
+
+    column = {f"{line}_{index}": spec["words"] * per_bit[line]
+              for index in range(spec["bits"]) for line in wiring.COLUMN_LINES}
+    column[runs["ml_net"]] = runs["bits"] * per_bit["ML"] + runs["ml_nm"] / 1000 * ml_per_um
+    column[runs["sl_net"]] = runs["sl_nm"] / 1000 * sl_per_um
+    return {"record_row": name, "runs": runs,
+            "row": {"ML": spec["bits"] * per_bit["ML"], "WL": spec["bits"] * per_bit["WL"]}, "array": column}
+
+
+def with_capacitors(text, values, notes):
+    """A composite cell's text with a capacitor to VSS on each net, ahead of its .ends. Each is the kit's
+    cparasitic, which scales with the corner's cap_cpara as extracted wiring would."""
+    lines = text.rstrip("\n").split("\n")
+    added = [f"* {note}" for note in notes] + [f"XCW{net} {net} VSS cparasitic c={value:.6g}f"
+                                              for net, value in values.items()]
+    return "\n".join(lines[:-1] + added + lines[-1:]) + "\n"
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
+
+
+def wired_netlist(placement, subckts, record, header):
+    """The array's netlist with the recorded wiring lumped on each line, at the level where it lives."""
+    try:
+        rows = wiring.load(record)
+    except wiring.WiringError as error:
+        raise NetlistError(str(error)) from None
+    found = lumped_wiring(placement, rows)
+    runs, spec = found["runs"], placement["spec"]
+    cells = [composite(cell, placement) for cell in placement["cells"]]
+    cells[0] = with_capacitors(cells[0], found["row"], [f"WIRING OF {spec['bits']} BITS"])
+    cells[-1] = with_capacitors(cells[-1], found["array"], [
+        f"WIRING OF {spec['words']} WORDS ON EACH COLUMN LINE, AND THE REPLICA",
+        f"{runs['ml_net']} has {runs['bits']} bits of ML and a run of {runs['ml_nm'] / 1000:g} um from the east end of "
+        f"the replica row to the RML pin of tcam_ctrl.",
+        f"{runs['sl_net']} has a run of {runs['sl_nm'] / 1000:g} um of {runs['sl_line']} from the RSL pin of tcam_ctrl "
+        f"to the replica's {runs['stacks']} conducting stacks."])
+    name = placement["cells"][-1]["name"]
+    note = (f"* Wiring of {found['record_row']} from {shown(record)}, lumped per line as capacitors to VSS, with\n"
+            "* each coupling to another line counted as if that line were at VSS. This variant is a design aid and\n"
+            "* is never signed off.\n")
+    return header.format(name=f"{name}, wired") + note + "\n".join(subckts + cells)
+
+
 def split_netlist(placement, tables, name):
     """The array with every block on its own supply pin, for the energy term check alone."""
     subckt_of = {leaf: item["subckt"] for leaf, item in placement["leaves"].items()}
@@ -108,11 +219,13 @@ def split_netlist(placement, tables, name):
     return "\n".join(texts)
 
 
-def write(placement_path, folder, row_as=None, leaves=False, energy=False, say=lambda text: None):
+def write(placement_path, folder, row_as=None, leaves=False, energy=False, wired=None, record=wiring.RECORD,
+          say=lambda text: None):
     """The array's netlist into folder, with row_as the row cell alone under that name, and with
     leaves every sized periphery cell alone under its plain name. The benches' stimulus of this
     array goes beside the placement, and with energy the energy bench's stimulus, the split-supply
-    variant and its stimulus as well."""
+    variant and its stimulus as well. With wired, the variant with the record's wiring goes into
+    that folder under the array's name."""
     placement = place.load(placement_path)
     report, tables = load_sizing(placement["sizing"])
     spec = placement["spec"]
@@ -122,6 +235,8 @@ def write(placement_path, folder, row_as=None, leaves=False, energy=False, say=l
     row, array = placement["cells"][0], placement["cells"][-1]
     header = (f"* {{name}}: written by didcam netlist from {placement_path} and {placement['sizing']}, "
               "do not edit\n")
+    # The record is read before anything is written, so a refused one leaves no fresh schematic behind.
+    wired_text = wired_netlist(placement, subckts, record, header) if wired else None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -139,11 +254,23 @@ def write(placement_path, folder, row_as=None, leaves=False, energy=False, say=l
     for name, text in texts.items():
         written.append(folder / f"{name}.spice")
         written[-1].write_text(text)
+    if wired:
+        Path(wired).mkdir(parents=True, exist_ok=True)
+        written.append(Path(wired) / f"{array['name']}.spice")
+        written[-1].write_text(wired_text)
     beside = Path(placement_path).parent
     written += search_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
     written += ratio_vectors.write(spec["name"], spec["words"], spec["bits"], beside, row_as or row["name"])
     written += standby_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
     written += truth_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
+    try:
+        written += random_vectors.write(spec["name"], spec["words"], spec["bits"], beside)
+    except random_vectors.PlanError as error:
+        raise NetlistError(str(error)) from None
+    try:
+        written += offset_vectors.write(spec["name"], spec["words"], tables, beside)
+    except offset_vectors.CompanionError as error:
+        raise NetlistError(f"{placement['sizing']}: {error}") from None
     if energy:
         name = f"{array['name']}_split"
         try:
@@ -154,10 +281,14 @@ def write(placement_path, folder, row_as=None, leaves=False, energy=False, say=l
             raise NetlistError(str(error)) from None
         written.append(beside / f"{name}.spice")
         written[-1].write_text(header.format(name=name) + text)
-    if spec["words"] >= wake_vectors.SAMPLE_WORDS:
-        k = report["schemes"][report["built_scheme"]]["sizes"]["k"]
-        wake_up = tables[tcam_ctrl.NAME][1]["wake_up_ns"]
-        written += wake_vectors.write(spec["name"], spec["words"], spec["bits"], beside, wake_up, k)
+    if spec["words"] >= wake_vectors.FEWEST_WORDS:
+        try:
+            k = report["schemes"][report["built_scheme"]]["sizes"]["k"]
+            wake_up = tables[tcam_ctrl.NAME][1]["wake_up_ns"]
+            written += wake_vectors.write(spec["name"], spec["words"], spec["bits"], beside, wake_up, k)
+        except (KeyError, TypeError, ValueError) as error:
+            raise NetlistError(f"{placement['sizing']}: no wake-up plan from its VREF ratio and wake-up time "
+                               f"({type(error).__name__} {error})") from None
     for path in written:
         say(f"wrote {path}")
     return written

@@ -92,7 +92,7 @@ def wake_up_ns(spec, k, top_l, bottom_l, decoupling):
     return math.ceil(tau * steps * 1e9 / WAKE_GRID - 1e-9) * WAKE_GRID
 
 
-def loads(spec, devices, sizes, figures, comparator):
+def loads(spec, devices, sizes, figures, comparator, wiring):
     """Capacitance (F) on each line that a periphery cell drives, at the typical corner."""
     condition = typical(spec)
     words, bits = spec.words, spec.bits
@@ -101,19 +101,19 @@ def loads(spec, devices, sizes, figures, comparator):
     vdd = condition.vdd
     return {
         "search_line": figures.c_sl,
-        "word_line": bits * (4 * access + sizer.C_METAL3 * bit_width),
+        "word_line": bits * (4 * access + wiring.word_line),
         "data_line": words * (float(devices.cdd(NMOS, condition, sizes.w_access, sizer.L_LATCH, 0.0, vdd))
-                              + sizer.C_METAL2 * bit_height),
+                              + wiring.data_line),
         "precharge": (words + 1) * (gate_capacitance(devices, condition, PMOS, sizes.w_precharge, sizer.L_PRECHARGE)
                                     + sizer.C_METAL2 * bit_height),
         "sense_enable": words * (comparator.sae_capacitance(sizes.w_pair, sizes.l_pair) + sizer.C_METAL2 * bit_height),
     }
 
 
-def cell_sizes(spec, devices, sizes, figures, comparator):
+def cell_sizes(spec, devices, sizes, figures, comparator, wiring):
     """Sizing parameters of every cell, from the sizer's choice and the loads of this array."""
     condition = typical(spec)
-    found = loads(spec, devices, sizes, figures, comparator)
+    found = loads(spec, devices, sizes, figures, comparator, wiring)
     params = {
         tcam_store.NAME: {"w_access": sizes.w_access, "w_pulldown": sizes.w_pulldown, "w_pullup": sizes.w_pullup,
                           "length": sizer.L_LATCH},
@@ -173,9 +173,9 @@ def cell_sizes(spec, devices, sizes, figures, comparator):
     return params, found
 
 
-def leaf_cells(spec, devices, sizes, figures, comparator):
+def leaf_cells(spec, devices, sizes, figures, comparator, wiring):
     """The report's section of every sized cell: its parameters and the W and L of each device."""
-    params, found = cell_sizes(spec, devices, sizes, figures, comparator)
+    params, found = cell_sizes(spec, devices, sizes, figures, comparator, wiring)
     cells = {}
     for name, module in CELLS.items():
         table = module.device_sizes(params[name])

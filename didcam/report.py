@@ -57,6 +57,17 @@ def to_json(spec, result, sources, built=None):
         }
     choice = preferred(result)
     built = built or {"scheme": "full_swing", "leaf_cells": {}, "loads_ff": {}}
+    kept = result.get("held")
+    if kept:
+        own = kept["own_choice"]
+        params = {cell: item["params"] for cell, item in built["leaf_cells"].items()}
+        kept = {"commit": kept["commit"], "reason": kept["reason"],
+                "own_choice": {"sizes": asdict(own["sizes"]), "missed_limits": own["missed_limits"],
+                               "missed_margins": own["missed_margins"],
+                               "differs": {cell: {key: [params[cell].get(key), value] for key, value in values.items()
+                                                  if params.get(cell, {}).get(key) != value}
+                                           for cell, values in own["params"].items()
+                                           if any(params.get(cell, {}).get(key) != value for key, value in values.items())}}}
     return {
         "generator": "didcam size",
         "spec": asdict(spec),
@@ -74,6 +85,7 @@ def to_json(spec, result, sources, built=None):
         "loads_ff": built["loads_ff"],
         "built_energy_fj": built.get("energy_fj", {}),
         "leaf_cells": built["leaf_cells"],
+        "held": kept,
     }
 
 
@@ -121,6 +133,19 @@ def to_markdown(report):
                   "|---|" + "---|" * len(names)]
         for condition, values in data["conditions"].items():
             lines.append(f"| {condition} | " + " | ".join(f"{values[name] * UNITS[name][1]:.3g}" for name in names) + " |")
+        lines.append("")
+
+    kept = report.get("held")
+    if kept:
+        own = kept["own_choice"]
+        lines += ["## Held design", "",
+                  f"The built {report['built_scheme']} design is held at the sizes of commit {kept['commit']}: "
+                  f"{kept['reason']} Its figures above are computed on the recorded wiring. The sizer's own choice "
+                  f"on that wiring is VREF = {own['sizes']['k']} VDD. " + _misses("specification limit", own["missed_limits"])
+                  + " " + _misses("sizer margin", own["missed_margins"]) + " Its cells differ from the built ones in:", ""]
+        lines += [f"- {cell}: " + ", ".join(f"{key} {built:g} built, {chosen:g} chosen"
+                                            for key, (built, chosen) in values.items())
+                  for cell, values in own["differs"].items()]
         lines.append("")
 
     lines += ["## Cells as built", "",

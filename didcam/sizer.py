@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from didcam import energy
-from didcam.cells import tcam_bit, tcam_compare, tcam_store
+from didcam.cells import tcam_compare, tcam_store
 from didcam.lut import LutError, load_device
 from didcam.snm import SnmError, curve, hold_snm
 from didcam.spec import DELAY_TARGET_NS
@@ -51,18 +51,44 @@ L_KEEPER = (0.13, 0.18, 0.26, 0.5, 1.0)
 LATCH_WIDTHS = (0.15, 0.3)
 
 # WIRE, F per um of a minimum line: area and fringe to substrate from the kit's Magic extraction
-# rules (nominal style). Coupling to neighbouring lines is left out.
+# rules (nominal style), for the periphery's lines that are not drawn yet. The bit array's lines
+# take their wiring from the record of the tiled rows (Wiring).
 C_METAL1 = (35.015 * 0.16 + 2 * 39.585) * 1e-18
 C_METAL2 = (18.180 * 0.20 + 2 * 34.798) * 1e-18
 C_METAL3 = (11.994 * 0.20 + 2 * 31.352) * 1e-18
-ML_METAL3_UM = tcam_bit.WIDTH / 1000
-ML_METAL1_UM = (tcam_compare.WIDTH - 2 * tcam_compare.ML_CONTACT_X + 260) / 1000
-SL_METAL2_UM = tcam_bit.HEIGHT / 1000
-FOOT_METAL1_UM = tcam_bit.WIDTH / 1000
 
-# Search-line to ML wiring coupling per bit and line in the drawn cell (Metal2 search tracks over the
-# Metal1 ML strap), the smaller of the two lines from Magic's extraction of tcam_compare
-C_SL_ML_WIRE = 0.10e-15
+
+@dataclass(frozen=True)
+class Wiring:
+    """Wiring of the bit array per bit, F, from the extraction of a tiled row cell."""
+    ml: float
+    search_line: float  # per bit cell that the line crosses
+    foot: float
+    word_line: float
+    data_line: float  # per bit cell that the line crosses
+    search_to_ml: float  # one search line's coupling to ML within a bit
+    row: str  # the row cell it was extracted from
+
+    @classmethod
+    def from_record(cls, bits, path=None):
+        from didcam import wiring
+        try:
+            rows = wiring.load(path) if path else wiring.load()
+        except wiring.WiringError as error:
+            raise SizingError(str(error)) from None
+        name, row = wiring.row_for(rows, bits)
+        lines = row["lines"]
+
+        def total(line):
+            return lines[line]["total_ff"] * 1e-15
+
+        coupling = [lines[line]["to_ff"].get("ML") for line in ("SL1", "SLB2")]
+        if any(not isinstance(value, (int, float)) or value < 0 for value in coupling):
+            raise SizingError(f"wiring record: {name} has no search-line coupling to ML")
+        return cls(ml=total("ML"), search_line=max(total("SL1"), total("SLB2")), foot=total("CFOOT"),
+                   word_line=total("WL"), data_line=max(total(line) for line in ("D1", "D1B", "D2", "D2B")),
+                   search_to_ml=min(coupling) * 1e-15, row=name)
+
 
 # PERIPHERY NOT DRAWN YET: first-cut figures of the plan, reported as assumed
 T_SEARCH_LINE = 50e-12
@@ -360,7 +386,7 @@ class Figures:
         return self
 
 
-def evaluate(devices, comparator, spec, condition, sizes):
+def evaluate(devices, comparator, spec, condition, sizes, wiring):
     vdd = condition.vdd
     bits, words = spec.bits, spec.words
 
@@ -368,7 +394,7 @@ def evaluate(devices, comparator, spec, condition, sizes):
     c_drain_search = devices.cdd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd)
     c_mid = (devices.cdd(NMOS, condition, sizes.w_data, L_STACK, 0.0, 0.0)
              + devices.cdd(NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0))
-    c_wire = C_METAL3 * ML_METAL3_UM + C_METAL1 * ML_METAL1_UM
+    c_wire = wiring.ml
     c_precharge = devices.cdd(PMOS, condition, sizes.w_precharge, L_PRECHARGE, 0.0, 0.0)
     c_keeper = devices.cdd(PMOS, condition, sizes.w_keeper, sizes.l_keeper, vdd, 0.0)
     c_input = comparator.input_capacitance(sizes.w_pair, sizes.l_pair)
@@ -397,16 +423,15 @@ def evaluate(devices, comparator, spec, condition, sizes):
     mismatch_margin = min(i_discharge * t_margin / c_ml, sizes.k * vdd)
     vth = devices.get(("vth",), NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0)["vth"]
     share = c_mid * max(vdd - vth, 0.0)
-    coupling = (devices.cgd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd) + C_SL_ML_WIRE) * vdd
+    coupling = (devices.cgd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd) + wiring.search_to_ml) * vdd
     kick = comparator.kickback(sizes.w_pair, sizes.l_pair) / c_ml
     leak_droop = bits * i_leak * delay / c_ml
     match_margin = swing - bits * (share - coupling) / c_ml - kick - leak_droop
     match_margin_key10 = swing - 2 * bits * (share - coupling) / c_ml - kick - leak_droop
 
     # SEARCH LINE AND FOOT
-    c_sl = words * (devices.cgg(NMOS, condition, sizes.w_search, L_STACK, vdd, vdd)
-                    + C_METAL2 * SL_METAL2_UM)
-    c_foot = bits * 2 * devices.cdd(NMOS, condition, sizes.w_data, L_STACK, 0.0, 0.0) + bits * C_METAL1 * FOOT_METAL1_UM
+    c_sl = words * (devices.cgg(NMOS, condition, sizes.w_search, L_STACK, vdd, vdd) + wiring.search_line)
+    c_foot = bits * (2 * devices.cdd(NMOS, condition, sizes.w_data, L_STACK, 0.0, 0.0) + wiring.foot)
 
     # ENERGY PER SCHEME
     race_time = max(DELAY_TARGET - t_search_line - t_margin - t_sense, 1e-12)
@@ -478,6 +503,24 @@ def rank(limits, margins, energy_per_bit, reachable=VIOLATION_NAMES):
     return (sum(limits.values()), sum(value for name, value in margins.items() if name in reachable), energy_per_bit)
 
 
+def misses(results, spec, scheme):
+    """Largest miss of each specification limit and of each sizer margin over the conditions."""
+    limits, margins = {}, {}
+    for figures in results.values():
+        for name, value in limit_misses(figures, scheme).items():
+            limits[name] = max(limits.get(name, 0.0), value)
+        for name, value in violations(figures, spec, scheme).items():
+            margins[name] = max(margins.get(name, 0.0), value)
+    return limits, margins
+
+
+def appraise(spec, devices, comparator, wiring, sizes, scheme):
+    """Figures at every condition, with energy, and the misses of one given design."""
+    results = {c.name: evaluate(devices, comparator, spec, c, sizes, wiring).with_energy() for c in conditions(spec)}
+    limits, margins = misses(results, spec, scheme)
+    return results, limits, margins
+
+
 # RULES FOR THE PARTS THAT DO NOT TRADE ENERGY
 def choose_latch(devices, spec, say):
     low = [c for c in conditions(spec) if c.vdd == spec.vdd.min]
@@ -513,7 +556,7 @@ def choose_keeper(devices, spec, sizes):
     raise SizingError("no keeper length supplies the all-match leakage")
 
 
-def size(spec, devices, comparator, say=print):
+def size(spec, devices, comparator, wiring, say=print):
     """Sizes and figures at every condition, with the energy optimised for each sensing scheme."""
     every = conditions(spec)
     say(f"{spec.name}: {len(every)} conditions")
@@ -535,15 +578,9 @@ def size(spec, devices, comparator, say=print):
 
     def assess(sizes, scheme):
         if sizes not in evaluated:
-            evaluated[sizes] = {c.name: evaluate(devices, comparator, spec, c, sizes) for c in every}
+            evaluated[sizes] = {c.name: evaluate(devices, comparator, spec, c, sizes, wiring) for c in every}
         results = evaluated[sizes]
-        limits, margins = {}, {}
-        for c in every:
-            for name, value in limit_misses(results[c.name], scheme).items():
-                limits[name] = max(limits.get(name, 0.0), value)
-            for name, value in violations(results[c.name], spec, scheme).items():
-                margins[name] = max(margins.get(name, 0.0), value)
-        return results, limits, margins
+        return (results, *misses(results, spec, scheme))
 
     def search(scheme, w_precharge):
         """Best design of the grid by rank. A margin that no design on the grid meets is left out of

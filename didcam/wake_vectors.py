@@ -5,7 +5,8 @@ from didcam.search_vectors import CODES
 
 EN_EDGE = 1.0  # ns
 PACE = 0.02  # ns, longest time step from just before the search to the end
-SAMPLE_WORDS = 10  # words that carry the plan's cases; the rest are filled
+SAMPLE_WORDS = 10  # words that carry the plan's cases one to a word; the rest are filled
+FEWEST_WORDS = 8  # with the all-X word given once
 FILL_SEED = 9
 
 
@@ -14,10 +15,11 @@ def plan(words, bits, wake_up_ns, k):
 
     The key holds 0 in bit 0, 1 in the last bit and X in the middle bit, so words that store 0, 1 and
     X in one of those bits (X elsewhere) give every (stored, key) pair in a single search. The other
-    key bits alternate, and one word matches them with its mid nodes at 0 V.
+    key bits alternate, and one word matches them with its mid nodes at 0 V. The all-X word carries
+    the X case of all three bits, so an array of fewer than SAMPLE_WORDS words holds it once.
     """
-    if words < SAMPLE_WORDS or bits < 4:
-        raise ValueError(f"{words} x {bits}: the wake-up plan needs at least {SAMPLE_WORDS} words and 4 bits")
+    if words < FEWEST_WORDS or bits < 4:
+        raise ValueError(f"{words} x {bits}: the wake-up plan needs at least {FEWEST_WORDS} words and 4 bits")
     if not wake_up_ns > 0 or not 0 < k < 1:
         raise ValueError(f"wake-up time {wake_up_ns!r} ns or VREF ratio {k!r} out of range")
     last, middle = bits - 1, bits // 2
@@ -30,6 +32,9 @@ def plan(words, bits, wake_up_ns, k):
             word = ["X"] * bits
             word[bit] = value
             stored.append(word)
+    if words < SAMPLE_WORDS:
+        stored = [list(word) for word in dict.fromkeys("".join(word) for word in stored)]
+    matching = len(stored)
     stored.append(list(key))
     fill = random.Random(FILL_SEED)
     while len(stored) < words:
@@ -38,7 +43,7 @@ def plan(words, bits, wake_up_ns, k):
     edge = EN_EDGE + wake_up_ns
     return {
         "words": words, "bits": bits, "stored": ["".join(word) for word in stored], "keys": ["".join(key)],
-        "mids_at_zero": [9], "match_after_miss": 9, "k": k, "wake_up_ns": wake_up_ns,
+        "mids_at_zero": [matching], "match_after_miss": matching, "k": k, "wake_up_ns": wake_up_ns,
         "en_edge_ns": EN_EDGE, "first_edge_ns": edge, "period_ns": search_vectors.PERIOD,
         "slew_ns": search_vectors.SLEW, "end_ns": edge + search_vectors.PERIOD,
     }

@@ -50,14 +50,29 @@ benches/ratio_8x8.sp and ratio_32x8.sp do the same on the 8-bit rows of those ar
 Offset
 ------
 
-benches/offset.sp finds the signed trip point of ML - VREF by bisection on ``ml_sense`` with 15
-companion comparators kicking back onto VREF through the divider's resistance and decoupling.
-signoff runs it with 40 fixed-seed mismatch samples at tt for ``sense_offset`` (3 sigma about the
+benches/offset.sp finds the signed trip point of ML - VREF by bisection on ``ml_sense``, while the
+other 15 words of tcam_16x16 kick back onto VREF through the divider's resistance and decoupling.
+One companion comparator, ``ml_sense_companion``, stands in for them. It is the sized ml_sense of
+tcam_16x16 with every width 15 times as large, the same lengths and the same ports, and the
+netlister writes it from the sizing report into build/tcam_16x16/offset.inc, which the deck
+includes. It therefore follows every re-sizing, and signoff keeps it in each run's deck because it
+is not a listed cell. The DUT stays the first instance, because the kit draws mismatch in netlist
+order, so a seed gives the DUT the same devices with one companion as with 15. signoff runs the
+deck with 40 fixed-seed mismatch samples at tt for ``sense_offset`` (3 sigma about the
 mean) and ``sense_offset_worst`` (every sample). ``make mc-full`` runs the same deck with 1000
 samples outside CI and writes its summary to doc/offset_mc.rst. Its run gave a mean of -0.4 mV and
 a sigma of 17.5 mV, so 52.8 mV at 3 sigma against the 45 mV limit (48.3 mV from the 40 samples of
 CI), and 7 of the 1000 samples lie beyond 45 mV, the largest at -65.9 mV. The 40 samples of CI meet
 ``sense_offset_worst`` only because none of those seven is among them.
+
+We held the one companion to 15 separate ml_sense companions on ten samples, in a scratch run of
+``signoff sim signoff/tcam.toml offset --schematic --samples 10 -j 4`` with each deck. Seven trip
+points came out the same, and samples 4, 5 and 8 moved by one bisection step of 0.25 mV, against
+the 2 mV allowed. ngspice's count of a sample's seconds fell from 18.2 to 1.8 on average, with four
+runs on eight shared cores. The DUT's W, L, delvto and factuo were the same in both decks for
+samples 4 and 8. tests/cases/offset/companion_record.json holds the ten pairs and the commands that
+made them (the last is ``python -m didcam.offset_companion``), and tests/test_offset_companion.py
+fails when a pair lies more than 2 mV apart.
 
 The planted fault ``sense_pair`` (tests/faults/sense_pair.patch) gives the first ML-side finger of
 the input pair the minimum 0.15 x 0.13 um in a copy. Without mismatch it moves the trip point from

@@ -260,8 +260,12 @@ the deck once per sample. The deck holds:
   decoupling to ground (the value the sizer assumes for tcam_ctrl),
 - the comparator under test with ML driven by an ideal source at the divider's open-circuit
   level plus the step under test,
-- 15 companion comparators on the same VREF node, each with ML held at VDD (a matched word),
-  which kick VREF on every SAE edge as the other words of a 16-word array do.
+- one companion comparator on the same VREF node with ML held at VDD (a matched word), the
+  ml_sense of tcam_16x16 with every width times 15, which kicks VREF on every SAE edge as the 15
+  other words of a 16-word array do. It is written by the netlister into build/tcam_16x16/offset.inc
+  and stands after the comparator under test, so each seed gives that comparator the same draw as
+  the 15 separate companions did. On ten samples the two benches agree within 0.25 mV, and a
+  sample takes 1.85 s in place of 18.2 s (doc/benches.rst).
 
 Every decision is one transient of 1.1 ns from the operating point, with SAE rising at 0.1 ns in
 30 ps, and MATCH is read at its end. MATCH above 0.8 VDD is a match, below 0.2 VDD a miss, and
@@ -286,8 +290,9 @@ follow the netlist order, reordering the devices of ml_sense changes every sampl
 an ideal source, so the kickback onto ML is not in the offset. It is a figure of its own below,
 and the sizer turns it into a droop with its ML capacitance.
 
-With 1 pF of decoupling the companions of the StrongARM cell moved the trip point by -10 to
--26 mV, which led to the 10 pF. At 10 pF they move the trip point of this cell by less than
+With 1 pF of decoupling the 15 separate companions of the StrongARM cell moved the trip point by
+-10 to -26 mV, which led to the 10 pF. The fit in didcam/data/comparator_fit.json was made with the
+15 separate companions; ``offset_deck`` now builds the wide companion at the pair size under test. At 10 pF they move the trip point of this cell by less than
 1 mV (the nominal trip points below).
 
 Characterisation
@@ -298,7 +303,7 @@ each of four input-pair sizes (1.0 x 0.13, 1.0 x 0.26, 2.0 x 0.26 and 2.6 x 0.5 
 
 - 40 samples of benches/offset.sp at tt, 27 C and 1.2 V with ``.lib cornerMOSlv.lib
   mos_tt_mismatch`` and ``.option seed=1`` to ``seed=40``, the same seeds at every size,
-- the same deck with ``mos_tt`` (no mismatch), once with the 15 companions and once without,
+- the same deck with ``mos_tt`` (no mismatch), once with the companion and once without,
 - a dynamic run at ``mos_tt`` with one comparator and the same divider, through five SAE cycles
   of 2 ns (high for 1 ns) with ML - VREF at -30, +30, -30, +10 and -10 mV,
 - an AC run at 1 MHz with SAE low and ML at 0.96 V and at 1.2 V.

@@ -104,9 +104,10 @@ First review
        ``sense_offset_worst`` holds every sample within 45 mV. VREF is driven
        through the divider's source resistance and decoupling, with W − 1
        companion comparators kicking it back.
-     - benches/offset.sp, with 15 companions on the divider's 16 kOhm and
+     - benches/offset.sp, with the companions on the divider's 16 kOhm and
        10 pF, runs on the ``ml_sense`` schematic through didcam/comparator.py
-       (doc/comparator.rst). At 1 pF the companions gave a -26 mV mean, which
+       (doc/comparator.rst). The 15 companions are now one, 15 times as wide
+       (row U3). At 1 pF the companions gave a -26 mV mean, which
        set the 10 pF. Not built yet: the ``ml_sense`` layout, so signoff
        cannot run the rows, and the ``sense_pair`` fault.
    * - R7

@@ -20,8 +20,10 @@ Equations
 - ``C_ML = B (2 C_d,search + C_mid + C_wire) + C_d,precharge + C_d,keeper + C_in,SA``. C_d is the
   lookup's total drain capacitance (intrinsic, junction and overlap), C_mid is the drain
   capacitance of the data device plus the source side of a conducting search device, and C_wire
-  is 5.76 um of Metal3 and 3.06 um of Metal1 per bit at the area and fringe capacitance of the
-  kit's Magic extraction rules. Coupling to neighbouring lines is left out.
+  is the ML wiring per bit of the extracted row cell, from the wiring record didcam/data/wiring.json
+  (doc/wiring.rst). Its coupling to the other lines counts as capacitance to ground. The search
+  line, the stack foot, the word line and the data lines take their wiring per bit from the same
+  record, and the search line's coupling onto ML in the match-side margin as well.
 - ``I_ON`` is the current of one conducting stack with ML at VDD. The mid node is solved from the
   two devices' currents, with the search device's source and body bias at the mid node.
 - ``I_L`` is the leakiest matched cell, both stacks, ML at VDD, over the seven matched stored and
@@ -117,6 +119,17 @@ above the 1.0 ns limit, because its ML term carries the wiring (about 10 fF of t
 schematic lacks. The sizes do not change, since no design on the grid meets the limit there, and
 the miss is listed in signoff/pending until the extracted array is measured.
 
+Since the row cells were tiled, the sizer reads their extracted wiring in place of its metal
+estimate, 1.167 fF of ML wiring per bit where the estimate gave 0.54 fF. On that wiring it chooses
+VREF = 0.80 VDD for tcam_16x16 (0.72 before) and drivers about twice as wide for the search, data and
+word lines. That choice fails the schematics that CI holds: a scratch ``signoff run --only spec`` of
+it gave a match margin of 19 mV and a key (1,0) margin of -47 mV at ff_hot on tcam_16x16, and a key
+(1,0) margin of -16 mV on tcam_8x8. So the built design is held at the sizes of commit 938fa7f
+(didcam/data/held_design.json, written by ``python -m didcam.held``), every report computes its
+figures for the held design on the recorded wiring, and the section Held design of sizing.md lists
+the sizer's own choice beside it. The array is re-sized on wired lines next, and the hold goes then
+(signoff/pending, didcam:sizer:held_design).
+
 Checks
 ------
 
@@ -131,9 +144,14 @@ simulation. The figures below are from those tests and from single runs of the f
      - other
      - how
    * - C_ML, tt, 16 bits
-     - 22.5 fF
-     - 22.5 fF
-     - the sum written in the test from rounded lookup values
+     - 31.0 fF
+     - 31.0 fF
+     - the sum written in the test from rounded lookup values and the recorded ML wiring
+   * - C_ML of tcam_16x16, tt
+     - 32.15 fF
+     - 27.38 fF
+     - ngspice on the extracted tcam_row16 with the sized precharge and sense cells, the charge of
+       a 0.1 V step on ML (tests/test_match_line_capacitance.py, within 1.2 times)
    * - I_ON, ss, 125 C, 1.08 V, 0.15/0.15 um
      - 25.242 uA
      - 25.247 uA
@@ -160,8 +178,8 @@ simulation. The figures below are from those tests and from single runs of the f
      - the butterfly bench on the extracted cell at tt, ss_hot and ff_hot
 
 The ratio and delay are checked against their formulas from the sizer's own currents, and the
-energy terms against the calculations in tests/test_energy.py. The predicted C_ML is not yet
-held to an extraction of a whole word, because no row cell is drawn. As a first look, 16 extracted
-compare cells with the drawn 0.30 um data device hold 23.7 to 24.4 fF of ML over the three CI
-corners (small-signal, from the droop study in doc/bitcell.rst), and the sizer gives 23.1 fF for
-the same part at tt.
+energy terms against the calculations in tests/test_energy.py. The predicted C_ML is 1.17 times
+the simulated one. The wiring agrees within 0.1 %, and most of the difference is C_mid (6.2 fF of
+the sum), which a 0.1 V step on ML hardly moves because the conducting search device is near cut-off
+with its mid node at about 0.85 V. The drawn ML drains (0.1005 um2 and 1.34 um each) are larger than
+the lookup's default (about +0.8 fF), and the gate of the keeper's inverter on ML is not in the sum.

@@ -155,18 +155,31 @@ def test_bench_holds_the_divider_and_companions_of_the_characterisation():
     assert re.search(r"(?m)^rdivider divider vref 16k$", bench)
     assert re.search(r"(?m)^cdecouple vref 0 10p$", bench)
     assert re.search(r"(?m)^vdivider divider 0 \{0\.8 \* vdd\}$", bench)
-    assert len(re.findall(r"(?m)^xcompanion\d+ matched vref sae companion\d+ vdd 0 ml_sense$", bench)) == 15
+    assert len(re.findall(r"(?m)^xcompanion matched vref sae companion vdd 0 ml_sense_companion$", bench)) == 1
+    assert len(re.findall(r"(?m)^\.include \$ROOT/build/tcam_16x16/offset\.inc$", bench)) == 1
     assert (comparator.DIVIDER_OHMS, comparator.DECOUPLING, comparator.REFERENCE_SHARE) == (16e3, 10e-12, 0.8)
     assert not re.search(r"(?im)^\s*(setseed|mc_source|\.lib|\.option\s+seed)", bench)
 
 
-def test_deck_without_companions_drops_exactly_fifteen():
+def test_deck_without_companions_drops_the_companion_and_its_include():
     bench = comparator.BENCH.read_text()
     deck = comparator.offset_deck(bench, ml_sense.SIZES, 3, companions=False)
-    assert "xcompanion" not in deck
+    assert not re.search(r"(?im)^(xcompanion|\.include|\.subckt ml_sense_companion)", deck)
     assert ".option seed=3" in deck and "mos_tt_mismatch" in deck
     with pytest.raises(ComparatorError):
-        comparator.offset_deck(bench.replace("xcompanion15 ", "* xcompanion15 "), ml_sense.SIZES, 3, companions=False)
+        comparator.offset_deck(bench.replace("xcompanion ", "* xcompanion "), ml_sense.SIZES, 3, companions=False)
+
+
+def test_deck_with_companions_holds_the_companion_of_the_sizes_under_test():
+    bench = comparator.BENCH.read_text()
+    sizes = dict(ml_sense.SIZES, pair_w=2.0)
+    deck = comparator.offset_deck(bench, sizes, 3)
+    assert not re.search(r"(?im)^\.include", deck)
+    companion = deck[deck.index(".subckt ml_sense_companion"):deck.index(".ends ml_sense_companion")]
+    plain = comparator.cell_netlist(sizes)
+    widths = [float(width) for width in re.findall(r" w=(\S+)u ", plain)]
+    assert [float(width) for width in re.findall(r" w=(\S+)u ", companion)] == pytest.approx(
+        [15 * width for width in widths], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("group, kept", [("all", 32), ("pair", 4), ("latch", 7), ("other", 21)])

@@ -25,6 +25,11 @@ class FlatDevices:
         return CD_N * w
 
 
+# Per-bit wiring of the bit array, round figures for the hand calculations
+WIRING = sizer.Wiring(ml=1.2e-15, search_line=1.0e-15, foot=0.7e-15, word_line=2.0e-15, data_line=1.3e-15,
+                      search_to_ml=0.12e-15, row="made-up")
+
+
 @pytest.fixture
 def spec():
     return load(REPO / "specs" / "tcam_16x16.toml")
@@ -60,11 +65,12 @@ def test_loads_by_hand(spec):
         def sae_capacitance(self, w, l):
             return 3.64e-15
 
-    found = periphery.loads(spec, FlatDevices(), sizes, Figures(), Comparator())
-    bit_width, bit_height = tcam_bit.WIDTH / 1000, tcam_bit.HEIGHT / 1000
+    found = periphery.loads(spec, FlatDevices(), sizes, Figures(), Comparator(), WIRING)
+    bit_height = tcam_bit.HEIGHT / 1000
     assert found["search_line"] == 9.6e-15
-    assert found["word_line"] == pytest.approx(16 * (4 * CG_N * 0.15 + sizer.C_METAL3 * bit_width))
-    assert found["data_line"] == pytest.approx(16 * (CD_N * 0.15 + sizer.C_METAL2 * bit_height))
+    # 16 x (4 x 1.2 x 0.15 + 2.0) = 43.5 fF and 16 x (0.4 x 0.15 + 1.3) = 21.8 fF
+    assert found["word_line"] == pytest.approx(43.52e-15, rel=1e-9, abs=0)
+    assert found["data_line"] == pytest.approx(21.76e-15, rel=1e-9, abs=0)
     assert found["precharge"] == pytest.approx(17 * (CG_P * 0.8 + sizer.C_METAL2 * bit_height))
     assert found["sense_enable"] == pytest.approx(16 * (3.64e-15 + sizer.C_METAL2 * bit_height), rel=1e-6, abs=0)
 
@@ -107,7 +113,7 @@ def test_decoupling_count_by_hand(spec, monkeypatch):
             return 3.64e-15
 
     # FlatDevices gives 1.2 fF x 1 um x (1.0 / 0.13) for the 1 x 1 um device, 923 fF for 10 x 10 um
-    params, _ = periphery.cell_sizes(spec, FlatDevices(), sizes, Figures(), Comparator())
+    params, _ = periphery.cell_sizes(spec, FlatDevices(), sizes, Figures(), Comparator(), WIRING)
     unit = CG_N * (1.0 / 0.13) * 100
     assert params[tcam_ctrl.NAME]["decap_count"] == math.ceil(sizer.C_DECOUPLING / unit)
     assert params[tcam_ctrl.NAME]["decap_count"] == 11

@@ -6,7 +6,7 @@ import pytest
 
 from didcam import cli, netlist, place
 from didcam.cells import tcam_compare, tcam_store
-from didcam.periphery import CELLS
+from didcam.periphery import CELLS, SCHEME
 from didcam.spec import load
 
 REPO = Path(__file__).resolve().parents[1]
@@ -19,9 +19,11 @@ def report_with_defaults(spec_name, path):
     for name, module in CELLS.items():
         params = module.DRAWN if name in (tcam_store.NAME, tcam_compare.NAME) else None
         table = module.device_sizes(params)
-        cells[name] = {"params": {}, "devices": {device: {"model": model, "w_um": w, "l_um": l}
-                                                 for device, (model, w, l) in table.items()}}
-    path.write_text(json.dumps({"spec": {"name": spec_name}, "leaf_cells": cells}))
+        cells[name] = {"params": {"wake_up_ns": 1110.0} if name == "tcam_ctrl" else {},
+                       "devices": {device: {"model": model, "w_um": w, "l_um": l}
+                                   for device, (model, w, l) in table.items()}}
+    path.write_text(json.dumps({"spec": {"name": spec_name}, "leaf_cells": cells, "built_scheme": SCHEME,
+                                "schemes": {SCHEME: {"sizes": {"k": 0.72}}}}))
     return path
 
 
@@ -130,7 +132,7 @@ def test_netlist_of_the_placement(placed, tmp_path):
     names = {item.name for item in written}
     assert {"tcam_8x8.spice", "tcam_row8.spice", "ml_sense.spice", "tcam_ctrl.spice", "search.inc", "search.json",
             "ratio.inc"} <= names
-    assert "wake.inc" not in names  # eight words are too few for the wake-up plan
+    assert {"wake.inc", "wake.json"} <= names
     assert " tcam_row8\n" in (path.parent / "ratio.inc").read_text()
     text = (tmp_path / "out" / "tcam_8x8.spice").read_text()
     defined = re.findall(r"(?m)^\.subckt (\S+)", text)

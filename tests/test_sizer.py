@@ -33,6 +33,12 @@ def spec():
     return load(SPEC)
 
 
+# Wiring per bit of tcam_row16 as its extraction gave it (didcam/data/wiring.json), fixed here so that
+# the hand calculations below do not move with the record
+WIRING = sizer.Wiring(ml=1.1674e-15, search_line=1.0121e-15, foot=0.7286e-15, word_line=2.0792e-15,
+                      data_line=1.2731e-15, search_to_ml=0.121e-15, row="tcam_row16")
+
+
 # WORST PICKS
 @pytest.mark.parametrize("values, sense, expected", [
     ({"a": 1.0, "b": 2.0}, "max", "b"),
@@ -319,15 +325,14 @@ def test_match_line_capacitance_against_the_calculation(devices):
     """C_ML = B (2 C_d,search + C_mid + C_wire) + C_precharge + C_keeper + C_SA at tt, 1.2 V.
 
     Per bit, read once from the lookup and rounded: C_d of a 0.15 um search device with ML at VDD
-    0.137 fF, a mid node between two 0.15 um devices 0.387 fF, and wire 5.76 um of Metal3 at
-    65.1 aF/um plus 1.96 um of Metal1 at 84.8 aF/um, 0.541 fF. The ends: a 0.5 um precharge drain
-    0.442 fF, a 0.15/0.5 um keeper drain 0.422 fF, the test model's comparator input 0.92 fF.
-    16 (2 x 0.137 + 0.387 + 0.541) + 0.442 + 0.422 + 0.92 = 21.0 fF.
+    0.137 fF, a mid node between two 0.15 um devices 0.387 fF, and the ML wiring of the extracted row,
+    1.167 fF. The ends: a 0.5 um precharge drain 0.442 fF, a 0.15/0.5 um keeper drain 0.422 fF, the test
+    model's comparator input 0.92 fF. 16 (2 x 0.137 + 0.387 + 1.167) + 0.442 + 0.422 + 0.92 = 31.0 fF.
     """
     condition = sizer.Condition("tt", 27.0, 1.2)
     sizes = sizer.Sizes(w_data=0.15, w_precharge=0.5, l_keeper=0.5)
-    result = sizer.evaluate(devices, ComparatorModel.load(MODEL), spec(), condition, sizes)
-    assert result.c_ml == pytest.approx(21.0e-15, rel=0.02, abs=0)
+    result = sizer.evaluate(devices, ComparatorModel.load(MODEL), spec(), condition, sizes, WIRING)
+    assert result.c_ml == pytest.approx(31.0e-15, rel=0.02, abs=0)
 
 
 @pytest.mark.lut
@@ -336,13 +341,13 @@ def test_ratio_and_delay_of_the_sizer_follow_the_calculation(devices):
     model = ComparatorModel.load(MODEL)
     condition = sizer.Condition("ss", 125.0, 1.08)
     sizes = sizer.Sizes(w_data=0.3, k=0.8)
-    result = sizer.evaluate(devices, model, spec(), condition, sizes)
+    result = sizer.evaluate(devices, model, spec(), condition, sizes, WIRING)
     assert result.ratio == pytest.approx((result.i_on + 15 * result.i_leak) / (16 * result.i_leak), rel=1e-9)
     ml_fall = result.c_ml * 0.2 * 1.08 / result.i_discharge
     scale = devices.gate_scale(condition)
     assert result.delay == pytest.approx((50e-12 + 150e-12 + model.delay(1.0, 0.26)) * scale + ml_fall, rel=1e-9)
-    # about 24 fF falling 216 mV at about 30 uA takes about 0.17 ns
-    assert 0.10e-9 < ml_fall < 0.25e-9
+    # about 34 fF falling 216 mV at about 25 uA takes about 0.29 ns
+    assert 0.20e-9 < ml_fall < 0.40e-9
 
 
 @pytest.mark.lut
@@ -434,6 +439,15 @@ def test_size_command_writes_the_report(tmp_path):
     met = {name: scheme["conditions"][typical]["energy_per_bit"] for name, scheme in data["schemes"].items()
            if not scheme["missed_limits"]}
     assert data["preferred"] == (min(met, key=met.get) if met else None)
+
+
+def test_size_command_fails_without_a_wiring_record(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "didcam", "size", str(SPEC), "--lut", str(LUT),
+                          "--comparator", str(MODEL), "--wiring", str(tmp_path / "none.json"), "--build", str(tmp_path)],
+                         capture_output=True, text=True, cwd=REPO, timeout=120)
+    assert run.returncode != 0
+    assert "no wiring record" in run.stderr
+    assert not (tmp_path / "tcam_16x16").exists()
 
 
 def test_size_command_fails_without_a_lookup(tmp_path):

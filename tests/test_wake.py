@@ -1,5 +1,6 @@
 import itertools
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -13,6 +14,7 @@ from didcam.wake_measure import load_plan, measure
 VDD = 1.2
 K = 0.72
 STEP = 2e-12
+CASES = Path(__file__).resolve().parent / "cases" / "wake"
 
 
 # PLAN AND STIMULUS
@@ -30,7 +32,43 @@ def test_plan_covers_the_nine_cases_in_one_search():
     assert found["stored"][found["match_after_miss"]] == key and found["mids_at_zero"] == [found["match_after_miss"]]
 
 
-@pytest.mark.parametrize("words, wake_up, k", [(9, 1110.0, K), (16, 0.0, K), (16, 1110.0, 1.0)])
+def observed(found):
+    """(bit, stored, key) of every cell whose word has no mismatch in another bit, so its pair decides."""
+    key = found["keys"][0]
+    seen = set()
+    for word in found["stored"]:
+        for bit in range(found["bits"]):
+            if not any(mismatches(word[other], key[other]) for other in range(found["bits"]) if other != bit):
+                seen.add((bit, word[bit], key[bit]))
+    return seen
+
+
+@pytest.mark.parametrize("words", [8, 9])
+def test_fewer_words_carry_every_case_of_sixteen(words):
+    full, few = wake_vectors.plan(16, 16, 1110.0, K), wake_vectors.plan(words, 16, 1110.0, K)
+    assert few["keys"] == full["keys"]
+    assert observed(few) >= observed(full)
+    matching = few["match_after_miss"]
+    assert few["stored"][matching] == few["keys"][0] and few["mids_at_zero"] == [matching]
+    assert len(few["stored"]) == words
+
+
+def test_eight_by_eight_carries_the_cases_in_the_same_bits():
+    """Bit 0, the last bit and the middle bit of tcam_8x8 play the parts of bits 0, 15 and 8 of tcam_16x16."""
+    full, few = wake_vectors.plan(16, 16, 1110.0, K), wake_vectors.plan(8, 8, 1110.0, K)
+    part = {0: 0, 15: 7, 8: 4}
+    cases = {(part[bit], stored, key) for bit, stored, key in observed(full) if bit in part}
+    assert len(cases) == 9 and cases <= observed(few)
+    assert {case[1:] for case in observed(full)} <= {case[1:] for case in observed(few)}
+
+
+def test_stimulus_of_tcam_16x16_is_unchanged(tmp_path):
+    inc, plan_file = wake_vectors.write("tcam_16x16", 16, 16, tmp_path, 1110.0, K)
+    assert inc.read_bytes() == (CASES / "tcam_16x16.inc").read_bytes()
+    assert plan_file.read_bytes() == (CASES / "tcam_16x16.json").read_bytes()
+
+
+@pytest.mark.parametrize("words, wake_up, k", [(7, 1110.0, K), (16, 0.0, K), (16, 1110.0, 1.0)])
 def test_plan_refuses_what_it_cannot_serve(words, wake_up, k):
     with pytest.raises(ValueError):
         wake_vectors.plan(words, 16, wake_up, k)

@@ -1,0 +1,21 @@
+tcam_16x16 random search, six ternary keys on random ternary contents after a warm-up
+.csparam vdd={vdd}
+
+* SUPPLY, ENABLE AND CLOCK: rising edges at 1, 3, 5 ns and on, 50 ps slews
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
+
+* ARRAY, INPUTS, STORED CONTENTS AND PROBES (written by didcam compile)
+.include $ROOT/build/tcam_16x16/random.inc
+
+.control
+option num_threads=1
+option klu
+tran 20p $&tstop
+set wr_vecnames
+set wr_singlescale
+wrdata random.txt all
+rusage everything
+.endc
+.end
