@@ -77,8 +77,24 @@ fails when a pair lies more than 2 mV apart.
 The planted fault ``sense_pair`` (tests/faults/sense_pair.patch) gives the first ML-side finger of
 the input pair the minimum 0.15 x 0.13 um in a copy. Without mismatch it moves the trip point from
 -1.1 mV to +16.1 mV at tt in a scratch run. The fault entry expects ``sense_offset_worst/schematic``
-to fail, and it did, narrowly: sample 20 went from 29.4 mV to 46.4 mV against 45, the only sample
-outside.
+to fail. With the double-tail cell and the wide companion it does so with room: in the run of
+``.ci/run`` at commit 37cb2e5, 8 of the 40 samples lay outside 45 mV, the largest 71.6 mV (sample 28,
+which gives 38.4 mV without the fault). That run gave 39.8 mV for ``sense_offset`` and 38.4 mV for
+``sense_offset_worst``, as the 15 separate companions did before.
+
+Random draw
+-----------
+
+benches/random.sp searches tcam_16x16 with six ternary keys, drawn with seed 16 from 0, 1 and X with
+the unused code (1,0) in three bits, on contents drawn from 0, 1 and X (didcam/random_vectors.py).
+The draw is repeated until every key has a matching word and a one-bit miss, with the misses on both
+compare stacks. A warm-up search with (1,0) in every column comes first and is not judged, so that
+the first judged search follows a miss. benches/random_post.py reads every MATCH 50 ps before the
+next rising edge, as the search bench does, and holds it to the equation: above 0.8 VDD a match,
+below 0.2 VDD a miss, and anything between counts as wrong. It prints ``misses`` and ``answers``.
+The bench runs in ``make wired`` on the wired and the plain tcam_16x16 and is not in CI
+(doc/wiring.rst). On the schematic at tt a discharged ML falls 0.12 to 0.32 V below VSS about 0.6 ns
+after CLK falls, while SAE is still high, which changed no answer and is not yet explained.
 
 Standby leakage
 ---------------

@@ -8,7 +8,8 @@ hold the fix. Rows R1 to R11 are the findings of the design review of the first
 plan, where some cases were worked with small ngspice runs on the PDK models.
 Rows S1 to S4 come from a second review, which read the plan and the
 specification and simulated nothing. Rows T1 to T5 come from a review of the
-part 2 plan (placement, netlister, periphery and benches). The figures are those
+part 2 plan (placement, netlister, periphery and benches), and rows W1 and U3
+from the review of the part 3 plan (tiling, wiring and the extracted arrays). The figures are those
 of the reviews and of the first-cut budget unless a row names the run that made
 them.
 
@@ -18,7 +19,9 @@ extraction by ``signoff run``, the butterfly and droop benches, the schematics o
 every periphery cell and of the arrays tcam_8x8, tcam_16x16 and tcam_32x8 from one
 placement each, ``didcam check-sizes``, the search bench on the schematic of
 tcam_16x16 (doc/periphery.rst), and the truth, ratio, offset, leakage and wake-up
-benches with the prediction check on the schematics (doc/benches.rst). Every other
+benches with the prediction check on the schematics (doc/benches.rst), and the
+row cells tiled from the placements with their wiring record and the wired
+variants of the arrays (doc/wiring.rst). Every other
 bench, check, planted fault and record named below is not built yet, and the last
 column names the part that will carry it.
 
@@ -341,3 +344,47 @@ Review of the part 2 plan
        project.
      - Issue order; the records of doc/energy_study.rst each name the run of
        the rows that held.
+
+Review of the part 3 plan
+-------------------------
+
+Before the layout issues of part 3 were filed, 16 bit cells were abutted from the placement of
+tcam_row16, extracted, and their wiring lumped on the schematic of tcam_16x16 (W1). One reviewer
+then read the changed plan and its drafts and worked its budgets by arithmetic (U1 to U5). Rows U1,
+U2, U4 and U5 are answered by the re-timing of the array on wired lines, which comes next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The schematics carry no wiring, and the row's ML has 18.7 fF of it, about twice what its
+       devices give. Lumped on the ML, the replica ML and the search lines of tcam_16x16, it took
+       the search to 0.672 ns and the miss margin to 114 mV at tt, and at ss_hot the first search
+       evaluated only after CLK fell.
+     - high
+     - The tiler draws the row cells first and signoff takes them through drc, lvs and pex. Their
+       extracted wiring per bit goes into a committed record that the sizer reads in place of its
+       metal estimate, and the netlister writes a wired variant of each array from it. The design
+       stays held at the sizes CI proved until it is re-timed on those lines.
+     - tests/test_wiring.py (the record within 5 % of a fresh extraction in every CI run),
+       tests/test_match_line_capacitance.py (the sizer's C_ML within 1.2 times of ngspice on the
+       extracted row, 1.17 apart), and ``make wired`` with its figures in doc/wiring.rst. Every
+       wired miss is listed under didcam:wired in signoff/pending.
+   * - U3
+     - CI is near its 100 core-minutes on the schematics, and the benches move to extracted arrays.
+       A ramp in place of the offset bench's bisection would take about 60 decisions per sample
+       against 7.
+     - high
+     - The bisection stays, and the offset bench's 15 companion comparators are one, 15 times as
+       wide. The ratio bench was timed on the extracted tcam_row16 against its schematic, and a
+       search on the row with "rc" against "c", before any array is tiled. The arrays take "c",
+       and tcam_row16 keeps "rc".
+     - tests/test_offset_companion.py holds the wide companion to the 15 on ten samples (within
+       0.25 mV of 2 mV allowed, tests/cases/offset/companion_record.json). The README keeps the
+       array budget with the runs that measured it.

@@ -1,0 +1,374 @@
+Wiring of the bit array
+=======================
+
+The schematics of the arrays carry no wiring, and once the bits are tiled the wiring is most of the
+match-line and search-line capacitance. We therefore tile the row cells first, extract them, keep
+their wiring per bit in a committed record, and give the sizer and a wired variant of each array
+that record. The array is re-timed on these wired lines next, before any periphery cell is drawn.
+
+Row cells
+---------
+
+``didcam tile build/NAME/placement.json --row ROW`` reads the placement and nothing else about the
+array, draws the leaf cells at the sizes of the sizing report that the placement names, and places
+them as instances at the placement's origins and orientations (R0, or MX about the cell's top
+edge). Every cell of the placement whose leaves are all drawn is written to build/gds/, so the same
+command will write the arrays once their periphery cells exist. It reports the arrays as not drawn
+today. ``make tiles`` writes the three row cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - placement
+     - bits
+     - size (um)
+     - parasitics
+   * - tcam_row16
+     - build/tcam_16x16/placement.json
+     - 16
+     - 92.16 x 4.73
+     - rc
+   * - tcam_row8_8x8
+     - build/tcam_8x8/placement.json
+     - 8
+     - 46.08 x 4.73
+     - c
+   * - tcam_row8_32x8
+     - build/tcam_32x8/placement.json
+     - 8
+     - 46.08 x 4.73
+     - c
+
+Every port is labelled on metal in the top cell, on the pin shape of the first bit that carries
+the net: ML and WL on Metal3, VDD, VSS and CFOOT on Metal1 at the west edge, and each column line on
+Metal2 at the north edge of its own bit. The tiler takes every text and pin shape off the cells
+below the top, so no label inside an instance can join the nets of two bits once the layout is
+flattened. The leaf cells in the GDS carry the netlist's names (tcam_bit_16x16).
+
+``signoff run signoff/tcam.toml`` takes the three cells through drc, lvs and pex, and the
+current-ratio rows now run on their extracted netlists. Two planted faults are drawn by patches of
+the tiler: ``ml_short`` joins the ML of each row to its VSS rail through a via stack west of the
+row, and ``ml_open`` cuts the Metal3 ML between the two westmost bits. Both must fail lvs of
+tcam_row16. In scratch runs of ``signoff run --only drc,lvs`` on patched copies, ml_short gave "the
+ports VSS and ML are shorted" with drc clean, and ml_open left 14 of the 16 ML-side devices of
+tcam_row8_8x8 off the ML port.
+
+Wiring record
+-------------
+
+``make wiring`` runs ``signoff extract`` on the three row cells and writes didcam/data/wiring.json
+(``python -m didcam.wiring record``). For each row it keeps the bit pitch and, for ML, WL, CFOOT and
+each column line, the wiring per bit: a row line's total over its bits, a column line's mean over
+its columns. Every capacitor of the extracted netlist that touches a line counts, with the pieces
+of an rc net merged, and the part that couples to each other line is kept beside the total.
+Device capacitance is not in it.
+
+.. list-table:: Wiring per bit of tcam_row16 (fF)
+   :header-rows: 1
+
+   * - line
+     - total
+     - to VDD, VSS and CFOOT
+     - to ML
+     - to WL
+     - to search lines
+     - to data lines
+     - to storage nodes
+   * - ML
+     - 1.167
+     - 0.365
+     -
+     - 0.299
+     - 0.242
+     - 0.215
+     - 0.046
+   * - WL
+     - 2.079
+     - 1.045
+     - 0.299
+     -
+     - 0.173
+     - 0.279
+     - 0.282
+   * - SL1, SLB2
+     - 1.012
+     - 0.240
+     - 0.121
+     - 0.087
+     - 0.007
+     - 0.245
+     - 0.312
+   * - D1, D2B
+     - 1.273
+     - 0.135
+     - 0.018
+     - 0.027
+     - 0.104
+     - 0.643
+     - 0.347
+   * - D1B, D2
+     - 1.217
+     - 0.134
+     - 0.090
+     - 0.113
+     - 0.141
+     - 0.686
+     - 0.053
+   * - CFOOT
+     - 0.729
+     - 0.462
+     - 0.051
+     - 0.001
+     - 0.083
+     - 0.073
+     - 0.059
+
+The 8-bit rows give the same figures within 0.1 %, but D1 and D2B at 1.239 fF, because the end bits
+of a row lack the neighbour whose data line couples to them. tests/test_wiring.py extracts the three
+rows afresh in every CI run and fails when any line differs from the record by more than 5 %, or
+when the record is missing or garbled. After a change of the bit cell's drawing the record is written
+again with ``make wiring`` and committed with the change.
+
+The sizer
+---------
+
+The sizer reads the record in place of its metal estimate: the ML wiring in C_ML, the larger search
+line in C_SL, the foot, the search lines' coupling onto ML in the match-side margin, and the word
+line and data line loads of their drivers (doc/sizer.rst). It takes the recorded row of the spec's
+bits, or the longest row. With it the sizer's C_ML of tcam_16x16 is 32.7 fF at ss, 125 C, 1.08 V
+(22.7 fF on the estimate) and its delay 1.26 ns (1.13 ns).
+
+On that wiring the sizer would build another design: VREF at 0.80 VDD in place of 0.72 and drivers
+about twice as wide. It is not built, because on the schematics that CI holds it loses the match
+side (doc/sizer.rst), so the built design is held at commit 938fa7f until the array is re-sized on
+wired lines. Every sizing report names the hold and the sizer's own choice.
+
+tests/test_match_line_capacitance.py holds the sizer's C_ML of tcam_16x16 at tt to a second
+simulation: ngspice on the extracted tcam_row16 with the sized precharge and sense cells on its ML,
+every bit storing 0 under key 0, and the charge that ML takes from a 0.1 V step below VDD.
+
+.. list-table:: C_ML of tcam_16x16 at tt, 27 C, 1.2 V (fF)
+   :header-rows: 1
+
+   * - part
+     - ngspice on the extracted row
+     - sizer
+   * - wiring
+     - 18.67
+     - 18.68
+   * - transistors of the row
+     - 5.41
+     - 10.58
+   * - precharge and keeper
+     - 1.98
+     - 1.43
+   * - comparator input
+     - 1.25
+     - 1.47
+   * - total
+     - 27.38
+     - 32.15
+
+The two totals lie 1.17 times apart, within the 1.2 allowed. Most of the difference is the sizer's
+C_mid, which a small step on ML hardly moves, as doc/sizer.rst explains.
+
+Wired variants
+--------------
+
+``didcam netlist ... --wired build/wired`` writes build/wired/NAME.spice beside each schematic, from
+the same placement and sizing. It is the schematic with the record's wiring lumped per line as the
+kit's ``cparasitic`` to VSS, which follows the corner's capacitance (cap_wcs at ss_hot and ss_cold,
+cap_bcs at ff_hot). The coupling to other lines is counted as if they were at VSS. ML and WL carry
+theirs inside the row cell, and each search and data line its words' worth in the array. The
+replica ML carries its bits of ML and its run from the east end of the replica row to the RML pin of
+tcam_ctrl, and the replica's search line its run from tcam_ctrl's RSL pin to its two stacks, each
+at the per-um wiring of the line it stands for. The replica row lies north of the array in the
+placement, so these runs are long.
+
+.. list-table:: Replica runs as placed
+   :header-rows: 1
+
+   * - array
+     - RML run (um)
+     - RML (fF)
+     - RSL run (um)
+     - RSL (fF)
+     - ML of a word (fF)
+   * - tcam_8x8
+     - 15.8
+     - 12.5
+     - 60.4
+     - 14.1
+     - 9.3
+   * - tcam_16x16
+     - 50.5
+     - 28.9
+     - 141.2
+     - 32.9
+     - 18.7
+   * - tcam_32x8
+     - 119.9
+     - 33.7
+     - 164.5
+     - 38.4
+     - 9.3
+
+The variant is a design aid and is never signed off. ``make wired`` runs the search bench on each
+wired array and the truth, wake-up and random-draw benches on the wired tcam_8x8 and tcam_16x16 (the
+random draw on tcam_16x16 alone) at tt, ss_hot, ff_hot and ss_cold through ``signoff sim
+signoff/wired.toml``, then the same benches on the plain schematics (``-D netlist=schematic``), and
+``python -m didcam.wired_summary`` writes build/wired/summary.rst and summary.json.
+
+The figures below are from ``make wired`` on the netlists of commit 37cb2e5 (the held design), and
+the random draw from the same ``signoff sim`` on that commit. A failed run names the post script's
+message. Margins are the least of each kind (mV), each row's schematic figure first.
+
+.. list-table:: Search bench, schematic / wired
+   :header-rows: 1
+
+   * - array, corner
+     - misses
+     - delay (ns)
+     - match margin
+     - miss margin
+     - key (1,0) margin
+   * - tcam_16x16, tt
+     - 0 / 0
+     - 0.549 / 0.923
+     - 112 / 264
+     - 406 / 384
+     - 128 / 261
+   * - tcam_16x16, ss_hot
+     - 0 / failed
+     - 0.912 / none
+     - 101 / none
+     - 349 / none
+     - 106 / none
+   * - tcam_16x16, ff_hot
+     - 0 / 0
+     - 0.431 / 0.668
+     - 126 / 277
+     - 333 / 342
+     - 68 / 249
+   * - tcam_16x16, ss_cold
+     - 0 / failed
+     - 0.876 / none
+     - 139 / none
+     - 414 / none
+     - 165 / none
+   * - tcam_8x8, tt
+     - 0 / 0
+     - 0.513 / 0.709
+     - 114 / 245
+     - 606 / 486
+     - 112 / 240
+   * - tcam_8x8, ss_hot
+     - 0 / failed
+     - 0.847 / none
+     - 113 / none
+     - 520 / none
+     - 100 / none
+   * - tcam_8x8, ff_hot
+     - 0 / 0
+     - 0.404 / 0.524
+     - 119 / 258
+     - 541 / 437
+     - 82 / 233
+   * - tcam_8x8, ss_cold
+     - 0 / failed
+     - 0.809 / none
+     - 139 / none
+     - 579 / none
+     - 138 / none
+   * - tcam_32x8, tt
+     - 0 / 0
+     - 0.524 / 0.899
+     - 115 / 265
+     - 610 / 487
+     - 110 / 243
+   * - tcam_32x8, ss_hot
+     - 0 / failed
+     - 0.864 / none
+     - 120 / none
+     - 504 / none
+     - 98 / none
+   * - tcam_32x8, ff_hot
+     - 0 / 0
+     - 0.413 / 0.654
+     - 120 / 265
+     - 553 / 675
+     - 82 / 238
+   * - tcam_32x8, ss_cold
+     - 0 / failed
+     - 0.829 / none
+     - 140 / none
+     - 566 / none
+     - 137 / none
+
+At ss_hot and ss_cold every wired search fails. On tcam_16x16 and tcam_32x8 the comparator of word 0
+does not decide in the first search, and on tcam_8x8 SAE does not rise in it, so the post script
+stops before it can print a figure. At tt the wired tcam_16x16 takes 0.923 ns against the 1.0 ns
+limit, 0.25 ns more than the review's 0.672 ns with wiring on the MLs and search lines alone. The
+difference is the replica: its runs from the north edge add about 10 fF to RML and 33 fF to RSL, so
+SAE comes late. For the same reason, and because the wired ML shares the droop and kickback with
+about three times the capacitance, the match margins double on the wired lines.
+
+.. list-table:: Truth, wake-up and random-draw benches, wrong answers schematic / wired
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - ff_hot
+     - ss_cold
+   * - truth, tcam_8x8 (nine cases / patterns)
+     - 0, 0 / 0, 0
+     - 0, 0 / 6, 8
+     - 0, 0 / 0, 0
+     - 0, 0 / 5, 8
+   * - truth, tcam_16x16 (nine cases / patterns)
+     - 0, 0 / 0, 0
+     - 0, 0 / 14, 32
+     - 0, 0 / 0, 0
+     - 0, 0 / 14, 32
+   * - wake-up, tcam_8x8
+     - 0 / 0
+     - 0 / 2
+     - 0 / 0
+     - 0 / 0
+   * - wake-up, tcam_16x16
+     - 0 / 0
+     - 0 / failed
+     - 0 / 0
+     - 0 / failed
+   * - random draw, tcam_16x16 (of 96)
+     - 0 / 0
+     - 0 / 8
+     - 0 / 0
+     - 0 / 8
+
+On the schematics every run holds at all four corners, ss_cold included. The wake-up margins on the
+wired lines are 237 mV (match) and 403 mV (miss) at least where the run decides, and VREF stays
+within 4.9 mV above k VDD. The random draw is the project's own (seed 16 of
+didcam/random_vectors.py), so its count differs from the review's draw (19 wrong of 96 at ss_hot
+and 6 at ss_cold), but it fails at the same two corners. Every wired miss is listed under
+didcam:wired in signoff/pending.
+
+``make wired`` took 65.7 minutes of wall time and 296 core-minutes on 8 cores with six runs at a time,
+and the eight random-draw runs another 30 core-minutes. truth_16x16 is most of it, about
+1450 core-seconds a run on either netlist.
+
+Cost of the extracted arrays
+----------------------------
+
+COST_RESULTS
+
+Still open
+----------
+
+- The array is not yet re-timed on the wired lines, so the wired searches at ss_hot and ss_cold fail
+  as listed in signoff/pending under didcam:wired.
+- The sizer's own choice on the recorded wiring is not built (didcam:sizer:held_design).
+- The replica row moves to the south edge beside tcam_ctrl with the re-timing, which shortens both
+  replica runs above.

@@ -2,7 +2,7 @@
 
 didcam is a sizing tool and array compiler for NOR-type ternary CAM on IHP SG13G2, built from the thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) at 1.2 V. A spec file goes in, and a sizing report, a SPICE netlist, a GDS built by make, LEF, Liberty per corner, a behavioural Verilog model and a datasheet come out. Every compiled array is signed off on what the build has just produced.
 
-The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics, and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit (the run of `.ci/run` at commit 321fead) against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts, the tiler and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches).
+The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`, and the row cells `tcam_row16`, `tcam_row8_8x8` and `tcam_row8_32x8`, which the tiler draws from the placements of the compiled sizes. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The sizer reads the extracted wiring of the row cells from a committed record, and the built design is held at the sizes that CI proved on the schematics until the array is re-timed on wired lines (doc/wiring.rst). The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics (the current ratio on the extracted rows), and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches, doc/wiring.rst for the tiled rows and the wired arrays).
 
 ## Setting up and running
 
@@ -27,6 +27,8 @@ and sized from the lookup, into build/tcam_16x16/sizing.json and sizing.md, by
     didcam size specs/tcam_16x16.toml
 
 `make sizing` sizes every committed spec (doc/sizer.rst, doc/energy_study.rst). The report's section `leaf_cells` gives the W and L of every device of every cell, periphery included.
+
+The row cells are tiled from the placements into build/gds/ by `make tiles` (`didcam tile build/tcam_16x16/placement.json --row tcam_row16`), and `make wiring` extracts them with `signoff extract` and writes their wiring per bit into didcam/data/wiring.json, which the sizer reads and tests/test_wiring.py holds to a fresh extraction. The netlister also writes a wired variant of each array, build/wired/NAME.spice, with that wiring lumped on every line, and `make wired` runs the search, truth, wake-up and random-draw benches on the wired arrays and on the schematics at tt, ss_hot, ff_hot and ss_cold, outside CI (about 326 core-minutes, doc/wiring.rst). The variant is a design aid and is never signed off.
 
 An array is placed into build/NAME/placement.json and netlisted into build/schematic/NAME.spice by
 
