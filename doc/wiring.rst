@@ -362,7 +362,13 @@ and the eight random-draw runs another 30 core-minutes. truth_16x16 is most of i
 Cost of the extracted arrays
 ----------------------------
 
-COST_RESULTS
+The ratio bench on the extracted tcam_row16 took 2.13 s per supply against 1.09 s on its schematic
+(ff_hot, three ``signoff sim`` runs of each), and ngspice solved 3229 equations against 1735. A
+precharge and two searches on tcam_row16 with its precharge and sense cells took 5.77 s on the
+schematic, 6.22 s on a "c" extraction and 14.42 s on the "rc" one, and the resistance moved the
+mismatched ML's fall to VREF by 0.4 ps where the wiring's capacitance moved it by 192 ps. The arrays
+therefore take "c" and tcam_row16 keeps "rc". The README keeps the budget that follows, about 92 of
+the 100 core-minutes once the arrays are extracted.
 
 Still open
 ----------

@@ -56,26 +56,39 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 321fead, took 1138 s of wall time on 8 cores and 5214 core-seconds (user and system time of the whole run, about 87 core-minutes), and ended SIGNOFF OPEN with the prediction check passing. It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit be99ef9, took 1521 s of wall time on 8 cores and 4931 core-seconds (user and system time of the whole run, about 82 core-minutes), and ended SIGNOFF OPEN with the prediction check passing. It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, tiles the three row cells, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
 
-| bench | runs | core-seconds |
-|---|---|---|
-| truth on tcam_8x8 | tt, ss_hot, ff_hot | 702 |
-| the offset again for the fault sense_pair | 40 samples at tt | 624 |
-| offset on ml_sense | 40 samples at tt | 612 |
-| wake-up on tcam_16x16 | tt, ss_hot, ff_hot | 503 |
-| the search again for the fault compare_nfet_min_delay | tt, ss_hot, ff_hot | 485 |
-| search on tcam_32x8 | tt, ss_hot, ff_hot | 481 |
-| search on tcam_16x16 | tt, ss_hot, ff_hot | 475 |
-| energy on tcam_16x16 | tt | 385 |
-| search on tcam_8x8 | tt, ss_hot, ff_hot | 104 |
-| leakage on tcam_16x16 and the kit's SRAM bit cell | tt and ff_hot at 125 C | 80 |
-| droop on 16 compare cells | tt, ss_hot, ff_hot | 10 |
-| current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | ff_hot at 1.08 and 1.32 V | 5 |
-| butterfly on tcam_store | tt, ss_hot, ff_hot | 2 |
+| bench | netlist | runs | core-seconds |
+|---|---|---|---|
+| truth on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 851 |
+| wake-up on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 585 |
+| search on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 557 |
+| the search again for the fault compare_nfet_min_delay | schematic | tt, ss_hot, ff_hot | 553 |
+| search on tcam_32x8 | schematic | tt, ss_hot, ff_hot | 537 |
+| energy on tcam_16x16 | schematic | tt | 455 |
+| search on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 127 |
+| leakage on tcam_16x16 and the kit's SRAM bit cell | schematic | tt and ff_hot at 125 C | 102 |
+| offset on ml_sense | schematic | 40 samples at tt | 91 |
+| the offset again for the fault sense_pair | schematic | 40 samples at tt | 88 |
+| droop on 16 compare cells | extracted | tt, ss_hot, ff_hot | 13 |
+| current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | extracted | ff_hot at 1.08 and 1.32 V | 8 |
+| butterfly on tcam_store | extracted | tt, ss_hot, ff_hot | 2 |
 
-The energy bench prints 4.810 fJ per bit (row search_energy) and 5.064 fJ per bit with complementary keys (search_energy_worst) in that run, the figures of the recorded split-supply run to four digits.
+The offset bench fell from 612 to 91 core-seconds, and its fault's re-run from 624 to 88, when its 15 companion comparators became one 15 times as wide (doc/benches.rst). The faults ml_short and ml_open add a tiling and an lvs of the row cells each, a few seconds. The rest is the lookup (150 ngspice runs, about 85 core-seconds), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (180 s of wall time, of which the two sizer runs of tests/test_held.py take about 60 s, the extraction of the row cells in tests/test_wiring.py a few seconds and the C_ML run on the extracted row about 5 s) and signoff's own DRC, LVS and extraction.
 
-Commit d51aed3, before the energy bench, was run the same way under `taskset -c 0,1`: 2428 s of wall time on 2 cores and 4525 core-seconds, within the 60 minutes that CI allows on 2 cores. The run above adds about 500 core-seconds, about 4 minutes on 2 cores; it has not been repeated on 2 cores.
+Commit be99ef9 was run the same way under `taskset -c 0,1`: 2717 s of wall time (45 minutes) on 2 cores and 4664 core-seconds, with the same verdict, within the 60 minutes that CI allows on 2 cores.
 
-The rest is the lookup (150 ngspice runs, 85 core-seconds), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (125 s of wall time, of which the leakage test's own ngspice run of the bench is about 35 s) and signoff's own DRC, LVS and extraction.
+### Budget of the extracted arrays
+
+Once the arrays are tiled, their benches run on extracted netlists. We measured the cost on the row cell first (scratch runs of commit 37cb2e5, one ngspice thread each):
+
+| run | schematic | extracted "c" | extracted "rc" |
+|---|---|---|---|
+| ratio bench on tcam_row16, ff_hot, per supply (signoff sim, three runs each) | 1.09 s | | 2.13 s |
+| a precharge and two searches on tcam_row16 with its precharge and sense cells, 19 ns | 5.77 s | 6.22 s | 14.42 s |
+| the same on tcam_row8_8x8 | 2.65 s | 2.56 s | |
+| nodes of tcam_row16 | 197 | 197 | 944 |
+
+A "c" extraction adds capacitors and no nodes, and cost 1.08 times the schematic's transient. "rc" splits every net into pieces and cost 2.5 times, while it moved the time at which the mismatched ML fell to VREF in that search by 0.4 ps, where the wiring's capacitance moved it by 192 ps. So the arrays take "c", and tcam_row16 keeps "rc", whose benches are an operating point and the C_ML test, a few seconds in all.
+
+The array benches of the run above take 3767 core-seconds (truth, wake-up, the three searches and the fault's search, energy and leakage). On "c" extractions that becomes about 4070 core-seconds, 5 core-minutes more, and the Magic extraction, DRC and LVS of the three arrays, in the run and again in the copies of the faults that need them, we allow 5 core-minutes more. The budget of the extracted arrays is therefore about 92 core-minutes of the 100. With tcam_16x16 on "rc" its five runs (2252 core-seconds) would cost about 2.5 times as much, 138 core-minutes in all, which is why it takes "c". The wired runs of `make wired` cost the same as the schematics (search on tcam_16x16 at tt: 170 core-seconds wired, 220 on the schematic in the same run; truth on tcam_16x16: 1385 to 1509 on either), so the wired variants say nothing more about the cost than the schematic does.
