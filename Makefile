@@ -121,7 +121,7 @@ mc-full: cells netlists
 energy-terms: netlists
 	$(PYTHON) -m didcam.energy_terms
 
-# WIRED VARIANTS, OUTSIDE CI: the search, truth and wake-up benches on the arrays with their recorded
+# WIRED VARIANTS, OUTSIDE CI: the search, random-draw, truth and wake-up benches on the arrays with their recorded
 # wiring and on the plain schematics, at four corners, six ngspice runs at a time. signoff sim exits 1
 # where a run fails; the summary shows every failure with its message and then fails itself.
 WIRED_RUNS := build/wired/runs

@@ -60,14 +60,15 @@ def to_json(spec, result, sources, built=None):
     kept = result.get("held")
     if kept:
         own = kept["own_choice"]
-        params = {cell: item["params"] for cell, item in built["leaf_cells"].items()}
+        differs = {}
+        for cell, values in own["params"].items():
+            params = built["leaf_cells"].get(cell, {}).get("params", {})
+            changed = {key: [params.get(key), value] for key, value in values.items() if params.get(key) != value}
+            if changed:
+                differs[cell] = changed
         kept = {"commit": kept["commit"], "reason": kept["reason"],
                 "own_choice": {"sizes": asdict(own["sizes"]), "missed_limits": own["missed_limits"],
-                               "missed_margins": own["missed_margins"],
-                               "differs": {cell: {key: [params[cell].get(key), value] for key, value in values.items()
-                                                  if params.get(cell, {}).get(key) != value}
-                                           for cell, values in own["params"].items()
-                                           if any(params.get(cell, {}).get(key) != value for key, value in values.items())}}}
+                               "missed_margins": own["missed_margins"], "differs": differs}}
     return {
         "generator": "didcam size",
         "spec": asdict(spec),
