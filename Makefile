@@ -4,7 +4,7 @@ DIDCAM = $(PYTHON) -m didcam
 CELL_SOURCES := $(wildcard didcam/cells/*.py) didcam/layout.py didcam/schematic.py
 SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/energy_budget.py didcam/split_supply.py didcam/report.py \
                  didcam/periphery.py didcam/comparator_model.py didcam/data/comparator_fit.json didcam/lut.py \
-                 didcam/wiring.py didcam/data/wiring.json didcam/held.py didcam/data/held_design.json
+                 didcam/wiring.py didcam/data/wiring.json
 
 .PHONY: all cells tiles wiring lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full energy-terms \
         wired peer clean

@@ -12,12 +12,14 @@ def main(argv):
     folder, vdd = signoff_run()
 
     figures = measure(load_plan(argv[0]), read_waveforms(folder / "search.txt"), vdd)
-    for name in ("misses", "delay_ns", "match_margin_mv", "miss_margin_mv", "key10_misses", "key10_margin_mv",
-                 "vref_ratio"):
+    for name in ("misses", "delay_ns", "slack_ns", "match_margin_mv", "miss_margin_mv", "key10_misses",
+                 "key10_margin_mv", "vref_ratio"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"core_s = {elapsed(folder / 'run.log'):.1f}")
     word, search = figures["slowest"][0]
     print(f"search_post: slowest one-bit mismatch in bit 0 is word {word} in search {search}", file=sys.stderr)
+    word, search = figures["least_slack"]
+    print(f"search_post: least slack to the falling CLK edge is word {word} in search {search}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ def say(text):
 
 
 def size(options):
-    from didcam import energy_budget, held, periphery, report, sizer
+    from didcam import energy_budget, periphery, report, sizer
     from didcam.comparator_model import ComparatorError, ComparatorModel
 
     spec = load(options.spec)
@@ -24,32 +24,17 @@ def size(options):
         devices = sizer.Devices(options.lut)
         comparator = ComparatorModel.load(options.comparator)
         wiring = sizer.Wiring.from_record(spec.bits, options.wiring)
-        kept = held.load(spec.name, options.held)
         say(f"{spec.name}: bit-array wiring from {options.wiring} ({wiring.row}), ML {1e15 * wiring.ml:.3f} fF per bit")
         result = sizer.size(spec, devices, comparator, wiring, say=say)
         sizes, figures = result["schemes"][periphery.SCHEME][:2]
         typical = figures[periphery.typical(spec).name]
-        cells, loads = periphery.leaf_cells(spec, devices, sizes, typical, comparator, wiring)
-        if kept:
-            # The built design stays the held one: its figures on the recorded wiring replace the
-            # sizer's choice, which the report keeps beside it.
-            _, _, limits, margins = result["schemes"][periphery.SCHEME]
-            own = {"sizes": sizes, "missed_limits": limits, "missed_margins": margins,
-                   "params": {name: cell["params"] for name, cell in cells.items()}}
-            results, limits, margins = sizer.appraise(spec, devices, comparator, wiring, kept.sizes, periphery.SCHEME)
-            result["schemes"][periphery.SCHEME] = (kept.sizes, results, limits, margins)
-            result["held"] = {"commit": kept.commit, "reason": kept.reason, "own_choice": own}
-            typical = results[periphery.typical(spec).name]
-            cells = held.leaf_cells(kept)
-            loads = {name: value * 1e15 for name, value in
-                     periphery.loads(spec, devices, kept.sizes, typical, comparator, wiring).items()}
-            say(f"{spec.name}: built design held at {kept.commit}")
+        cells, loads = periphery.leaf_cells(spec, devices, sizes, comparator, wiring)
         c_ml_wire = spec.bits * wiring.ml
         c_sl_wire = spec.words * wiring.search_line
         built_energy = energy_budget.built_terms(spec, devices, cells, typical.energy_inputs, periphery.SCHEME,
                                                  c_ml_wire, c_sl_wire)
     except (sizer.SizingError, ComparatorError, periphery.PeripheryError, energy_budget.BudgetError,
-            held.HeldError, ValueError) as error:
+            ValueError) as error:
         say(f"{options.spec}: {error}")
         return 1
     sources = {"lookup": str(options.lut), "comparator": str(options.comparator),
@@ -152,8 +137,6 @@ def sizing_options(command):
     command.add_argument("--build", type=Path, default=Path("build"), help="build folder, of build/NAME/sizing.*")
     command.add_argument("--wiring", type=Path, default=Path(__file__).resolve().parent / "data" / "wiring.json",
                          help="wiring record of the tiled row cells (make wiring)")
-    command.add_argument("--held", type=Path, default=Path(__file__).resolve().parent / "data" / "held_design.json",
-                         help="designs held for the compiled sizes; a size not in it is built as the sizer chooses")
 
 
 def parser():

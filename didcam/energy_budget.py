@@ -16,7 +16,7 @@ def activities(words):
     change = energy.CHANGING  # share of key bits that change between searches
     return [
         # control and clocks
-        (r"CTRL\.(CLKB|CKN|CKE|PRE|SEB|RSB|DL\d+|SAB)", 1.0, 1.0),
+        (r"CTRL\.(CLKB|SEB|RSB|SAB)", 1.0, 1.0),
         (r"(PREB|SE|SAE|RSL|RML)", 1.0, 1.0),
         # input latches: the key-latch clocks and the key data; the write latches are clocked in writes alone
         (r"SLD\d+\.(KOPEN|KCLOSE)", 1.0, 1.0),

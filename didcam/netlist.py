@@ -85,47 +85,12 @@ def composite(cell, placement):
 
 
 # WIRED VARIANT
-def pin_at(item, leaf, pin):
-    """Position (nm) of a leaf's pin as placed."""
-    x, y = leaf["pins"][pin]
-    return item["origin"][0] + x, item["origin"][1] + (-y if item["orientation"] == "MX" else y)
-
-
-def manhattan(first, second):
-    return abs(first[0] - second[0]) + abs(first[1] - second[1])
-
-
 def replica_runs(placement):
-    """Lengths (nm) of the replica's ML from the east end of its row to tcam_ctrl's RML pin, and of its
-    search line from tcam_ctrl's RSL pin to the conducting stacks, with the stacks' pin name."""
-    leaves, array = placement["leaves"], placement["cells"][-1]
-    controls = [item for item in array["instances"] if item["cell"] == tcam_ctrl.NAME]
-    if len(controls) != 1:
-        raise NetlistError(f"{array['name']}: {len(controls)} instances of {tcam_ctrl.NAME}, not one")
-    control, frame = controls[0], leaves[tcam_ctrl.NAME]
-    compare = leaves[tcam_compare.NAME]
-    replica = [item for item in array["instances"]
-               if item["cell"] == tcam_compare.NAME and item["pins"]["ML"] == control["pins"]["RML"]]
-    stacks = [(item, pin) for item in replica for pin in ("SL1", "SLB2") if item["pins"][pin] == control["pins"]["RSL"]]
-    if not replica or not stacks:
-        raise NetlistError(f"{array['name']}: no replica row on {control['pins']['RML']} with stacks on "
-                           f"{control['pins']['RSL']}")
-
-    # ML crosses each compare cell at its pin's height
-    east = max(replica, key=lambda item: item["origin"][0])
-    end = (east["origin"][0] + compare["width_nm"], pin_at(east, compare, "ML")[1])
-    ml_run = manhattan(end, pin_at(control, frame, "RML"))
-
-    # To the nearest stack, then along the stacks
-    points = [pin_at(item, compare, pin) for item, pin in stacks]
-    source = pin_at(control, frame, "RSL")
-    span = max(x for x, _ in points) - min(x for x, _ in points) + max(y for _, y in points) - min(y for _, y in points)
-    sl_run = min(manhattan(source, point) for point in points) + span
-    names = sorted({pin for _, pin in stacks})
-    if len(names) != 1:
-        raise NetlistError(f"{array['name']}: the replica's stacks use {' and '.join(names)}, not one search line")
-    return {"ml_net": control["pins"]["RML"], "sl_net": control["pins"]["RSL"], "bits": len(replica),
-            "stacks": len(stacks), "ml_nm": ml_run, "sl_nm": sl_run, "sl_line": names[0]}
+    """The replica's runs as placed, measured as the placement's own check measures them."""
+    try:
+        return place.replica_runs(placement)
+    except place.PlacementError as error:
+        raise NetlistError(str(error)) from None
 
 
 def lumped_wiring(placement, rows):

@@ -18,6 +18,13 @@ FANOUT = 4  # load over input capacitance of each driver stage
 GRID = 0.05  # um, driver widths
 W_MIN = 0.15
 PMOS_RATIO = 2
+# The replica ML has three conducting stacks, so it passes the detector's threshold, near VDD/2, when a
+# one-bit-mismatch ML is about VDD/6 down, and the detector's own delay on that slow ramp brings SAE
+# to about VDD/4. The detector drives SAE itself, at a fanout that keeps its input a small part of the
+# replica ML.
+REPLICA_STACKS = 3
+DETECTOR_SKEW = 2
+DETECTOR_FANOUT = 6
 
 # rhigh 0.5 um wide at res_typ, 27 C: R = 3238 ohm/um x L - 320 ohm, a line through ngspice operating
 # points of L = 5, 10 and 30 um. The divider's ratio depends on the lengths alone.
@@ -73,6 +80,28 @@ def predriver(devices, condition, n_w, p_w, series=1):
     return round(series * width, 2), round(PMOS_RATIO * width, 2)
 
 
+def gate(devices, condition, load, n_series=1, p_series=1):
+    """nMOS and pMOS widths of a gate whose input takes load / FANOUT, with n_series devices in series in
+    its pull-down and p_series in its pull-up, each stack's devices widened by its count."""
+    per_um = (n_series * gate_capacitance(devices, condition, NMOS, 1.0)
+              + PMOS_RATIO * p_series * gate_capacitance(devices, condition, PMOS, 1.0))
+    width = up(load / (FANOUT * per_um))
+    return round(n_series * width, 2), round(PMOS_RATIO * p_series * width, 2)
+
+
+GATES = {}
+
+
+def gate_load(devices, condition, module, params, net):
+    """Gate capacitance (F) that one instance of a cell puts on one of its nets."""
+    key = (module.NAME, tuple(sorted(params.items())), net)
+    if key not in GATES:
+        GATES[key] = [(device.model, device.w, device.l)
+                      for device in module.schematic(module.device_sizes(params), sizes=params).devices
+                      if getattr(device, "gate", None) == net]
+    return sum(float(devices.cgg(model, condition, w, l, condition.vdd, condition.vdd)) for model, w, l in GATES[key])
+
+
 def divider_lengths(k, total):
     """rhigh lengths (um) of the top and bottom legs for VREF = k VDD from total ohms end to end."""
     top, bottom = (1 - k) * total, k * total
@@ -92,7 +121,7 @@ def wake_up_ns(spec, k, top_l, bottom_l, decoupling):
     return math.ceil(tau * steps * 1e9 / WAKE_GRID - 1e-9) * WAKE_GRID
 
 
-def loads(spec, devices, sizes, figures, comparator, wiring):
+def loads(spec, devices, sizes, comparator, wiring):
     """Capacitance (F) on each line that a periphery cell drives, at the typical corner."""
     condition = typical(spec)
     words, bits = spec.words, spec.bits
@@ -100,20 +129,24 @@ def loads(spec, devices, sizes, figures, comparator, wiring):
     access = gate_capacitance(devices, condition, NMOS, sizes.w_access, sizer.L_LATCH)
     vdd = condition.vdd
     return {
-        "search_line": figures.c_sl,
+        "search_line": words * (gate_capacitance(devices, condition, NMOS, sizes.w_search, sizer.L_STACK)
+                                + wiring.search_line),
         "word_line": bits * (4 * access + wiring.word_line),
         "data_line": words * (float(devices.cdd(NMOS, condition, sizes.w_access, sizer.L_LATCH, 0.0, vdd))
                               + wiring.data_line),
         "precharge": (words + 1) * (gate_capacitance(devices, condition, PMOS, sizes.w_precharge, sizer.L_PRECHARGE)
                                     + sizer.C_METAL2 * bit_height),
         "sense_enable": words * (comparator.sae_capacitance(sizes.w_pair, sizes.l_pair) + sizer.C_METAL2 * bit_height),
+        # the replica's conducting stacks sit at the east end of its row, beside tcam_ctrl
+        "replica_search_line": REPLICA_STACKS * (gate_capacitance(devices, condition, NMOS, sizes.w_search, sizer.L_STACK)
+                                                 + wiring.search_line),
     }
 
 
-def cell_sizes(spec, devices, sizes, figures, comparator, wiring):
+def cell_sizes(spec, devices, sizes, comparator, wiring):
     """Sizing parameters of every cell, from the sizer's choice and the loads of this array."""
     condition = typical(spec)
-    found = loads(spec, devices, sizes, figures, comparator, wiring)
+    found = loads(spec, devices, sizes, comparator, wiring)
     params = {
         tcam_store.NAME: {"w_access": sizes.w_access, "w_pulldown": sizes.w_pulldown, "w_pullup": sizes.w_pullup,
                           "length": sizer.L_LATCH},
@@ -135,16 +168,28 @@ def cell_sizes(spec, devices, sizes, figures, comparator, wiring):
     params[wl_driver.NAME] = {**wl_driver.SIZES, "driver_n_w": n_w, "driver_p_w": p_w}
 
     # CONTROL
+    # SE reaches every column's key latches and search-line gates and the replica's own gate. Each
+    # stage of the SE, PREB and SAE paths is sized at FANOUT for the stage after it.
     search = params[sl_driver.NAME]
     bits = spec.bits
-    enable_load = (bits + 1) * input_capacitance(devices, condition, search["nand_n_w"], search["nand_p_w"])
-    enable_load += sizer.C_METAL1 * bits * tcam_bit.WIDTH / 1000
     control = {**tcam_ctrl.SIZES}
+    replica_load = found["replica_search_line"] + gate_load(devices, condition, tcam_ctrl, control, "RSL")
+    control["replica_n_w"], control["replica_p_w"] = driver(devices, condition, replica_load)
+    control["replica_nand_n_w"], control["replica_nand_p_w"] = predriver(
+        devices, condition, control["replica_n_w"], control["replica_p_w"], series=2)
+    enable_load = bits * gate_load(devices, condition, sl_driver, search, "SE")
+    enable_load += sizer.C_METAL1 * bits * tcam_bit.WIDTH / 1000
     control["precharge_n_w"], control["precharge_p_w"] = driver(devices, condition, found["precharge"])
-    control["search_n_w"], control["search_p_w"] = driver(devices, condition, enable_load)
-    control["enable_n_w"], control["enable_p_w"] = driver(devices, condition, found["sense_enable"])
-    control["enable_pre_n_w"], control["enable_pre_p_w"] = predriver(devices, condition, control["enable_n_w"],
-                                                                    control["enable_p_w"])
+    for _ in range(3):
+        # SED's own load holds the AOI's SE input, so a few passes settle the widths
+        control["search_n_w"], control["search_p_w"] = driver(
+            devices, condition, enable_load + gate_load(devices, condition, tcam_ctrl, control, "SE"))
+        control["aoi_n_w"], control["aoi_p_w"] = gate(devices, condition, gate_load(devices, condition, tcam_ctrl,
+                                                                                       control, "SEB"), 2, 2)
+    sae_load = found["sense_enable"] + gate_load(devices, condition, tcam_ctrl, control, "SAE")
+    per_um = gate_capacitance(devices, condition, NMOS, 1.0) + DETECTOR_SKEW * gate_capacitance(devices, condition, PMOS, 1.0)
+    control["detector_n_w"] = up(sae_load / (DETECTOR_FANOUT * per_um))
+    control["detector_p_w"] = round(DETECTOR_SKEW * control["detector_n_w"], 2)
 
     # WRITE-LATCH CLOCK: two data latches of every column and the word-select latch of every row
     write_latches = 2 * bits + spec.words
@@ -157,8 +202,6 @@ def cell_sizes(spec, devices, sizes, figures, comparator, wiring):
     control["write_open_n_w"], control["write_open_p_w"] = n_w, p_w
     control["write_close_n_w"], control["write_close_p_w"] = driver(devices, condition, closed)
     control["write_en_n_w"], control["write_en_p_w"] = driver(devices, condition, enable)
-    control |= {"replica_nand_n_w": search["nand_n_w"], "replica_nand_p_w": search["nand_p_w"],
-                "replica_n_w": search["driver_n_w"], "replica_p_w": search["driver_p_w"]}
     control["divider_w"] = RHIGH_W
     control["divider_top_l"], control["divider_bottom_l"] = divider_lengths(sizes.k, sizer.R_DIVIDER)
 
@@ -173,9 +216,9 @@ def cell_sizes(spec, devices, sizes, figures, comparator, wiring):
     return params, found
 
 
-def leaf_cells(spec, devices, sizes, figures, comparator, wiring):
+def leaf_cells(spec, devices, sizes, comparator, wiring):
     """The report's section of every sized cell: its parameters and the W and L of each device."""
-    params, found = cell_sizes(spec, devices, sizes, figures, comparator, wiring)
+    params, found = cell_sizes(spec, devices, sizes, comparator, wiring)
     cells = {}
     for name, module in CELLS.items():
         table = module.device_sizes(params[name])

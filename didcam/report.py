@@ -6,7 +6,8 @@ from didcam import energy, sizer
 
 UNITS = {"c_ml": ("fF", 1e15), "c_mid": ("fF", 1e15), "c_sl": ("fF", 1e15), "c_foot": ("fF", 1e15),
          "i_on": ("uA", 1e6), "i_keeper": ("uA", 1e6), "i_discharge": ("uA", 1e6), "i_leak": ("nA", 1e9),
-         "ratio": ("", 1), "delay": ("ns", 1e9), "precharge_time": ("ns", 1e9), "offset_3sigma": ("mV", 1e3),
+         "ratio": ("", 1), "delay": ("ns", 1e9), "slack": ("ns", 1e9), "shortfall": ("mV", 1e3),
+         "precharge_time": ("ns", 1e9), "offset_3sigma": ("mV", 1e3),
          "mismatch_margin": ("mV", 1e3), "match_margin": ("mV", 1e3), "match_margin_key10": ("mV", 1e3),
          "energy_per_bit": ("fJ", 1e15)}
 
@@ -57,18 +58,6 @@ def to_json(spec, result, sources, built=None):
         }
     choice = preferred(result)
     built = built or {"scheme": "full_swing", "leaf_cells": {}, "loads_ff": {}}
-    kept = result.get("held")
-    if kept:
-        own = kept["own_choice"]
-        differs = {}
-        for cell, values in own["params"].items():
-            params = built["leaf_cells"].get(cell, {}).get("params", {})
-            changed = {key: [params.get(key), value] for key, value in values.items() if params.get(key) != value}
-            if changed:
-                differs[cell] = changed
-        kept = {"commit": kept["commit"], "reason": kept["reason"],
-                "own_choice": {"sizes": asdict(own["sizes"]), "missed_limits": own["missed_limits"],
-                               "missed_margins": own["missed_margins"], "differs": differs}}
     return {
         "generator": "didcam size",
         "spec": asdict(spec),
@@ -86,7 +75,6 @@ def to_json(spec, result, sources, built=None):
         "loads_ff": built["loads_ff"],
         "built_energy_fj": built.get("energy_fj", {}),
         "leaf_cells": built["leaf_cells"],
-        "held": kept,
     }
 
 
@@ -134,19 +122,6 @@ def to_markdown(report):
                   "|---|" + "---|" * len(names)]
         for condition, values in data["conditions"].items():
             lines.append(f"| {condition} | " + " | ".join(f"{values[name] * UNITS[name][1]:.3g}" for name in names) + " |")
-        lines.append("")
-
-    kept = report.get("held")
-    if kept:
-        own = kept["own_choice"]
-        lines += ["## Held design", "",
-                  f"The built {report['built_scheme']} design is held at the sizes of commit {kept['commit']}: "
-                  f"{kept['reason']} Its figures above are computed on the recorded wiring. The sizer's own choice "
-                  f"on that wiring is VREF = {own['sizes']['k']} VDD. " + _misses("specification limit", own["missed_limits"])
-                  + " " + _misses("sizer margin", own["missed_margins"]) + " Its cells differ from the built ones in:", ""]
-        lines += [f"- {cell}: " + ", ".join(f"{key} {built:g} built, {chosen:g} chosen"
-                                            for key, (built, chosen) in values.items())
-                  for cell, values in own["differs"].items()]
         lines.append("")
 
     lines += ["## Cells as built", "",

@@ -90,6 +90,20 @@ def crossing(time, values, level, start, rising, stop=math.inf):
     return None
 
 
+def last_crossing(time, values, level, start, stop):
+    """Last time in [start, stop] that values cross level in either sense, or None."""
+    above = values > level
+    for index in range(min(int(np.searchsorted(time, stop)), len(time) - 1), 0, -1):
+        if time[index] <= start:
+            return None
+        if above[index] != above[index - 1]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            found = time[index - 1] + share * (time[index] - time[index - 1])
+            if start <= found <= stop:
+                return found
+    return None
+
+
 def least(time, values, start, stop):
     """Least of values over [start, stop], with both ends interpolated."""
     inside = (time > start) & (time < stop)
@@ -111,27 +125,31 @@ def one_bit(word, key):
 
 
 def measure(plan, waves, vdd):
-    """Misses, delay and sense margins of one run of the search bench."""
+    """Misses, delay, slack to the falling CLK edge and sense margins of one run of the search bench."""
     if not (isinstance(vdd, (int, float)) and 0.5 < vdd < 2.0):
         raise SearchError(f"supply {vdd!r} V is not a plausible VDD")
     time = probe(waves, "time")
     half = vdd / 2
     period = plan["period_ns"] * 1e-9
     stored, keys = plan["stored"], plan["keys"]
-    sae, vref = probe(waves, "xdut.sae"), probe(waves, "xdut.vref")
+    clk, sae, vref = probe(waves, "clk"), probe(waves, "xdut.sae"), probe(waves, "xdut.vref")
     key10 = (plan["key10_word"], plan["key10_search"])
     if time[-1] < plan["first_edge_ns"] * 1e-9 + len(keys) * period - SAMPLE_BEFORE_EDGE:
         raise SearchError(f"the run ends at {time[-1] * 1e9:.3f} ns, before the last search is read")
 
     expected, found = {}, {}
     misses, key10_misses = 0, 0
-    match_margins, miss_margins, delays = {}, {}, {}
+    match_margins, miss_margins, delays, slacks = {}, {}, {}, {}
     key10_margin = None
     for search, key in enumerate(keys):
         edge = (plan["first_edge_ns"] + plan["period_ns"] * search) * 1e-9
         enable = crossing(time, sae, half, edge, True, edge + period)
         if enable is None:
             raise SearchError(f"SAE does not rise in search {search}")
+        falling = crossing(time, clk, half, edge, False, edge + period)
+        if falling is None:
+            raise SearchError(f"CLK does not fall in search {search}")
+        settled = {}
         for word, value in enumerate(stored):
             match = probe(waves, f"match{word}")
             ml = probe(waves, f"xdut.ml{word}")
@@ -151,6 +169,11 @@ def measure(plan, waves, vdd):
             decided = crossing(time, outputs, half, enable, False, edge + period)
             if decided is None:
                 raise SearchError(f"the comparator of word {word} does not decide in search {search}")
+
+            # SETTLED AT THE DECISION OR AT THE LAST MATCH CROSSING, WHICHEVER COMES LATER
+            toggled = last_crossing(time, match, half, edge, edge + period)
+            settled[word] = decided if toggled is None else max(decided, toggled)
+
             if expected[word, search]:
                 margin = least(time, ml - vref, enable, decided)
             else:
@@ -173,6 +196,9 @@ def measure(plan, waves, vdd):
                     raise SearchError(f"no search-line edge or no falling MATCH for word {word} in search {search}")
                 delays[word, search] = end - start
 
+        latest = max(settled, key=settled.get)
+        slacks[latest, search] = falling - settled[latest]
+
     for name, items in (("match-after-miss", match_margins), ("one-bit miss after a match", miss_margins),
                         ("one-bit mismatch in bit 0", delays)):
         if not items:
@@ -182,6 +208,7 @@ def measure(plan, waves, vdd):
     return {
         "misses": misses,
         "delay_ns": max(delays.values()) * 1e9,
+        "slack_ns": min(slacks.values()) * 1e9,
         "match_margin_mv": min(match_margins.values()) * 1e3,
         "miss_margin_mv": min(miss_margins.values()) * 1e3,
         "key10_misses": key10_misses,
@@ -189,6 +216,7 @@ def measure(plan, waves, vdd):
         "vref_ratio": float(np.interp(plan["first_edge_ns"] * 1e-9, time, vref)) / vdd,
         "slowest": [list(key) for key in (max(delays, key=delays.get), min(match_margins, key=match_margins.get),
                                           min(miss_margins, key=miss_margins.get))],
+        "least_slack": list(min(slacks, key=slacks.get)),
     }
 
 

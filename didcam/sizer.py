@@ -32,7 +32,9 @@ OFFSET_TARGET = 33e-3  # 3 sigma
 SENSE_EXTRA = 30e-3  # beyond the offset, on both sense margins
 HOLD_SNM_TARGET = 0.30  # V at the lowest supply, 1.5 times the 200 mV row
 WRITE_LEVEL = 0.25  # storage node after a write, share of VDD
-PRECHARGE_SHARE = 0.5  # of the low clock phase
+CHANNEL_SHARE = 0.5  # of a search device's channel charge drawn through its ML side
+SHORTFALL_TARGET = 10e-3  # V, the precharge's shortfall from VDD at the rising edge
+SLACK_TARGET = 50e-12  # s, MATCH settled before CLK falls, one clock slew
 KEEPER_DROOP = 0.02  # V of ML droop at which the keeper must supply the all-match leakage
 
 # FIXED BY THE CELL (um)
@@ -44,8 +46,9 @@ W_KEEPER = 0.15
 L_PRECHARGE = 0.13
 
 # CANDIDATES (um)
-W_DATA = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
-K_VALUES = tuple(round(0.70 + 0.01 * step, 2) for step in range(11))
+# The compare cell is drawn with its two devices equally wide, from 0.15 to 0.30 um.
+W_STACK = (0.15, 0.2, 0.25, 0.3)
+K_VALUES = tuple(round(0.70 + 0.01 * step, 2) for step in range(21))
 W_PRECHARGE = (0.3, 0.5, 0.8, 1.0, 1.5, 2.0, 3.0)
 L_KEEPER = (0.13, 0.18, 0.26, 0.5, 1.0)
 LATCH_WIDTHS = (0.15, 0.3)
@@ -90,9 +93,8 @@ class Wiring:
                    search_to_ml=min(coupling) * 1e-15, row=name)
 
 
-# PERIPHERY NOT DRAWN YET: first-cut figures of the plan, reported as assumed
-T_SEARCH_LINE = 50e-12
-T_MARGIN = 150e-12
+# PERIPHERY NOT DRAWN YET: first-cut figures of the plan, reported as assumed. The search path's gate
+# delays come from the periphery's own widths (didcam/timing.py).
 C_LATCH = 2.8e-15  # per row and search
 C_CLOCK = 80e-15  # per search
 C_INPUT_LATCH = 100e-15  # per search, every KEY, DIN, WSEL and WE latch with its clock
@@ -102,7 +104,7 @@ C_FOOT_SWITCH = 0.5e-15
 # and one run at 10 pF gave -2.6 mV, so the divider is taken with 10 pF.
 C_DECOUPLING = 10e-12
 ASSUMED = {
-    "t_search_line_s": T_SEARCH_LINE, "t_margin_s": T_MARGIN, "c_latch_f": C_LATCH,
+    "c_latch_f": C_LATCH,
     "c_clock_f": C_CLOCK, "c_input_latch_f": C_INPUT_LATCH, "r_divider_ohm": R_DIVIDER, "c_foot_switch_f": C_FOOT_SWITCH,
     "c_vref_decoupling_f": C_DECOUPLING,
 }
@@ -374,6 +376,10 @@ class Figures:
     leak_state: str
     ratio: float
     delay: float
+    slack: float
+    line_edge: float
+    sense_enable: float
+    shortfall: float
     precharge_time: float
     offset_3sigma: float
     margins: dict  # scheme -> {"mismatch", "match", "match_key10"} in V
@@ -410,31 +416,47 @@ def evaluate(devices, comparator, spec, condition, sizes, wiring):
     i_leak, leak_state = cell_leakage(devices, condition, sizes)
     ratio = (i_on + (bits - 1) * i_leak) / (bits * i_leak)
 
-    # TIMING
-    scale = devices.gate_scale(condition)
-    t_sense = comparator.delay(sizes.w_pair, sizes.l_pair) * scale
-    t_margin = T_MARGIN * scale
-    t_search_line = T_SEARCH_LINE * scale
-    delay = t_search_line + c_ml * swing / i_discharge + t_margin + t_sense
+    # TIMING FROM THE RISING CLK EDGE: the replica ML trips the detector and SAE fires the comparators.
+    # The replica row carries a word's ML with the detector in place of a comparator.
+    from didcam import timing
+    half_period = spec.search_period_ns * 1e-9 / 2
+    t_sense = comparator.delay(sizes.w_pair, sizes.l_pair) * devices.gate_scale(condition)
+    try:
+        path = timing.search_timing(spec, devices, condition, sizes, comparator, wiring, c_ml, t_sense)
+    except timing.TimingError as error:
+        raise SizingError(str(error)) from None
+    delay = path["settled"] - path["line_edge"]
+    slack = half_period - path["settled"]
+    # The precharge runs from PREB falling, after CLK falls or after SAE where that comes later, until
+    # PREB rises in the next cycle.
+    shortfall = timing.precharge_shortfall(devices, condition, sizes.w_precharge, c_ml,
+                                           path["precharge_end"] - path["precharge_start"])
     precharge_time = c_ml * 0.95 * vdd / devices.mean_pull_up(condition, sizes.w_precharge, L_PRECHARGE)
 
-    # SENSE MARGINS
+    # SENSE MARGINS: a one-bit-mismatch ML at SAE below VREF, and a matching ML after droop, charge
+    # sharing, kickback and the precharge's shortfall above it
+    # The comparator's kickback as SAE rises lifts both MLs towards VREF and past it.
     offset = comparator.offset_3sigma(sizes.w_pair, sizes.l_pair, words, C_DECOUPLING)
-    mismatch_margin = min(i_discharge * t_margin / c_ml, sizes.k * vdd)
+    kick = comparator.kickback(sizes.w_pair, sizes.l_pair) / c_ml
+    mismatch_margin = sizes.k * vdd - path["mismatch_level"] - kick
     vth = devices.get(("vth",), NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0)["vth"]
     share = c_mid * max(vdd - vth, 0.0)
+    # The rising search line couples onto ML through the search device's overlap and the wiring, and
+    # the device's channel, as it forms, draws charge from ML and the mid node, half from each side.
     coupling = (devices.cgd(NMOS, condition, sizes.w_search, L_STACK, 0.0, vdd) + wiring.search_to_ml) * vdd
-    kick = comparator.kickback(sizes.w_pair, sizes.l_pair) / c_ml
+    channel = (devices.cgg(NMOS, condition, sizes.w_search, L_STACK, vdd, 0.0)
+               - devices.cgg(NMOS, condition, sizes.w_search, L_STACK, 0.0, 0.0))
+    coupling += CHANNEL_SHARE * float(channel) * max(vdd - vth, 0.0)
     leak_droop = bits * i_leak * delay / c_ml
-    match_margin = swing - bits * (share - coupling) / c_ml - kick - leak_droop
-    match_margin_key10 = swing - 2 * bits * (share - coupling) / c_ml - kick - leak_droop
+    match_margin = swing - bits * (share - coupling) / c_ml - kick - leak_droop - shortfall
+    match_margin_key10 = swing - 2 * bits * (share - coupling) / c_ml - kick - leak_droop - shortfall
 
     # SEARCH LINE AND FOOT
     c_sl = words * (devices.cgg(NMOS, condition, sizes.w_search, L_STACK, vdd, vdd) + wiring.search_line)
     c_foot = bits * (2 * devices.cdd(NMOS, condition, sizes.w_data, L_STACK, 0.0, 0.0) + wiring.foot)
 
     # ENERGY PER SCHEME
-    race_time = max(DELAY_TARGET - t_search_line - t_margin - t_sense, 1e-12)
+    race_time = max(DELAY_TARGET - (path["sense_enable"] - path["line_edge"]) - t_sense, 1e-12)
     inputs = energy.EnergyInputs(
         words=words, bits=bits, vdd=vdd, period=spec.search_period_ns * 1e-9, c_ml=c_ml, c_sl=c_sl,
         c_foot=c_foot, c_foot_switch=C_FOOT_SWITCH, e_decision=comparator.energy(sizes.w_pair, sizes.l_pair, vdd),
@@ -454,11 +476,12 @@ def evaluate(devices, comparator, spec, condition, sizes, wiring):
         "current_race": {"mismatch": sizes.k * vdd - race_hold, "match": race_rise - sizes.k * vdd - kick,
                          "match_key10": race_rise - sizes.k * vdd - kick},
     }
-    return Figures(c_ml, c_mid, c_sl, c_foot, i_on, i_keeper, i_discharge, i_leak, leak_state, ratio, delay,
-                   precharge_time, offset, margins, inputs)
+    return Figures(c_ml, c_mid, c_sl, c_foot, i_on, i_keeper, i_discharge, i_leak, leak_state, ratio, delay, slack,
+                   path["line_edge"], path["sense_enable"], shortfall, precharge_time, offset, margins, inputs)
 
 
-VIOLATION_NAMES = ("delay", "ratio", "offset", "mismatch_margin", "match_margin", "match_margin_key10", "precharge")
+VIOLATION_NAMES = ("delay", "slack", "ratio", "offset", "mismatch_margin", "match_margin", "match_margin_key10",
+                   "precharge")
 
 
 def violations(figures, spec, scheme):
@@ -468,12 +491,13 @@ def violations(figures, spec, scheme):
     half_period = spec.search_period_ns * 1e-9 / 2
     checks = {
         "delay": (figures.delay - DELAY_TARGET) / DELAY_TARGET,
+        "slack": (SLACK_TARGET - figures.slack) / half_period,
         "ratio": (RATIO_TARGET - figures.ratio) / RATIO_TARGET,
         "offset": (figures.offset_3sigma - OFFSET_TARGET) / OFFSET_TARGET,
         "mismatch_margin": (need - margins["mismatch"]) / need,
         "match_margin": (need - margins["match"]) / need,
         "match_margin_key10": (need - margins["match_key10"]) / need,
-        "precharge": (figures.precharge_time - PRECHARGE_SHARE * half_period) / (PRECHARGE_SHARE * half_period),
+        "precharge": (figures.shortfall - SHORTFALL_TARGET) / SHORTFALL_TARGET,
     }
     return {name: value for name, value in checks.items() if value > 0}
 
@@ -566,12 +590,17 @@ def size(spec, devices, comparator, wiring, say=print):
     base = replace(base, l_keeper=choose_keeper(devices, spec, base))
     say(f"keeper {W_KEEPER}/{base.l_keeper} um")
 
+    # The input pair is taken from the sizes that meet the offset target, where any does: a pair past
+    # it would be drawn at an offset that a 40-sample estimate reads above the limit too often.
     pairs = comparator.pair_sizes()
-    grid = (len(W_DATA), len(pairs), len(K_VALUES))
+    within = [pair for pair in pairs if comparator.offset_3sigma(*pair, spec.words, C_DECOUPLING) <= OFFSET_TARGET]
+    pairs = within or pairs
+    grid = (len(W_STACK), len(pairs), len(K_VALUES))
     typical = every[0].name
 
     def design(index, w_precharge):
-        return replace(base, w_data=W_DATA[index[0]], w_pair=pairs[index[1]][0], l_pair=pairs[index[1]][1],
+        return replace(base, w_search=W_STACK[index[0]], w_data=W_STACK[index[0]], w_pair=pairs[index[1]][0],
+                       l_pair=pairs[index[1]][1],
                        k=K_VALUES[index[2]], w_precharge=w_precharge)
 
     evaluated = {}
@@ -624,7 +653,7 @@ def size(spec, devices, comparator, wiring, say=print):
 
 
 SENSES = {"c_ml": "max", "i_on": "min", "i_discharge": "min", "i_leak": "max", "ratio": "min",
-          "delay": "max", "precharge_time": "max", "offset_3sigma": "max", "mismatch_margin": "min",
+          "delay": "max", "slack": "min", "shortfall": "max", "precharge_time": "max", "offset_3sigma": "max", "mismatch_margin": "min",
           "match_margin": "min", "match_margin_key10": "min", "energy_per_bit": "max"}
 
 

@@ -12,7 +12,7 @@ DEVICE_BLOCKS = {
     "dl_driver": [(r"[NP]L[12]", "input_latches"), (r"[NP](Q[12]|D[12])", "write_drivers")],
     "wl_driver": [(r"[NP]LS", "input_latches"), (r"[NP]WL", "write_drivers")],
     "tcam_ctrl": [(r"[NP](CLK|LW|WEN|WOP|WCL)", "input_latches"), (r"[NP]RS", "replica"), (r"(RTOP|RBOT|NEN|NDEC)", "vref"),
-                  (r"[NP](WEB|CKN|CKE|PRN|PRD|SEN|SED|DET|DL\d|SAB|SAD)", "control")],
+                  (r"[NP](ENB|ENW|PRD|SEN|SED|DET|SAB)", "control")],
 }
 INSTANCE_BLOCKS = [(r"ROW\d+", "array"), (r"PRE\d+", "array"), (r"RPRE", "replica"), (r"RBIT\d+", "replica")]
 

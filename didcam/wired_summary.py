@@ -9,6 +9,8 @@ NETLISTS = ("schematic", "wired")
 FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 ERROR = re.compile(r"(?i)^\s*error\b|\berror:")
 LAST_FIGURE = "core_s"  # every post script prints it last
+SEARCH_BENCH = re.compile(r"search(_\w+)?")
+SLACK = "slack_ns"
 
 
 def read_run(folder):
@@ -66,8 +68,19 @@ def gather(runs, benches, corners):
         for netlist in NETLISTS:
             for corner in corners.get(netlist, []):
                 run = read_run(Path(runs) / netlist / "spec" / bench / corner)
+                if SEARCH_BENCH.fullmatch(bench) and run["status"] == "ok" and SLACK not in run["figures"]:
+                    run |= {"status": "failed", "message": f"the post script printed no {SLACK}"}
                 found.append({"netlist": netlist, "bench": bench, "corner": corner} | run)
     return found
+
+
+def figure_order(runs):
+    """Figure names in the order the post scripts print them, with the slack beside the delay."""
+    names = list(dict.fromkeys(name for run in runs for name in run["figures"]))
+    if SLACK in names and "delay_ns" in names:
+        names.remove(SLACK)
+        names.insert(names.index("delay_ns") + 1, SLACK)
+    return names
 
 
 def problems(found):
@@ -86,10 +99,11 @@ def table(found, benches, corners):
     lines = ["Wired arrays beside their schematics", "=" * 36, "",
              "Each bench was run by ``make wired`` on the arrays with their recorded wiring (wired) and on the "
              "plain schematics. A run that is missing, failed or printed garbled figures is named in place of "
-             "its figures and listed at the end.", ""]
+             "its figures and listed at the end. On the search benches slack_ns is the least time from MATCH "
+             "settling to CLK falling through VDD/2, negative where a search decides after CLK falls.", ""]
     for bench in benches:
         runs = {(run["corner"], run["netlist"]): run for run in found if run["bench"] == bench}
-        names = list(dict.fromkeys(name for run in runs.values() for name in run["figures"]))
+        names = figure_order(runs.values())
         lines += [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - figure"] + [f"     - {corner}, {netlist}" for corner, netlist in columns]
         lines += ["   * - run"] + [f"     - {runs[column]['status']}" for column in columns]

@@ -351,7 +351,8 @@ Review of the part 3 plan
 Before the layout issues of part 3 were filed, 16 bit cells were abutted from the placement of
 tcam_row16, extracted, and their wiring lumped on the schematic of tcam_16x16 (W1). One reviewer
 then read the changed plan and its drafts and worked its budgets by arithmetic (U1 to U5). Rows U1,
-U2, U4 and U5 are answered by the re-timing of the array on wired lines, which comes next.
+U2, U4 and U5 were answered by the re-timing of the array on wired lines (doc/wiring.rst, section
+Re-timed design).
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +389,49 @@ U2, U4 and U5 are answered by the re-timing of the array on wired lines, which c
      - tests/test_offset_companion.py holds the wide companion to the 15 on ten samples (within
        0.25 mV of 2 mV allowed, tests/cases/offset/companion_record.json). The README keeps the
        array budget with the runs that measured it.
+   * - U1
+     - About 0.75 ns of the search path at ss_hot does not depend on the ML, so a wired search that
+       meets 1.0 ns from the search-line edge can still decide after CLK falls, which resets the
+       comparators and starts the precharge.
+     - high
+     - tcam_ctrl takes CLK into the search enable through one gate (the clock gating by EN and the
+       latched WE settle while CLK is low), the replica detector drives SAE itself, and every stage
+       of the SE, PREB and SAE paths is sized from the gates and wire it drives. The search bench
+       prints the slack from MATCH settling to the falling edge, held in CI by the project rows
+       search_slack on the schematics, and the sizer predicts it from the periphery's own gates.
+       An FO4 inverter takes 127 ps at ss_hot, and the path from CLK to MATCH is about 12 of them,
+       so at ss_hot and ss_cold the search still decides after CLK falls, and the hold of SE until
+       SAE keeps the answers right there.
+     - tests/test_search.py (the slack figure), tests/test_timing.py (the gate model within a quarter
+       of an FO4 chain in ngspice), the wired runs of doc/wiring.rst; the slack at the slow corners
+       is listed in signoff/pending.
+   * - U2
+     - A replica that trips near VDD/2 leaves a one-bit-mismatch ML only about VDD/4 down, and k was
+       held at the top of a range set on unwired lines; a 34 fF ML falls short of VDD through the
+       0.5 um precharge at ss_hot.
+     - high
+     - k is chosen by the sizer from 0.70 to 0.90 on the recorded wiring, with the comparator's
+       kickback on the mismatch side and the precharge's shortfall on the match side. The shortfall
+       is integrated over the precharge pMOS's current from the time PREB falls (after CLK, or after
+       a late SAE) to the next rising edge, and the precharge is the narrowest device that leaves
+       at most 10 mV.
+     - tests/test_timing.py (the shortfall against VDD exp(-t/RC) for a resistive pMOS) and
+       tests/test_sizer.py (the match margin falls by the shortfall); the wired margins of
+       doc/wiring.rst.
+   * - U4
+     - The replica row north of the array carried the array's height of wiring to the detector,
+       so SAE came late by a share that grew with the words.
+     - medium
+     - The replica row lies on the south edge under the columns, with RPRE and tcam_ctrl at its east
+       end and its three stacks there, so its ML is a word's and RSL is 18.7 um long. On tcam_16x16
+       RML went from 28.9 to 19.3 fF and RSL from 32.9 to 4.4 fF.
+     - tests/test_place.py (the replica ML no longer than a word's plus RPRE, RSL no longer than its
+       stacks' bits plus one); the wired search of tcam_32x8 at ss_hot in doc/wiring.rst.
+   * - U5
+     - The comparator would be drawn at 39.7 mV of 3 sigma offset against the sizer's own 33 mV.
+     - medium
+     - The sizer takes the input pair from the fitted sizes that meet 33 mV: 2.0 x 0.26 um on
+       tcam_8x8 and tcam_16x16 (32.5 mV predicted for 16 words) and 2.6 x 0.5 um on tcam_32x8.
+       ``make mc-full`` ran on the re-sized schematic (doc/offset_mc.rst); its run on the drawn cell
+       waits for the layout.
+     - doc/offset_mc.rst; the offset rows of CI on the schematic.

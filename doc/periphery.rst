@@ -15,7 +15,8 @@ is low and close when CLK rises, so the user's flip-flops may change them right 
 The key latches open only once SE has fallen after CLK, and the DIN and WSEL latches only in a
 write cycle, so neither changes a search line or draws clock energy in a search.
 In a search cycle the search lines rise two gate delays after the precharge is released, a
-mismatching ML discharges, and the replica ML times SAE. In a write cycle the word line of the
+mismatching ML discharges, and the replica ML times SAE. CLK reaches the search path through one
+gate (SEN), since EN and the latched WE settle while CLK is low. In a write cycle the word line of the
 selected word is high while CLK is high, the data lines carry the latched DIN and the search lines
 stay low. MATCH holds from one decision to the next.
 
@@ -27,27 +28,37 @@ stay low. MATCH holds from one decision to the next.
      - function
    * - PREB
      - tcam_ctrl
-     - precharge pMOS gates, low to precharge; rises after CLK, falls only once the replica search
-       line is low again
+     - precharge pMOS gates, low to precharge; PREB = not (SEB and not RSL), so it rises a gate
+       after SEB falls, two gates ahead of the search lines, and falls once SEB is high and the
+       replica search line is low
    * - SE
      - tcam_ctrl
-     - search enable to every sl_driver; high from CLK rising in a search cycle until CLK falls, or
-       until SAE rises where that is later
+     - search enable to every sl_driver; high from CLK rising in a search cycle (EN high, no write
+       latched) until CLK falls, or until SAE rises where that is later
    * - RSL, RML
      - tcam_ctrl, replica row
      - replica search line and replica match line
    * - SAE
      - tcam_ctrl
-     - sense enable of every ml_sense; rises a fixed delay after the replica trips, falls once the
-       precharge takes the replica back up
+     - sense enable of every ml_sense, driven by the replica detector itself; rises as the replica
+       ML falls through the detector's threshold, falls once the precharge takes the replica back up
    * - VREF
      - tcam_ctrl
      - k VDD from the rhigh divider, switched off by EN
 
 Holding SE until SAE has risen keeps the lines up and the precharge off until every comparator has
-fired, whatever the clock does. At ss_hot SAE rises 1.06 to 1.07 ns after the rising edge, later
-than CLK falls. SAE falls only when the next precharge has lifted the replica, so the comparators keep
-their decision into the low phase and reset well before the next evaluate.
+fired, whatever the clock does. A search must still decide before CLK falls (architecture, section
+Cycle), and the search bench prints the slack from the last MATCH settling to the falling edge. At
+ss_hot and ss_cold the wired arrays decide after the falling edge (doc/wiring.rst), and the hold
+keeps them right: the precharge starts once SE and RSL are down and lasts until the next search,
+however late SE falls. A first version took PREB straight from SEB, so the precharge began two gates
+before the search lines fell, and the energy bench found the match lines drawing 538 fJ per search
+against the model's 344 fJ. A second took PREB from SE and RSL through a NOR, which waits for the
+lines but lets PREB rise only as the search lines rise, and the wired tcam_16x16 lost 25 ps of slack
+at tt and 13 mV of its key (1,0) margin at ff_hot against the first (scratch runs of the search
+bench). The NAND of SEB and the inverted RSL has the early rise of the first and the late fall of the
+second. SAE falls only when the precharge has lifted the replica, so the
+comparators keep their decision into the low phase and reset before the next evaluate.
 
 Cells
 -----
@@ -84,9 +95,9 @@ to the generator.
    * - tcam_ctrl
      - EN CLK WE RML RSL PREB SE SAE WEL WOPEN WCLOSE WEN VREF VDD VSS
      - WE latch (its output WEL goes to every word-line driver), the write-latch clock (WEN = not WE,
-       WOPEN = CLK nor WEN, WCLOSE = not WOPEN), clock gating by EN, precharge interlock, SE hold
-       (an AOI22), replica search-line driver, replica detector and SAE buffers, VREF divider and
-       decoupling
+       WOPEN = CLK nor WEN, WCLOSE = not WOPEN), the search permit ENW = EN and not WEL, SEB = not
+       (CLK and ENW or SE and not SAE) (an AOI22) and its SE driver, PREB = SEB nand not RSL,
+       replica search-line driver, replica detector that drives SAE, VREF divider and decoupling
 
 Each input latch is a pass gate with a clocked feedback inverter, behind an input inverter that
 delays the data past the closing edge. The WE latch is clocked by CLK alone. In the key, data and
@@ -100,18 +111,23 @@ load that each line carries at the typical corner (didcam/periphery.py). For tca
 are 9.6 fF on a search line, 24.1 fF on a word line, 7.3 fF on a data line, 25.2 fF on PREB and
 63.4 fF on SAE (``loads_ff`` in build/tcam_16x16/sizing.json).
 
-The replica row has the compare cells of a word on its own ML, with stack A of bits 0 and 1 gated
-by RSL and O1 tied high, and the others off. Two conducting stacks take the replica ML to the
-detector's threshold, a plain inverter near VDD/2, at about the time a one-bit-mismatch ML passes
-VREF = 0.72 VDD. Two detectors that trip near VREF with one conducting stack were tried first
+The replica row lies on the south edge under the bit columns, with RPRE and tcam_ctrl at its east
+end, so its ML is as long as a word's (design review, row U4). It has the compare cells of a word on
+its own ML, with stack A of the three eastmost bits gated by RSL and O1 tied high, and the others
+off. The detector is one inverter, its pMOS twice its nMOS, sized for SAE at a fanout of six so that
+its gate is a small part of the replica ML, and it drives SAE itself. Three conducting stacks take
+the replica ML to its threshold, near VDD/2, when a one-bit-mismatch ML is about VDD/6 down, and the
+detector's own delay on that slow ramp brings SAE at about VDD/4, where the sizer's VREF (0.82, 0.85
+and 0.77 VDD for tcam_8x8, tcam_16x16 and tcam_32x8) leaves the mismatch side its margin. The
+first cut had two stacks, a north replica row and two SAE buffers behind the detector, and on the
+wired lines it fired after CLK fell at ss_hot (doc/wiring.rst). Two detectors that trip near VREF with one conducting stack were tried first
 on tcam_8x8. A skewed inverter (nMOS 0.15 / 1.0 um, pMOS 1.0 / 0.13 um) switched only once the
 replica ML was near 0.4 V at ss, 125 C, because its pMOS stays off until ML is a threshold below
 VDD. A differential amplifier against VREF switched 160 ps after the crossing and draws current
-through the whole evaluate phase. SAE follows the detector through two inverters, the last one sized for
-the sixteen comparators.
+through the whole evaluate phase.
 
 VREF is taken from two rhigh resistors of 0.5 um width, 100 kOhm end to end, with an nMOS switch of
-2 um on EN at the bottom. Their lengths (8.75 and 22.33 um for k = 0.72) come from a line through
+2 um on EN at the bottom. Their lengths (4.73 and 26.35 um for k = 0.85) come from a line through
 three ngspice operating points, R = 3238 ohm/um x L - 320 ohm, and tests/test_periphery.py holds the
 ratio to ngspice within 0.5 % at k = 0.70, 0.72 and 0.80. The decoupling is eight nMOS capacitors of
 10 x 10 um, 9.9 pF in all, against the 10 pF that the comparator fit assumed. Their gate leakage,
@@ -129,10 +145,12 @@ stay in precharge until then. The datasheet, the Verilog model and the Liberty f
 
    * - array
      - wake-up time
-   * - tcam_8x8, tcam_32x8
-     - 1170 ns
+   * - tcam_8x8
+     - 740 ns
    * - tcam_16x16
-     - 1110 ns
+     - 610 ns
+   * - tcam_32x8
+     - 930 ns
 
 The wake-up bench (doc/benches.rst) searches at exactly that time from a settled standby.
 
@@ -143,7 +161,8 @@ Placement and netlist
 centres, taken from the drawn cells or from the frame that each generator states), the row cell
 ``tcam_rowB_NAME`` with its bits, and the array with every row, the per-word periphery (wl_driver
 to the west, ml_precharge and ml_sense to the east), the per-column periphery (sl_driver and
-dl_driver to the south), tcam_ctrl in the south-east corner and the replica row to the north. Bit 0
+dl_driver to the south), the replica row on the south edge under the columns, and RPRE and
+tcam_ctrl east of it in the south-east corner. Bit 0
 is the west column. Odd rows are mirrored onto the shared VDD rail. Every net of a pin is checked:
 a pin left open, a pin given twice, a net that reaches one pin only or a port that reaches none is
 refused with one message, and nothing is written.
@@ -202,6 +221,10 @@ equation.
 - ``match_margin_mv``, ``miss_margin_mv``, ``key10_margin_mv``: the least ML - VREF (or VREF - ML)
   from SAE rising until the comparator's output crosses VDD/2, over every word that matches after
   a miss, every one-bit miss after a match, and the key (1,0) word.
+- ``slack_ns``: the falling CLK edge (VDD/2) less the time every word has settled, the later of
+  its comparator's decision and MATCH's last crossing of VDD/2 in the cycle, least over the searches.
+  A search that decides after CLK falls gives a negative slack. The project rows search_slack,
+  search_slack_8x8 and search_slack_32x8 ask for at least 50 ps, one clock slew of the bench.
 - ``core_s``: seconds of the run's one ngspice thread.
 
 Results on the schematic, from ``signoff run signoff/tcam.toml`` in the run of ``.ci/run`` at commit

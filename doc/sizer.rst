@@ -31,17 +31,34 @@ Equations
   and its source at 0 V. This is an upper bound, because the mid node of the real stack rises
   (to 0.9 V at ss, 125 C), and it keeps the stack inside the lookup's body-bias range.
 - ``ratio = (I_ON + (n - 1) I_L) / (n I_L)`` with n = B.
-- ``delay = (t_SL + t_margin + t_SA) g + C_ML (1 - k) VDD / (I_ON - I_keeper)``, with the keeper at
-  full gate drive and (1 - k) VDD across it. The gate delays are figures at tt, 27 C and 1.2 V, and
-  ``g`` scales them to each condition: VDD over the summed on currents of a 1 um nMOS and pMOS at
-  L = 0.13 um, against the same at tt (1.63 at ss, 125 C, 1.08 V and 0.76 at ff, 125 C, 1.32 V).
-- Mismatch-side margin: the distance a one-bit-mismatch ML falls below VREF in the margin delay
-  after the replica crosses, ``I t_margin / C_ML``. In the foot-sharing scheme it is also limited
-  by the level where a missing ML stops, and in the current race by the level where one stack
-  holds ML against the race source.
+- Search path (didcam/timing.py). Every gate from the CLK pin to the search lines, the replica
+  search line, the replica detector and SAE is taken at the widths that didcam/periphery.py gives
+  it, with its load (the next gates' capacitance, its own drains and the recorded or estimated
+  wire). A gate's delay is its step response, the load times VDD/2 over the lookup's mean on
+  current of its pull-up or pull-down, times SLOPE = 2.0 for the input's own ramp and the Miller
+  charge. An FO4 chain of 0.5 / 1.0 um inverters in ngspice gives 80, 127 and 60 ps at tt, ss_hot
+  and ff_hot, 2.3 to 2.5 times the step response, and the wired tcam_16x16 1.7 to 1.9 times on its
+  search path, where the stages drive more wire than gate.
+- The replica ML (a word's ML with the detector's gate in place of the comparator's) falls with
+  three conducting stacks against the keeper until it reaches the detector's switching level, solved
+  from the lookup, and SAE rises once it is another 0.2 VDD down (the detector on a slow ramp) and the
+  detector has driven SAE. The time is integrated over the stack's current curve, as is the fall of
+  a one-bit-mismatch ML from the search-line edge to SAE.
+- ``delay`` is the search-line edge to MATCH: SAE less the search-line edge, plus the comparator's
+  fitted delay scaled by ``g``, VDD over the summed on currents of a 1 um nMOS and pMOS against the
+  same at tt (1.63 at ss, 125 C, 1.08 V and 0.76 at ff, 125 C, 1.32 V). ``slack`` is half the period
+  less the time from the rising CLK edge to MATCH.
+- Mismatch-side margin: VREF less the one-bit-mismatch ML at SAE, less the comparator's kickback
+  onto ML as SAE rises. In the foot-sharing scheme it is also limited by the level where a missing
+  ML stops, and in the current race by the level where one stack holds ML against the race source.
 - Match-side margin: ``(1 - k) VDD`` less the charge sharing of B mid nodes at 0 V rising towards
-  VDD - V_T, net of the search lines' coupling onto ML as they rise, less kickback and leakage
-  droop. The key (1,0) case counts 2 B mid nodes and two search lines per bit.
+  VDD - V_T, net of the search lines' coupling onto ML as they rise and of half the search device's
+  channel charge, which the channel draws from the ML side as it forms; less kickback, leakage
+  droop and the precharge's shortfall. The key (1,0) case counts 2 B mid nodes and two search lines
+  per bit.
+- Precharge shortfall: an ML that a miss took to 0 V is charged by the precharge pMOS from the
+  time PREB falls (two gates after CLK falls) until the next rising edge, integrated over the pMOS
+  current curve at the condition. What it lacks of VDD counts on the match side.
 - Energy per search and bit, term by term and per scheme, from didcam/energy.py
   (doc/energy_model.rst).
 
@@ -60,6 +77,9 @@ which are tighter. Each miss is taken as a fraction of its limit or margin at th
    * - delay
      - at most 1.0 ns (search_delay)
      - at most 0.8 ns
+   * - slack to the falling CLK edge
+     - at least 50 ps (project rows search_slack)
+     - at least 50 ps
    * - current ratio
      - at least 100 (current_ratio)
      - at least 200
@@ -69,9 +89,9 @@ which are tighter. Each miss is taken as a fraction of its limit or margin at th
    * - mismatch, match and key (1,0) sense margins
      - at least 75 mV (match_margin_after_miss, match_margin_key10)
      - the predicted offset plus 30 mV
-   * - precharge time
+   * - precharge shortfall from VDD at the rising edge
      -
-     - half the low phase
+     - at most 10 mV
 
 The 75 mV of the sense margins is the 45 mV offset limit plus 30 mV, as in the project rows, and
 we apply it to the mismatch side as well. The ratio limit is checked at every condition, although
@@ -86,8 +106,10 @@ Choices
   butterfly is measured by didcam/snm.py, the same code as the butterfly bench's.
 - The keeper is 0.15 um wide and as long as the lookup allows while it still supplies the
   all-match leakage of B cells at 20 mV of droop.
-- The data device width, the comparator's input pair and k are evaluated on the whole grid for
-  each scheme. The designs are ranked first by their summed limit misses, then by their summed
+- The compare stack width (search and data devices equally wide, 0.15 to 0.30 um, as the cell is
+  drawn), the comparator's input pair and k (0.70 to 0.90) are evaluated on the whole grid for each
+  scheme. The pair is taken from the fitted sizes that meet the 33 mV offset margin where any does
+  (design review, row U5). The designs are ranked first by their summed limit misses, then by their summed
   margin misses, then by typical energy (``sizer.rank``). The order is strictly lexicographic, so
   no margin miss can outweigh a limit miss. A margin that no design on the grid meets is left out
   of the margin sum, because it would otherwise pull the search away from the margins that can be
@@ -99,36 +121,28 @@ Choices
 
 With the StrongARM comparator of the first cut no design on the grid met every limit: the larger
 pairs met the offset limit, but their kickback took the key (1,0) margin below 75 mV. The
-double-tail comparator that replaced it (doc/comparator.rst) kicks ML less with a larger pair, and
-the sizer now takes its 1.0 x 0.26 um pair on tcam_16x16. Its full-swing and foot-sharing designs
-still miss the delay limit by prediction (the wired C_ML and the scaled gate delays, listed in
-signoff/pending), and the 8-bit arrays the key (1,0) margin as well, so no scheme is preferred.
+double-tail comparator that replaced it (doc/comparator.rst) kicks ML less with a larger pair.
 
-The periphery is not drawn yet. Its search-line delay (50 ps), margin delay (150 ps), output latch
-(2.8 fF per row), clock nets (80 fF), divider (100 kOhm) and foot switch (0.5 fF) are taken from the
-first-cut budget and listed in every report as assumed.
+The output latch (2.8 fF per row), clock nets (80 fF), divider (100 kOhm) and foot switch (0.5 fF)
+are taken from the first-cut budget and listed in every report as assumed. The search path's gates
+are no longer assumed: they are the periphery's own.
 
-The gate delays were first held constant over the corners, and the prediction check
-(doc/benches.rst) found the delay at ff_hot 1.67 times the schematic's for tcam_16x16 and 1.51 to
-1.62 times for the 8-bit arrays. On the schematic of tcam_16x16 the part from the word's ML crossing
-VREF to SAE takes 174, 282 and 141 ps at tt, ss_hot and ff_hot, and SAE to MATCH 251, 437 and
-184 ps (search bench waveforms of the run of ``.ci/run`` at commit 982c01e), so both scale by 1.62
-to 1.74 at ss_hot and 0.73 to 0.81 at ff_hot, close to ``g``. With ``g`` every prediction lies within
-1.37 times the schematic's. The prediction for tcam_16x16 at ss, 125 C, 1.08 V is now 1.13 ns,
-above the 1.0 ns limit, because its ML term carries the wiring (about 10 fF of the 24.7 fF) that the
-schematic lacks. The sizes do not change, since no design on the grid meets the limit there, and
-the miss is listed in signoff/pending until the extracted array is measured.
+On the recorded wiring the sizer chooses, for tcam_8x8, tcam_16x16 and tcam_32x8, VREF of 0.82,
+0.85 and 0.77 VDD, compare devices of 0.15, 0.15 and 0.25 um, input pairs of 2.0 x 0.26, 2.0 x 0.26
+and 2.6 x 0.5 um, and precharge devices of 0.5, 1.0 and 0.8 um. Its own limits and margins are
+missed where the sizing reports say: the slack at ss and 1.08 V (-0.38 to -0.58 ns), and the
+mismatch and key (1,0) margins at sf, 125 C, 1.08 V and ff, 125 C, 1.08 V. The wired runs at the
+four corners of doc/wiring.rst are the figures that count. The design held at commit 938fa7f is
+gone with its data and generator.
 
-Since the row cells were tiled, the sizer reads their extracted wiring in place of its metal
-estimate, 1.167 fF of ML wiring per bit where the estimate gave 0.54 fF. On that wiring it chooses
-VREF = 0.80 VDD for tcam_16x16 (0.72 before) and drivers about twice as wide for the search, data and
-word lines. That choice fails the schematics that CI holds: a scratch ``signoff run --only spec`` of
-it gave a match margin of 19 mV and a key (1,0) margin of -47 mV at ff_hot on tcam_16x16, and a key
-(1,0) margin of -16 mV on tcam_8x8. So the built design is held at the sizes of commit 938fa7f
-(didcam/data/held_design.json, written by ``python -m didcam.held``), every report computes its
-figures for the held design on the recorded wiring, and the section Held design of sizing.md lists
-the sizer's own choice beside it. The array is re-sized on wired lines next, and the hold goes then
-(signoff/pending, didcam:sizer:held_design).
+The built design is the sizer's choice on the wired lines, and the plain schematics that CI holds
+lack the ML wiring that it counts on: with a third of the wired ML capacitance, charge sharing and
+kickback take about 2.4 times as much of the match side there, and at VREF = 0.85 VDD the all-X
+word of tcam_16x16 reads a miss at ff_hot. Those schematic rows are listed in signoff/pending with
+their figures. Four designs with VREF between 0.72 and 0.78 VDD that hold the schematic's match side
+were run on the wired tcam_16x16 (doc/wiring.rst, "Designs tried"), and none holds both the slack
+at tt and the wired mismatch margin at ss_hot, so no VREF serves both netlists until the arrays
+are extracted.
 
 Checks
 ------

@@ -139,10 +139,7 @@ line and data line loads of their drivers (doc/sizer.rst). It takes the recorded
 bits, or the longest row. With it the sizer's C_ML of tcam_16x16 is 32.7 fF at ss, 125 C, 1.08 V
 (22.7 fF on the estimate) and its delay 1.26 ns (1.13 ns).
 
-On that wiring the sizer would build another design: VREF at 0.80 VDD in place of 0.72 and drivers
-about twice as wide. It is not built, because on the schematics that CI holds it loses the match
-side (doc/sizer.rst), so the built design is held at commit 938fa7f until the array is re-sized on
-wired lines. Every sizing report names the hold and the sizer's own choice.
+The sizer re-sizes the array on that wiring (doc/sizer.rst), and the design it chooses is built.
 
 tests/test_match_line_capacitance.py holds the sizer's C_ML of tcam_16x16 at tt to a second
 simulation: ngspice on the extracted tcam_row16 with the sized precharge and sense cells on its ML,
@@ -182,9 +179,19 @@ kit's ``cparasitic`` to VSS, which follows the corner's capacitance (cap_wcs at 
 cap_bcs at ff_hot). The coupling to other lines is counted as if they were at VSS. ML and WL carry
 theirs inside the row cell, and each search and data line its words' worth in the array. The
 replica ML carries its bits of ML and its run from the east end of the replica row to the RML pin of
-tcam_ctrl, and the replica's search line its run from tcam_ctrl's RSL pin to its two stacks, each
-at the per-um wiring of the line it stands for. The replica row lies north of the array in the
-placement, so these runs are long.
+tcam_ctrl, and the replica's search line its run from tcam_ctrl's RSL pin to its three stacks, each
+at the per-um wiring of the line it stands for.
+
+The replica row lies on the south edge, under the column drivers, with RPRE and then tcam_ctrl at its
+east end and its three stacks in the three bits nearest tcam_ctrl (design review, row U4). The RML run
+is therefore the width of RPRE, so the replica ML is as long as a word's ML to its sense amplifier,
+and RSL crosses RPRE and the three stacks' bits. The RML figure exceeds a word's by the 2.88 um under
+RPRE, which a word's ML crosses as well but which the row's own figure leaves out. The table gives
+the runs of this placement, from the comments of build/wired/NAME.spice. The first wired runs below
+were taken with the replica row north of the array, where it carried 28.9 fF on RML and 32.9 fF on
+RSL on tcam_16x16. tests/test_place.py holds the replica ML to a word's length plus RPRE, and RSL to
+one bit more than its stacks. The KEY and DIN inputs of every column now cross the replica row, and
+they may change during evaluate; their coupling onto RML is small but is not in the wired variant.
 
 .. list-table:: Replica runs as placed
    :header-rows: 1
@@ -196,22 +203,22 @@ placement, so these runs are long.
      - RSL (fF)
      - ML of a word (fF)
    * - tcam_8x8
-     - 15.8
-     - 12.5
-     - 60.4
-     - 14.1
+     - 2.88
+     - 9.9
+     - 18.72
+     - 4.4
      - 9.3
    * - tcam_16x16
-     - 50.5
-     - 28.9
-     - 141.2
-     - 32.9
+     - 2.88
+     - 19.3
+     - 18.72
+     - 4.4
      - 18.7
    * - tcam_32x8
-     - 119.9
-     - 33.7
-     - 164.5
-     - 38.4
+     - 2.88
+     - 9.9
+     - 18.72
+     - 4.4
      - 9.3
 
 The variant is a design aid and is never signed off. ``make wired`` runs the search bench on each

@@ -5,7 +5,7 @@ import pytest
 from conftest import ngspice_output
 
 from didcam import periphery, sizer
-from didcam.cells import tcam_bit, tcam_ctrl
+from didcam.cells import sl_driver, tcam_bit, tcam_ctrl
 from didcam.schematic import NMOS
 from didcam.spec import load
 
@@ -55,19 +55,44 @@ def test_predriver_of_a_nand_doubles_its_nmos(spec):
     assert periphery.predriver(FlatDevices(), condition, 1.0, 2.0) == (0.25, 0.5)
 
 
-def test_loads_by_hand(spec):
-    sizes = sizer.Sizes(w_access=0.15, w_precharge=0.8, w_pair=1.0, l_pair=0.13)
+def test_gate_of_two_in_series_takes_the_inverters_input(spec):
+    # A gate is sized to the same input capacitance as the inverter for the same load, with the
+    # devices of each series stack twice as wide as a single one of the inverter's unit.
+    condition = periphery.typical(spec)
+    n_w, p_w = periphery.driver(FlatDevices(), condition, 60e-15)
+    assert (n_w, p_w) == (3.6, 7.2)
+    n_gate, p_gate = periphery.gate(FlatDevices(), condition, 60e-15, n_series=2, p_series=2)
+    assert p_gate == pytest.approx(2 * n_gate, abs=periphery.GRID)
+    inverter = periphery.input_capacitance(FlatDevices(), condition, n_w, p_w)
+    assert periphery.input_capacitance(FlatDevices(), condition, n_gate, p_gate) == pytest.approx(inverter, rel=0.03)
+    n_single, _ = periphery.gate(FlatDevices(), condition, 60e-15, n_series=2, p_series=1)
+    assert n_single > n_gate
 
-    class Figures:
-        c_sl = 9.6e-15
+
+def test_gate_load_of_the_search_enable_by_hand(spec):
+    """SE reaches the key-latch NOR (NKON2 and PKON2), the enable pMOS of both key latches (PK1TE and
+    PK2TE) and one input of each search-line NAND (NS1N1, PS1N1, NS2N1 and PS2N1): 0.15 + 2 x 0.45 um of
+    nMOS and 0.3 + 2 x 0.15 + 2 x 0.45 um of pMOS, so 1.2 x 1.05 + 1.5 x 1.5 = 3.51 fF."""
+    condition = periphery.typical(spec)
+    params = dict(sl_driver.SIZES)
+    assert periphery.gate_load(FlatDevices(), condition, sl_driver, params, "SE") == pytest.approx(3.51e-15, rel=1e-9)
+    # 0.45 um more of each NAND nMOS adds 2 x 1.2 x 0.45 = 1.08 fF
+    params["nand_n_w"] = 0.9
+    assert periphery.gate_load(FlatDevices(), condition, sl_driver, params, "SE") == pytest.approx(4.59e-15, rel=1e-9)
+
+
+def test_loads_by_hand(spec):
+    sizes = sizer.Sizes(w_search=0.15, w_access=0.15, w_precharge=0.8, w_pair=1.0, l_pair=0.13)
 
     class Comparator:
         def sae_capacitance(self, w, l):
             return 3.64e-15
 
-    found = periphery.loads(spec, FlatDevices(), sizes, Figures(), Comparator(), WIRING)
+    found = periphery.loads(spec, FlatDevices(), sizes, Comparator(), WIRING)
     bit_height = tcam_bit.HEIGHT / 1000
-    assert found["search_line"] == 9.6e-15
+    # 16 x (1.2 x 0.15 + 1.0) = 18.9 fF, and the same per stack on the replica's own line
+    assert found["search_line"] == pytest.approx(18.88e-15, rel=1e-9, abs=0)
+    assert found["replica_search_line"] == pytest.approx(periphery.REPLICA_STACKS * 1.18e-15, rel=1e-9, abs=0)
     # 16 x (4 x 1.2 x 0.15 + 2.0) = 43.5 fF and 16 x (0.4 x 0.15 + 1.3) = 21.8 fF
     assert found["word_line"] == pytest.approx(43.52e-15, rel=1e-9, abs=0)
     assert found["data_line"] == pytest.approx(21.76e-15, rel=1e-9, abs=0)
@@ -105,15 +130,12 @@ print v(vref)
 def test_decoupling_count_by_hand(spec, monkeypatch):
     sizes = sizer.Sizes(k=0.72)
 
-    class Figures:
-        c_sl = 9.6e-15
-
     class Comparator:
         def sae_capacitance(self, w, l):
             return 3.64e-15
 
     # FlatDevices gives 1.2 fF x 1 um x (1.0 / 0.13) for the 1 x 1 um device, 923 fF for 10 x 10 um
-    params, _ = periphery.cell_sizes(spec, FlatDevices(), sizes, Figures(), Comparator(), WIRING)
+    params, _ = periphery.cell_sizes(spec, FlatDevices(), sizes, Comparator(), WIRING)
     unit = CG_N * (1.0 / 0.13) * 100
     assert params[tcam_ctrl.NAME]["decap_count"] == math.ceil(sizer.C_DECOUPLING / unit)
     assert params[tcam_ctrl.NAME]["decap_count"] == 11

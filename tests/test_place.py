@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from didcam import cli, netlist, place
-from didcam.cells import tcam_compare, tcam_store
+from didcam.cells import ml_precharge, tcam_bit, tcam_compare, tcam_store
 from didcam.periphery import CELLS, SCHEME
 from didcam.spec import load
 
@@ -81,6 +81,96 @@ def test_supplies_lead_the_long_port_lists(tmp_path):
     found = place.placement(spec, report_with_defaults(spec.name, tmp_path / "sizing.json"))
     for cell in found["cells"]:
         assert len(cell["ports"]) > 100 and cell["ports"][:2] == ["VDD", "VSS"]
+
+
+# REPLICA ROW AND FRAMES
+# RSL crosses RPRE (half a bit width) and the three stacks' bits, at most three and a half bit widths
+# wherever SLB2 lies in the bit. Four bit widths leave half a bit width for the height of the RSL pin,
+# and a stack one bit further west from tcam_ctrl goes past them.
+RSL_LIMIT_NM = 4 * tcam_bit.WIDTH
+
+
+@pytest.mark.parametrize("name", ["tcam_8x8", "tcam_16x16", "tcam_32x8"])
+def test_replica_is_no_longer_than_a_word(tmp_path, name):
+    spec = load(SPECS / f"{name}.toml")
+    found = place.placement(spec, report_with_defaults(spec.name, tmp_path / "sizing.json"))
+    runs = place.replica_runs(found)
+    sense, word = instance(found, "SA0"), instance(found, "ROW0")
+    word_ml = place.pin_at(sense, found["leaves"]["ml_sense"], "ML")[0] - word["origin"][0]
+    assert word_ml == spec.bits * tcam_bit.WIDTH + ml_precharge.WIDTH
+    assert runs["bits"] * tcam_compare.WIDTH + runs["ml_nm"] <= word_ml
+    assert runs["stacks"] == 3 and runs["sl_nm"] <= RSL_LIMIT_NM
+
+    # Along the south edge, under the bit columns, with the stacks at the east end
+    for bit in range(spec.bits):
+        replica = instance(found, f"RBIT{bit}")
+        assert replica["origin"] == [instance(found, f"SLD{bit}")["origin"][0], 0]
+        assert (replica["pins"]["SLB2"] == "RSL") == (bit >= spec.bits - 3)
+    assert instance(found, "DLD0")["origin"][1] == tcam_compare.HEIGHT
+
+
+def test_replica_runs_at_their_limits_pass(placed, tmp_path):
+    _, found, path = placed
+    assert place.replica_limits(found) == {"ml_nm": 8 * tcam_bit.WIDTH + ml_precharge.WIDTH, "sl_nm": RSL_LIMIT_NM}
+    runs = place.replica_runs(found)
+    assert 8 * tcam_compare.WIDTH + runs["ml_nm"] == place.replica_limits(found)["ml_nm"]
+    rise = RSL_LIMIT_NM - runs["sl_nm"]
+    rewrite(path, lambda found: found["leaves"]["tcam_ctrl"]["pins"].update(RSL=[0, rise]))
+    assert place.replica_runs(place.load(path))["sl_nm"] == RSL_LIMIT_NM
+
+
+def moved(found, name, dx=0, dy=0):
+    origin = instance(found, name)["origin"]
+    origin[0] += dx
+    origin[1] += dy
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: found["leaves"]["tcam_ctrl"]["pins"].update(RML=[0, tcam_compare.PINS["ML"][1] + 1]),
+     "the replica ML is 48961 nm long to the RML pin, more than a word's ML to its sense amplifier (48960 nm)"),
+    (lambda found: found["leaves"]["tcam_ctrl"]["pins"].update(RSL=[0, RSL_LIMIT_NM - 18720 + 1]),
+     "RSL runs 23041 nm to the replica's stacks, more than 4 bit widths (23040 nm)"),
+    (lambda found: [instance(found, f"RBIT{bit}")["pins"].update(SLB2=net, O1=gate)
+                    for bit, net, gate in ((4, "RSL", "VDD"), (7, "VSS", "VSS"))],
+     "RSL runs 24480 nm to the replica's stacks"),
+    (lambda found: moved(found, "CTRL", dx=-1), "the frames of RPRE [54080, 0, 56960, 4340] and CTRL"),
+    (lambda found: found["leaves"]["tcam_ctrl"].update(height_nm=15691), "and SA0 [56960, 15690, 68960, 20030] overlap"),
+    (lambda found: moved(found, "ROW1", dy=-1), "the frames of ROW0 [8000, 15690, 54080, 20030] and ROW1"),
+    (lambda found: moved(found, "RBIT0", dy=-1), "RBIT0 at [8000, -1, 13760, 1689] nm lies outside the cell's frame"),
+    (lambda found: found["cells"][-1].update(width_nm=found["cells"][-1]["width_nm"] - 1), "CTRL at [56960, 0, 148960"),
+    (lambda found: found["cells"][-1].update(height_nm="50410"), "height_nm = '50410', not a positive whole number"),
+    (lambda found: found["spec"].update(bits="8"), "spec bits = '8', not a positive whole number"),
+    (lambda found: found["spec"].pop("bits"), "spec bits = None"),
+])
+def test_replica_or_frames_past_their_limits_fail(placed, tmp_path, change, message):
+    _, _, path = placed
+    rewrite(path, change)
+    with pytest.raises(place.PlacementError, match=re.escape(message)):
+        place.load(path)
+    with pytest.raises(place.PlacementError):
+        netlist.write(path, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("order", [list, lambda items: items[::-1]])
+def test_overlap_is_found_in_either_order_of_the_instances(placed, order):
+    _, _, path = placed
+
+    def change(found):
+        moved(found, "CTRL", dx=-1)
+        array = found["cells"][-1]
+        array["instances"] = order(array["instances"])
+
+    rewrite(path, change)
+    with pytest.raises(place.PlacementError, match="overlap"):
+        place.load(path)
+
+
+def test_frames_that_abut_pass(placed):
+    _, found, _ = placed
+    rows = [place.extent(instance(found, f"ROW{word}"), (8 * tcam_bit.WIDTH, tcam_bit.HEIGHT)) for word in (0, 1)]
+    assert rows[0][3] == rows[1][1]
+    assert place.extent(instance(found, "RPRE"), (ml_precharge.WIDTH, 1))[2] == instance(found, "CTRL")["origin"][0]
 
 
 @pytest.mark.parametrize("change, message", [

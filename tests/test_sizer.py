@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from conftest import ngspice_output
 
-from didcam import report, sizer
+from didcam import periphery, report, sizer, timing
 from didcam.comparator_model import ComparatorError, ComparatorModel
 from didcam.spec import load
 
@@ -23,8 +23,9 @@ def figures(**changes):
     margins = {"mismatch": 0.2, "match": 0.2, "match_key10": 0.2}
     base = sizer.Figures(
         c_ml=20e-15, c_mid=0.3e-15, c_sl=10e-15, c_foot=10e-15, i_on=30e-6, i_keeper=1e-6, i_discharge=29e-6,
-        i_leak=1e-9, leak_state="stored 0, key 0", ratio=1000.0, delay=0.5e-9, precharge_time=0.2e-9,
-        offset_3sigma=0.02, margins={scheme: dict(margins) for scheme in sizer.energy.SCHEMES},
+        i_leak=1e-9, leak_state="stored 0, key 0", ratio=1000.0, delay=0.5e-9, slack=0.3e-9, line_edge=0.1e-9,
+        sense_enable=0.4e-9, shortfall=2e-3, precharge_time=0.2e-9, offset_3sigma=0.02,
+        margins={scheme: dict(margins) for scheme in sizer.energy.SCHEMES},
         energy_inputs=None, energy_per_bit={scheme: 3e-15 for scheme in sizer.energy.SCHEMES})
     return replace(base, **changes)
 
@@ -58,12 +59,14 @@ def test_worst_refuses_bad_input(values, sense):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_summary_names_the_worst_condition_of_each_figure(swap):
-    slow = figures(delay=0.7e-9, ratio=900.0, i_leak=1e-9, c_ml=21e-15)
-    fast = figures(delay=0.4e-9, ratio=300.0, i_leak=5e-9, c_ml=19e-15)
+    slow = figures(delay=0.7e-9, slack=0.1e-9, shortfall=1e-3, ratio=900.0, i_leak=1e-9, c_ml=21e-15)
+    fast = figures(delay=0.4e-9, slack=0.4e-9, shortfall=4e-3, ratio=300.0, i_leak=5e-9, c_ml=19e-15)
     fast.margins["full_swing"]["match"] = 0.1
     conditions = {"ss": slow, "ff": fast} if not swap else {"ff": fast, "ss": slow}
     summary = sizer.summarise(conditions, "full_swing")
     assert summary["delay"]["condition"] == "ss"
+    assert summary["slack"]["condition"] == "ss"
+    assert summary["shortfall"]["condition"] == "ff"
     assert summary["c_ml"]["condition"] == "ss"
     assert summary["ratio"]["condition"] == "ff"
     assert summary["i_leak"]["condition"] == "ff"
@@ -72,13 +75,13 @@ def test_summary_names_the_worst_condition_of_each_figure(swap):
 
 
 # MARGINS OF THE SIZER, JUST PAST AND JUST INSIDE
-PERIOD = 2e-9
 NEED = 0.02 + sizer.SENSE_EXTRA
 CASES = [
     ("delay", dict(delay=sizer.DELAY_TARGET * 1.001), dict(delay=sizer.DELAY_TARGET * 0.999)),
     ("ratio", dict(ratio=sizer.RATIO_TARGET * 0.999), dict(ratio=sizer.RATIO_TARGET * 1.001)),
     ("offset", dict(offset_3sigma=sizer.OFFSET_TARGET * 1.001), dict(offset_3sigma=sizer.OFFSET_TARGET * 0.999)),
-    ("precharge", dict(precharge_time=PERIOD / 4 * 1.001), dict(precharge_time=PERIOD / 4 * 0.999)),
+    ("slack", dict(slack=sizer.SLACK_TARGET * 0.999), dict(slack=sizer.SLACK_TARGET * 1.001)),
+    ("precharge", dict(shortfall=sizer.SHORTFALL_TARGET * 1.001), dict(shortfall=sizer.SHORTFALL_TARGET * 0.999)),
 ]
 
 
@@ -86,6 +89,11 @@ CASES = [
 def test_each_limit_just_past_and_inside(name, past, inside):
     assert name in sizer.violations(figures(**past), spec(), "full_swing")
     assert name not in sizer.violations(figures(**inside), spec(), "full_swing")
+
+
+def test_slack_miss_is_a_share_of_the_half_period():
+    """MATCH settling 100 ps after CLK falls misses the 50 ps slack by 150 ps of the 1 ns high phase."""
+    assert sizer.violations(figures(slack=-100e-12), spec(), "full_swing") == {"slack": pytest.approx(0.15, rel=1e-9)}
 
 
 @pytest.mark.parametrize("margin, name", [("mismatch", "mismatch_margin"), ("match", "match_margin"),
@@ -205,6 +213,36 @@ def test_rank_leaves_out_margins_that_no_design_meets():
 def test_rank_refuses_values_that_are_not_finite(limits, margins, energy_per_bit):
     with pytest.raises(sizer.SizingError):
         sizer.rank(limits, margins, energy_per_bit)
+
+
+# CANDIDATES
+def test_k_spans_0_70_to_0_90():
+    assert sizer.K_VALUES[0] == 0.70 and sizer.K_VALUES[-1] == 0.90
+    assert np.allclose(np.diff(sizer.K_VALUES), 0.01)
+
+
+def test_every_design_of_the_grid_has_equal_stack_widths(monkeypatch):
+    seen = set()
+
+    def evaluate(devices, comparator, spec, condition, sizes, wiring):
+        seen.add(sizes)
+        return figures()
+
+    class Comparator:
+        def pair_sizes(self):
+            return [(1.0, 0.26), (2.0, 0.13)]
+
+        def offset_3sigma(self, w, l, words, decoupling):
+            return 0.02
+
+    monkeypatch.setattr(sizer, "evaluate", evaluate)
+    monkeypatch.setattr(sizer, "choose_latch", lambda devices, spec, say: (0.3, 0.3, {}, {}))
+    monkeypatch.setattr(sizer, "choose_keeper", lambda devices, spec, sizes: 0.5)
+    monkeypatch.setattr(sizer.energy, "search_energy", lambda scheme, inputs: {"per_bit": 3e-15})
+    sizer.size(spec(), None, Comparator(), WIRING, say=lambda line: None)
+    assert all(sizes.w_search == sizes.w_data for sizes in seen)
+    assert {sizes.w_search for sizes in seen} == set(sizer.W_STACK)
+    assert {sizes.k for sizes in seen} == set(sizer.K_VALUES)
 
 
 # MATCHED STATES
@@ -337,17 +375,51 @@ def test_match_line_capacitance_against_the_calculation(devices):
 
 @pytest.mark.lut
 def test_ratio_and_delay_of_the_sizer_follow_the_calculation(devices):
-    """At ss, 125 C, 1.08 V the sizer's ratio and delay are built from its own currents as above."""
+    """At ss, 125 C, 1.08 V the ratio comes from the sizer's own currents as above. The delay runs from the
+    search lines' edge to MATCH settled and the slack from MATCH settled to CLK falling, 1 ns after it
+    rose. The replica's conducting stacks take its ML from VDD down to the detector's switching level no
+    faster than at their current with ML at VDD, and no slower than at their current at that level less
+    the keeper's there."""
     model = ComparatorModel.load(MODEL)
     condition = sizer.Condition("ss", 125.0, 1.08)
-    sizes = sizer.Sizes(w_data=0.3, k=0.8)
+    sizes = sizer.Sizes(w_search=0.3, w_data=0.3, k=0.8)
     result = sizer.evaluate(devices, model, spec(), condition, sizes, WIRING)
     assert result.ratio == pytest.approx((result.i_on + 15 * result.i_leak) / (16 * result.i_leak), rel=1e-9)
-    ml_fall = result.c_ml * 0.2 * 1.08 / result.i_discharge
-    scale = devices.gate_scale(condition)
-    assert result.delay == pytest.approx((50e-12 + 150e-12 + model.delay(1.0, 0.26)) * scale + ml_fall, rel=1e-9)
-    # about 34 fF falling 216 mV at about 25 uA takes about 0.29 ns
-    assert 0.20e-9 < ml_fall < 0.40e-9
+
+    t_sense = model.delay(1.0, 0.26) * devices.gate_scale(condition)
+    path = timing.search_timing(spec(), devices, condition, sizes, model, WIRING, result.c_ml, t_sense)
+    assert result.delay == pytest.approx(path["settled"] - path["line_edge"], rel=1e-9)
+    assert result.slack == pytest.approx(1e-9 - path["settled"], rel=1e-9)
+
+    c_replica = result.c_ml - model.input_capacitance(1.0, 0.26) + path["detector_input"]
+    swing = 1.08 - path["trip_level"]
+    levels, sunk = devices.stack_curve(condition, 0.3, 0.3)
+    keeper = devices.current(sizer.PMOS, condition, sizes.w_keeper, sizes.l_keeper, 1.08, swing)
+    stacks = periphery.REPLICA_STACKS
+    slowest = stacks * float(np.interp(path["trip_level"], levels, sunk)) - keeper
+    assert c_replica * swing / (stacks * result.i_on) < path["replica_trip"] < c_replica * swing / slowest
+
+
+@pytest.mark.lut
+@pytest.mark.parametrize("condition", [sizer.Condition("ss", 125.0, 1.08), sizer.Condition("ff", -40.0, 1.32)],
+                         ids=lambda condition: condition.name)
+def test_match_margin_falls_by_the_shortfall(devices, monkeypatch, condition):
+    """Only the precharge's shortfall changes, from 0 to 12 mV: both match margins of the precharged
+    schemes fall by exactly 12 mV, and nothing else moves."""
+    model = ComparatorModel.load(MODEL)
+    sizes = sizer.Sizes(w_search=0.2, w_data=0.2, k=0.8)
+    found = {}
+    for shortfall in (0.0, 12e-3):
+        monkeypatch.setattr(timing, "precharge_shortfall", lambda *arguments, value=shortfall: value)
+        found[shortfall] = sizer.evaluate(devices, model, spec(), condition, sizes, WIRING)
+    full, short = found[0.0], found[12e-3]
+    assert short.shortfall == 12e-3
+    for scheme in ("full_swing", "foot_sharing"):
+        for margin in ("match", "match_key10"):
+            assert full.margins[scheme][margin] - short.margins[scheme][margin] == pytest.approx(12e-3, abs=1e-12)
+        assert short.margins[scheme]["mismatch"] == full.margins[scheme]["mismatch"]
+    assert short.margins["current_race"] == full.margins["current_race"]
+    assert (short.delay, short.slack) == (full.delay, full.slack)
 
 
 @pytest.mark.lut

@@ -46,18 +46,17 @@ def body(text, cell):
 
 # LUMPED VALUES
 def test_replica_runs_against_the_placement(placed):
-    """The bit array starts east of wl_driver (8.00 um) and north of dl_driver and sl_driver (8.00 + 6.00
-    um), so the eight words end at y = 14.00 + 8 x 4.34 = 48.72 um, where the replica row lies. Its last
-    compare cell starts at x = 8.00 + 7 x 5.76 = 48.32 um, so the east end of its ML (1.06 um up the
-    cell) is at (54.08, 49.78) um. tcam_ctrl sits at (54.08, 0) with RML at (0, 34.00), a run of
-    49.78 - 34.00 = 15.78 um. Its RSL pin is at (54.08, 33.00). The conducting stacks are RBIT0 and
-    RBIT1, SLB2 at 1.44 um on their south edge: (9.44, 48.72) and (15.20, 48.72). The nearer is
-    (54.08 - 15.20) + (48.72 - 33.00) = 54.60 um away, and the other 5.76 um further, 60.36 um."""
+    """The bit array starts east of wl_driver (8.00 um), and the replica row lies on the south edge, so the
+    east end of its ML (1.06 um up the cell) is at (8.00 + 8 x 5.76, 1.06) = (54.08, 1.06) um. RPRE takes
+    the next 2.88 um, and tcam_ctrl sits at (56.96, 0) with RML at (0, 1.06), a run of 2.88 um. Its RSL
+    pin is at (56.96, 0). The conducting stacks are RBIT5, RBIT6 and RBIT7, SLB2 at 1.44 um on their south
+    edge: (38.24, 0), (44.00, 0) and (49.76, 0). The nearest is 56.96 - 49.76 = 7.20 um away, and the
+    farthest 2 x 5.76 um further, 18.72 um."""
     found, _ = placed
     runs = netlist.replica_runs(found)
     assert (runs["ml_net"], runs["sl_net"], runs["sl_line"]) == ("RML", "RSL", "SLB2")
-    assert (runs["bits"], runs["stacks"]) == (8, 2)
-    assert (runs["ml_nm"], runs["sl_nm"]) == (15780, 60360)
+    assert (runs["bits"], runs["stacks"]) == (8, 3)
+    assert (runs["ml_nm"], runs["sl_nm"]) == (2880, 18720)
 
 
 def test_replica_runs_in_either_order_of_the_instances(placed):
@@ -72,8 +71,8 @@ def test_lumped_values_of_tcam_8x8(placed, tmp_path):
     D1B 1.5, D2 1.75, D2B 2.5; pitch 5.76 x 4.34 um):
     row ML 8 x 1.2 = 9.6 and WL 8 x 2.0 = 16.0;
     each column of 8 words SL1 8.0, SLB2 8.8, D1 10.0, D1B 12.0, D2 14.0, D2B 20.0;
-    RML 8 x 1.2 + 15.78 um x 1.2 / 5.76 = 9.6 + 3.2875 = 12.8875;
-    RSL 60.36 um x 1.1 / 4.34 = 15.2986.
+    RML 8 x 1.2 + 2.88 um x 1.2 / 5.76 = 9.6 + 0.6 = 10.2;
+    RSL 18.72 um x 1.1 / 4.34 = 4.74470.
     The record's other rows, tcam_row16 and tcam_row8_32x8 (9.0 and 5.0 on every line), must not be taken."""
     _, path = placed
     netlist.write(path, tmp_path / "schematic", wired=tmp_path / "wired", record=RECORD)
@@ -86,8 +85,8 @@ def test_lumped_values_of_tcam_8x8(placed, tmp_path):
         for line, value in expected.items():
             net = f"{line}_{bit}"
             assert array.pop(f"CW{net}") == (net, "VSS", f"{value:g}")
-    assert array == {"CWRML": ("RML", "VSS", "12.8875"), "CWRSL": ("RSL", "VSS", "15.2986")}
-    assert "RML has 8 bits of ML and a run of 15.78 um" in text and "RSL has a run of 60.36 um of SLB2" in text
+    assert array == {"CWRML": ("RML", "VSS", "10.2"), "CWRSL": ("RSL", "VSS", "4.7447")}
+    assert "RML has 8 bits of ML and a run of 2.88 um" in text and "RSL has a run of 18.72 um of SLB2" in text
     assert "tcam_row8_8x8" in text.split("\n")[1] and "never signed off" in text
 
 
@@ -171,7 +170,7 @@ def test_benches_are_those_of_the_design():
 
 
 # SUMMARY
-FIGURES = "misses = 0\ndelay_ns = 0.708834\nmatch_margin_mv = 244.835\ncore_s = 39.4\n"
+FIGURES = "misses = 0\ndelay_ns = 0.708834\nslack_ns = 0.112\nmatch_margin_mv = 244.835\ncore_s = 39.4\n"
 
 
 def run(runs, netlist_name, bench, corner, post=FIGURES, log="Circuit: search\n"):
@@ -197,9 +196,29 @@ def test_every_figure_is_gathered(tmp_path):
     code, found, table = summarise(tmp_path)
     assert code == 0 and found["problems"] == []
     figures = {item["netlist"]: item["figures"] for item in found["runs"]}
-    assert figures["wired"] == {"misses": 0, "delay_ns": 0.708834, "match_margin_mv": 244.835, "core_s": 39.4}
+    assert figures["wired"] == {"misses": 0, "delay_ns": 0.708834, "slack_ns": 0.112, "match_margin_mv": 244.835,
+                                "core_s": 39.4}
     assert figures["schematic"]["delay_ns"] == 0.513
     assert "     - tt, schematic\n     - tt, wired" in table and "   * - delay_ns\n     - 0.513\n     - 0.7088" in table
+
+
+def test_slack_sits_beside_the_delay(tmp_path):
+    late = "misses = 0\ndelay_ns = 0.912\nmatch_margin_mv = 101.3\nslack_ns = -0.643\ncore_s = 181.1\n"
+    run(tmp_path / "runs", "schematic", "search_8x8", "tt", post=late)
+    run(tmp_path / "runs", "wired", "search_8x8", "tt")
+    code, _, table = summarise(tmp_path)
+    assert code == 0
+    assert ("   * - delay_ns\n     - 0.912\n     - 0.7088\n   * - slack_ns\n     - -0.643\n     - 0.112\n"
+            "   * - match_margin_mv\n") in table
+
+
+def test_search_bench_without_slack_fails(tmp_path):
+    run(tmp_path / "runs", "wired", "search_8x8", "tt", post=FIGURES.replace("slack_ns = 0.112\n", ""))
+    run(tmp_path / "runs", "wired", "wake_8x8", "tt", post="misses = 0\ncore_s = 12.0\n")
+    code, found, table = summarise(tmp_path, benches="search_8x8 wake_8x8", schematic="")
+    assert code == 1
+    assert found["problems"] == ["search_8x8 on the wired netlist at tt, failed: the post script printed no slack_ns"]
+    assert "   * - delay_ns\n     - failed\n" in table and [run["status"] for run in found["runs"]] == ["failed", "ok"]
 
 
 def test_missing_run_is_shown_and_fails(tmp_path):

@@ -1,6 +1,6 @@
-from didcam.cells import sl_driver
-from didcam.cells.gates import (LATCH_SIZES, aoi22, aoi22_sizes, gate_sizes, inverter, inverter_sizes, latch,
-                                latch_sizes, mos, nand, nor)
+from didcam.cells import dl_driver, sl_driver, tcam_compare
+from didcam.cells.gates import (LATCH_SIZES, aoi22, aoi22_sizes, gate_sizes, inverter,
+                                inverter_sizes, latch, latch_sizes, mos, nand, nor)
 from didcam.schematic import NMOS, RHIGH, Resistor, Schematic, SizeError, sized
 
 NAME = "tcam_ctrl"
@@ -9,10 +9,8 @@ PORTS = ["EN", "CLK", "WE", "RML", "RSL", "PREB", "SE", "SAE", "WEL", "WOPEN", "
 # SIZES (um)
 SIZES = {
     **LATCH_SIZES,
-    "nand_n_w": 0.6,
-    "nand_p_w": 0.6,
-    "nor_n_w": 0.3,
-    "nor_p_w": 1.2,
+    "nor_n_w": 0.15,  # ENW
+    "nor_p_w": 0.6,
     "precharge_n_w": 1.0,  # PREB driver
     "precharge_p_w": 2.0,
     "search_n_w": 0.6,  # SE driver
@@ -23,16 +21,8 @@ SIZES = {
     "replica_p_w": sl_driver.SIZES["driver_p_w"],
     "aoi_n_w": 0.6,
     "aoi_p_w": 1.2,
-    "detector_n_w": 0.3,
-    "detector_p_w": 0.6,
-    "delay_stages": 0,
-    "delay_n_w": 0.45,
-    "delay_p_w": 0.9,
-    "delay_l": 0.13,
-    "enable_n_w": 1.2,  # SAE driver
-    "enable_p_w": 2.4,
-    "enable_pre_n_w": 0.6,
-    "enable_pre_p_w": 1.2,
+    "detector_n_w": 0.6,  # SAE driver
+    "detector_p_w": 2.4,
     "write_en_n_w": 0.3,  # WEN, WOPEN and WCLOSE drivers
     "write_en_p_w": 0.6,
     "write_open_n_w": 0.6,
@@ -52,27 +42,20 @@ SIZES = {
 def device_sizes(sizes=None):
     sizes = {**SIZES, **(sizes or {})}
     length = sizes["length"]
-    stages = sizes["delay_stages"]
-    if not (isinstance(stages, int) and stages >= 0 and stages % 2 == 0):
-        raise SizeError(f"delay_stages = {stages!r}, not an even whole number")
     found = inverter_sizes("CLK", sizes["clock_n_w"], sizes["clock_p_w"], length)
-    found |= latch_sizes("LW", sizes) | inverter_sizes("WEB", sizes["latch_n_w"], sizes["latch_p_w"], length)
+    found |= latch_sizes("LW", sizes)
     found |= inverter_sizes("WEN", sizes["write_en_n_w"], sizes["write_en_p_w"], length)
     found |= gate_sizes("WOP", 2, sizes["write_open_n_w"], sizes["write_open_p_w"], length)
     found |= inverter_sizes("WCL", sizes["write_close_n_w"], sizes["write_close_p_w"], length)
-    found |= gate_sizes("CKN", 2, sizes["nand_n_w"], sizes["nand_p_w"], length)
-    found |= inverter_sizes("CKE", sizes["latch_n_w"], sizes["latch_p_w"], length)
-    found |= gate_sizes("PRN", 2, sizes["nor_n_w"], sizes["nor_p_w"], length)
+    found |= inverter_sizes("ENB", sizes["latch_n_w"], sizes["latch_p_w"], length)
+    found |= gate_sizes("ENW", 2, sizes["nor_n_w"], sizes["nor_p_w"], length)
     found |= inverter_sizes("PRD", sizes["precharge_n_w"], sizes["precharge_p_w"], length)
     found |= aoi22_sizes("SEN", sizes["aoi_n_w"], sizes["aoi_p_w"], length)
     found |= inverter_sizes("SED", sizes["search_n_w"], sizes["search_p_w"], length)
     found |= gate_sizes("RSN", 2, sizes["replica_nand_n_w"], sizes["replica_nand_p_w"], length)
     found |= inverter_sizes("RSD", sizes["replica_n_w"], sizes["replica_p_w"], length)
     found |= inverter_sizes("DET", sizes["detector_n_w"], sizes["detector_p_w"], length)
-    for stage in range(1, stages + 1):
-        found |= inverter_sizes(f"DL{stage}", sizes["delay_n_w"], sizes["delay_p_w"], sizes["delay_l"])
-    found |= inverter_sizes("SAB", sizes["enable_pre_n_w"], sizes["enable_pre_p_w"], length)
-    found |= inverter_sizes("SAD", sizes["enable_n_w"], sizes["enable_p_w"], length)
+    found |= inverter_sizes("SAB", sizes["latch_n_w"], sizes["latch_p_w"], length)
     found["RTOP"] = (RHIGH, sizes["divider_w"], sizes["divider_top_l"])
     found["RBOT"] = (RHIGH, sizes["divider_w"], sizes["divider_bottom_l"])
     found["NEN"] = (NMOS, sizes["switch_w"], length)
@@ -82,14 +65,13 @@ def device_sizes(sizes=None):
 
 
 def schematic(devices=None, name=NAME, sizes=None):
-    """devices gives every W and L, sizes the number of delay stages and decoupling devices."""
+    """devices gives every W and L, sizes the number of decoupling devices."""
     sizes = {**SIZES, **(sizes or {})}
     devices = devices or device_sizes(sizes)
     placed = inverter(devices, "CLK", "CLK", "CLKB")
 
     # WE LATCH, TRANSPARENT WHILE CLK IS LOW; EVERY WORD-LINE DRIVER TAKES ITS OUTPUT (WEL)
     placed += latch(devices, "LW", "WE", "WEL", "CLK", "CLKB")
-    placed += inverter(devices, "WEB", "WEL", "WEB")
 
     # WRITE-LATCH CLOCK: WOPEN is high while CLK is low in a write cycle, so the data and word-select
     # latches are clocked in writes alone. WEN is taken from the pin, as WE is set up ahead of the
@@ -98,34 +80,30 @@ def schematic(devices=None, name=NAME, sizes=None):
     placed += nor(devices, "WOP", ["CLK", "WEN"], "WOPEN")
     placed += inverter(devices, "WCL", "WOPEN", "WCLOSE")
 
-    # CLOCK, OFF WHILE EN IS LOW
-    placed += nand(devices, "CKN", ["CLK", "EN"], "CKN")
-    placed += inverter(devices, "CKE", "CKN", "CKE")
-
-    # PRECHARGE: released as CLK rises, and taken again only once the replica search line is low,
-    # so no precharge device fights a stack that still conducts
-    placed += nor(devices, "PRN", ["CKE", "RSL"], "PRE")
-    placed += inverter(devices, "PRD", "PRE", "PREB")
+    # SEARCHES ALLOWED: EN high and no write latched. Both settle while CLK is low, so CLK alone
+    # times the search, one gate from the pin.
+    placed += inverter(devices, "ENB", "EN", "ENB")
+    placed += nor(devices, "ENW", ["ENB", "WEL"], "ENW")
 
     # SEARCH ENABLE: from CLK rising in a search cycle until CLK falls, or until SAE rises where that
     # comes later, so the lines are not taken down and precharged before the comparators fire.
-    # PREB rises two stages ahead of the search lines.
-    placed += aoi22(devices, "SEN", ("CKE", "WEB"), ("SE", "SAB"), "SEB")
+    placed += aoi22(devices, "SEN", ("CLK", "ENW"), ("SE", "SAB"), "SEB")
     placed += inverter(devices, "SED", "SEB", "SE")
+
+    # PRECHARGE: on while SE is low, so it starts a gate after SEB rises and lasts until the next
+    # search, however late the last one ended. It overlaps the search lines' fall by about two gates.
+    # PREB rises two gates ahead of the search lines, and with EN low it stays on.
+    placed += inverter(devices, "PRD", "SEB", "PREB")
 
     # REPLICA SEARCH LINE, DRIVEN AS AN SL1 OF sl_driver
     placed += nand(devices, "RSN", ["SE", "VDD"], "RSB")
     placed += inverter(devices, "RSD", "RSB", "RSL")
 
-    # REPLICA DETECTOR AND SAE MARGIN DELAY
-    # The replica ML has two conducting stacks, so it reaches the detector's threshold near VDD/2 as a
-    # one-bit-mismatch ML passes VREF. SAE falls once the precharge has taken the replica back up.
-    placed += inverter(devices, "DET", "RML", "DL0")
-    stages = sizes["delay_stages"]
-    for stage in range(1, stages + 1):
-        placed += inverter(devices, f"DL{stage}", f"DL{stage - 1}", f"DL{stage}")
-    placed += inverter(devices, "SAB", f"DL{stages}", "SAB")
-    placed += inverter(devices, "SAD", "SAB", "SAE")
+    # REPLICA DETECTOR: one inverter, its pMOS the stronger, trips above VDD/2 on the falling replica
+    # ML and drives SAE itself. SAE falls once the precharge has taken the replica back up. SAB only
+    # holds SE until SAE has risen.
+    placed += inverter(devices, "DET", "RML", "SAE")
+    placed += inverter(devices, "SAB", "SAE", "SAB")
 
     # VREF DIVIDER, SWITCHED OFF WHILE EN IS LOW, WITH ITS DECOUPLING
     placed += [Resistor("RTOP", RHIGH, "VDD", "VREF", "VSS", *sized(devices, "RTOP", RHIGH)),
@@ -135,10 +113,14 @@ def schematic(devices=None, name=NAME, sizes=None):
     return Schematic(name, PORTS, placed)
 
 
-# FRAME (nm): the south-east corner; most of its area is the VREF decoupling
-WIDTH = 40000
-HEIGHT = 36000
-PINS = {"EN": (20000, 0), "CLK": (22000, 0), "WE": (24000, 0), "RML": (0, HEIGHT - 2000), "RSL": (0, HEIGHT - 3000),
-        "PREB": (0, HEIGHT - 500), "SE": (0, 3000), "WEL": (0, 5000), "WOPEN": (0, 6000), "WCLOSE": (0, 7000),
+# FRAME (nm): the south-east corner, as tall as the replica row and the column drivers so that it stays
+# under the words' sense amplifiers, and long enough for about 1440 um2, most of it the VREF decoupling.
+# RML and RSL face the east end of the replica row, at its ML and on its south edge where the stacks'
+# SLB2 pins are.
+WIDTH = 92000
+HEIGHT = tcam_compare.HEIGHT + dl_driver.HEIGHT + sl_driver.HEIGHT
+PINS = {"EN": (20000, 0), "CLK": (22000, 0), "WE": (24000, 0),
+        "RML": (0, tcam_compare.PINS["ML"][1]), "RSL": (0, tcam_compare.PINS["SLB2"][1]),
+        "PREB": (0, HEIGHT - 500), "SE": (0, HEIGHT - 3000), "WEL": (0, 5000), "WOPEN": (0, 6000), "WCLOSE": (0, 7000),
         "WEN": (0, 8000), "SAE": (1000, HEIGHT), "VREF": (2000, HEIGHT),
         "VDD": (0, HEIGHT - 120), "VSS": (0, 120)}

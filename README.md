@@ -2,7 +2,7 @@
 
 didcam is a sizing tool and array compiler for NOR-type ternary CAM on IHP SG13G2, built from the thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) at 1.2 V. A spec file goes in, and a sizing report, a SPICE netlist, a GDS built by make, LEF, Liberty per corner, a behavioural Verilog model and a datasheet come out. Every compiled array is signed off on what the build has just produced.
 
-The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`, and the row cells `tcam_row16`, `tcam_row8_8x8` and `tcam_row8_32x8`, which the tiler draws from the placements of the compiled sizes. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The sizer reads the extracted wiring of the row cells from a committed record, and the built design is held at the sizes that CI proved on the schematics until the array is re-timed on wired lines (doc/wiring.rst). The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics (the current ratio on the extracted rows), and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 4.81 fJ per bit against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches, doc/wiring.rst for the tiled rows and the wired arrays).
+The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`, and the row cells `tcam_row16`, `tcam_row8_8x8` and `tcam_row8_32x8`, which the tiler draws from the placements of the compiled sizes. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The sizer reads the extracted wiring of the row cells from a committed record and times the search path from the periphery's own gates, and the array is sized and re-timed on those wired lines (doc/sizer.rst, doc/wiring.rst); the plain schematics that CI holds lack that wiring, and the rows they miss are listed in signoff/pending. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics (the current ratio on the extracted rows), and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 6.78 fJ per bit against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches, doc/wiring.rst for the tiled rows and the wired arrays).
 
 ## Setting up and running
 
@@ -74,7 +74,7 @@ CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty
 | current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | extracted | ff_hot at 1.08 and 1.32 V | 8 |
 | butterfly on tcam_store | extracted | tt, ss_hot, ff_hot | 2 |
 
-The offset bench fell from 612 to 91 core-seconds, and its fault's re-run from 624 to 88, when its 15 companion comparators became one 15 times as wide (doc/benches.rst). The faults ml_short and ml_open add a tiling and an lvs of the row cells each, a few seconds. The rest is the lookup (150 ngspice runs, about 85 core-seconds), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (180 s of wall time, of which the two sizer runs of tests/test_held.py take about 60 s, the extraction of the row cells in tests/test_wiring.py a few seconds and the C_ML run on the extracted row about 5 s) and signoff's own DRC, LVS and extraction.
+The offset bench fell from 612 to 91 core-seconds, and its fault's re-run from 624 to 88, when its 15 companion comparators became one 15 times as wide (doc/benches.rst). The faults ml_short and ml_open add a tiling and an lvs of the row cells each, a few seconds. The rest is the lookup (150 ngspice runs, about 85 core-seconds), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (180 s of wall time, of which the extraction of the row cells in tests/test_wiring.py a few seconds and the C_ML run on the extracted row about 5 s) and signoff's own DRC, LVS and extraction.
 
 Commit be99ef9 was run the same way under `taskset -c 0,1`: 2717 s of wall time (45 minutes) on 2 cores and 4664 core-seconds, with the same verdict, within the 60 minutes that CI allows on 2 cores.
 
