@@ -28,9 +28,8 @@ stay low. MATCH holds from one decision to the next.
      - function
    * - PREB
      - tcam_ctrl
-     - precharge pMOS gates, low to precharge; PREB = not (SEB and not RSL), so it rises a gate
-       after SEB falls, two gates ahead of the search lines, and falls once SEB is high and the
-       replica search line is low
+     - precharge pMOS gates, low to precharge; the inverse of SEB, so it rises two gates ahead of
+       the search lines and falls a gate after SEB rises
    * - SE
      - tcam_ctrl
      - search enable to every sl_driver; high from CLK rising in a search cycle (EN high, no write
@@ -50,15 +49,18 @@ Holding SE until SAE has risen keeps the lines up and the precharge off until ev
 fired, whatever the clock does. A search must still decide before CLK falls (architecture, section
 Cycle), and the search bench prints the slack from the last MATCH settling to the falling edge. At
 ss_hot and ss_cold the wired arrays decide after the falling edge (doc/wiring.rst), and the hold
-keeps them right: the precharge starts once SE and RSL are down and lasts until the next search,
-however late SE falls. A first version took PREB straight from SEB, so the precharge began two gates
-before the search lines fell, and the energy bench found the match lines drawing 538 fJ per search
-against the model's 344 fJ. A second took PREB from SE and RSL through a NOR, which waits for the
-lines but lets PREB rise only as the search lines rise, and the wired tcam_16x16 lost 25 ps of slack
-at tt and 13 mV of its key (1,0) margin at ff_hot against the first (scratch runs of the search
-bench). The NAND of SEB and the inverted RSL has the early rise of the first and the late fall of the
-second. SAE falls only when the precharge has lifted the replica, so the
-comparators keep their decision into the low phase and reset before the next evaluate.
+keeps them right: the precharge starts a gate after SEB rises and lasts until the next search,
+however late SE falls. PREB follows SEB, so the precharge begins about two gates before the search
+lines are down, and the stacks that still conduct draw current through it: the energy bench found
+the match lines taking 501 fJ per search against the model's 341 fJ (make energy-terms). Two ways of
+waiting for the lines were tried on the wired arrays (scratch runs of the search bench and of
+``signoff sim signoff/wired.toml``). A NOR of SE and RSL lets PREB rise only as the search lines
+rise, and the wired tcam_16x16 lost 25 ps of slack at tt and 13 mV of its key (1,0) margin at
+ff_hot. A NAND of SEB and the inverted RSL keeps the early rise, but its start of the precharge came
+late enough that the sizer widened the precharge to 3 um on tcam_16x16, and SAE then failed to rise
+in the second search at ss_hot and ss_cold on tcam_16x16 and tcam_32x8. SAE falls only when the
+precharge has lifted the replica, so the comparators keep their decision into the low phase and
+reset before the next evaluate.
 
 Cells
 -----
@@ -96,7 +98,7 @@ to the generator.
      - EN CLK WE RML RSL PREB SE SAE WEL WOPEN WCLOSE WEN VREF VDD VSS
      - WE latch (its output WEL goes to every word-line driver), the write-latch clock (WEN = not WE,
        WOPEN = CLK nor WEN, WCLOSE = not WOPEN), the search permit ENW = EN and not WEL, SEB = not
-       (CLK and ENW or SE and not SAE) (an AOI22) and its SE driver, PREB = SEB nand not RSL,
+       (CLK and ENW or SE and not SAE) (an AOI22) with its SE driver and the PREB driver beside it,
        replica search-line driver, replica detector that drives SAE, VREF divider and decoupling
 
 Each input latch is a pass gate with a clocked feedback inverter, behind an input inverter that

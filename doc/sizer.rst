@@ -57,8 +57,9 @@ Equations
   droop and the precharge's shortfall. The key (1,0) case counts 2 B mid nodes and two search lines
   per bit.
 - Precharge shortfall: an ML that a miss took to 0 V is charged by the precharge pMOS from the
-  time PREB falls (two gates after CLK falls) until the next rising edge, integrated over the pMOS
-  current curve at the condition. What it lacks of VDD counts on the match side.
+  time PREB falls (two gates after CLK falls, or after SAE releases the hold of SE where SAE comes
+  later) until PREB rises in the next cycle, integrated over the pMOS current curve at the
+  condition. What it lacks of VDD counts on the match side.
 - Energy per search and bit, term by term and per scheme, from didcam/energy.py
   (doc/energy_model.rst).
 
@@ -89,7 +90,7 @@ which are tighter. Each miss is taken as a fraction of its limit or margin at th
    * - mismatch, match and key (1,0) sense margins
      - at least 75 mV (match_margin_after_miss, match_margin_key10)
      - the predicted offset plus 30 mV
-   * - precharge shortfall from VDD at the rising edge
+   * - precharge shortfall from VDD when PREB rises
      -
      - at most 10 mV
 
@@ -113,7 +114,7 @@ Choices
   margin misses, then by typical energy (``sizer.rank``). The order is strictly lexicographic, so
   no margin miss can outweigh a limit miss. A margin that no design on the grid meets is left out
   of the margin sum, because it would otherwise pull the search away from the margins that can be
-  met. The precharge device is then the narrowest that meets its time, and the grid is ranked again
+  met. The precharge device is then the narrowest that meets its shortfall, and the grid is ranked again
   with it.
 - The report lists the missed limits and the missed margins of each scheme separately. The
   preferred scheme is the least typical energy among the schemes that miss no specification limit,
@@ -129,7 +130,7 @@ are no longer assumed: they are the periphery's own.
 
 On the recorded wiring the sizer chooses, for tcam_8x8, tcam_16x16 and tcam_32x8, VREF of 0.82,
 0.85 and 0.77 VDD, compare devices of 0.15, 0.15 and 0.25 um, input pairs of 2.0 x 0.26, 2.0 x 0.26
-and 2.6 x 0.5 um, and precharge devices of 0.5, 1.0 and 0.8 um. Its own limits and margins are
+and 2.6 x 0.5 um, and precharge devices of 0.5, 0.8 and 0.5 um. Its own limits and margins are
 missed where the sizing reports say: the slack at ss and 1.08 V (-0.38 to -0.58 ns), and the
 mismatch and key (1,0) margins at sf, 125 C, 1.08 V and ff, 125 C, 1.08 V. The wired runs at the
 four corners of doc/wiring.rst are the figures that count. The design held at commit 938fa7f is

@@ -227,8 +227,12 @@ random draw on tcam_16x16 alone) at tt, ss_hot, ff_hot and ss_cold through ``sig
 signoff/wired.toml``, then the same benches on the plain schematics (``-D netlist=schematic``), and
 ``python -m didcam.wired_summary`` writes build/wired/summary.rst and summary.json.
 
-The figures below are from ``make wired`` on the netlists of commit 37cb2e5 (the held design), and
-the random draw from the same ``signoff sim`` on that commit. A failed run names the post script's
+First wired runs
+----------------
+
+The figures of this section are from ``make wired`` on the netlists of commit 37cb2e5, the design
+held at commit 938fa7f with its replica row north of the array, and the random draw from the same
+``signoff sim`` on that commit. A failed run names the post script's
 message. Margins are the least of each kind (mV), each row's schematic figure first.
 
 .. list-table:: Search bench, schematic / wired
@@ -377,11 +381,95 @@ mismatched ML's fall to VREF by 0.4 ps where the wiring's capacitance moved it b
 therefore take "c" and tcam_row16 keeps "rc". The README keeps the budget that follows, about 92 of
 the 100 core-minutes once the arrays are extracted.
 
+Re-timed design
+---------------
+
+The array was then re-sized and re-timed on the recorded wiring (doc/sizer.rst, doc/periphery.rst,
+design review rows U1, U2, U4 and U5). CLK reaches the search enable through one gate, the replica
+row lies on the south edge with three conducting stacks and a detector that drives SAE itself, the
+precharge runs while SE is low, every gate of those paths is sized from its own load, and the sizer
+takes VREF, the compare stack, the input pair and the precharge on the wired lines. The figures
+below are from ``signoff sim signoff/wired.toml`` with the eight benches of ``make wired`` at the
+four corners on the netlists of commit 5adca12 (the wired half of ``make wired``; the schematic
+half is CI's at tt, ss_hot and ff_hot). A figure in bold misses its row.
+
+WIRED_TABLES
+
+Every answer is right at every corner on every wired array, and SAE rises in every search. The
+search delay holds at 1.0 ns but on tcam_16x16 at ss_hot (1.019 ns) and tcam_32x8 at ss_hot and
+ss_cold. The slack holds at tt and ff_hot on tcam_8x8 and tcam_16x16, while tcam_32x8 leaves 36 ps
+at tt. At ss_hot and ss_cold MATCH settles 0.37 to 0.61 ns after CLK falls: an FO4 inverter takes
+127 ps there (tests/cases/timing/fo4_record.json), and the path from CLK to MATCH is about twelve of
+them, four to the search lines, about two for the replica ML, one for the detector and five in the
+comparator and its latch. The hold of SE until SAE keeps every answer right at those corners. The
+sizer predicts the slack of tcam_16x16 at ss, 125 C, 1.08 V as -0.564 ns and its delay as 0.982 ns,
+against -0.564 ns and 1.019 ns here.
+
+The miss margin of tcam_16x16 and tcam_32x8 and the key (1,0) margin at ff_hot fall short of 75 mV.
+A later SAE would widen the miss margin at the cost of the slack, and a higher VREF at the cost of the
+key (1,0) margin, so no design of the sizer's grid holds all three on these arrays. Each figure that
+misses is listed under didcam:wired in signoff/pending.
+
+Designs tried
+-------------
+
+The sizer takes VREF on the wired lines, and at VREF = 0.85 VDD the plain schematic of tcam_16x16,
+whose MLs carry a third of the wired capacitance, gives a match margin of -73 mV and reads the
+all-X word as a miss under key (1,0) at ff_hot. Designs with a lower VREF were built with VREF, the
+replica's stacks and the detector held fixed (the sizer choosing the rest) and run through the
+search bench at the corners named, on the wired tcam_16x16 and on its plain schematic at ff_hot.
+These were scratch runs of benches/search.sp with more probes, on an earlier control block in which
+PREB followed SEB, and their figures are not in CI.
+
+.. list-table:: Designs tried on tcam_16x16
+   :header-rows: 1
+
+   * - stacks, detector pMOS / nMOS, VREF
+     - pair, compare, precharge (um)
+     - wired tt: slack (ns), miss margin (mV)
+     - wired ss_hot
+     - schematic ff_hot: match, miss, key (1,0) margins (mV)
+   * - 2, 2, 0.72
+     - 2.0 x 0.26, 0.20, 1.0
+     - -0.082, 72
+     - 4 wrong answers
+     - not run
+   * - 2, 3, 0.76
+     - 2.0 x 0.26, 0.20, 1.0
+     - -0.057, 103
+     - 3 wrong answers
+     - not run
+   * - 2, 3, 0.76
+     - 1.0 x 0.26, 0.20, 2.0
+     - -0.015, 111
+     - a MATCH that did not fall
+     - 141, 69, 68
+   * - 3, 1, 0.78
+     - 2.0 x 0.26, 0.25, 1.5
+     - 0.017, 29
+     - right, miss margin 17 mV, 1.131 ns
+     - 65, -3, 7
+   * - 3, 1, 0.76
+     - 1.0 x 0.26, 0.20, 2.0
+     - 0.047, 18
+     - right, miss margin 11 mV, 1.092 ns
+     - 142, 26, 68
+   * - 3, 2, 0.85 (the sizer's)
+     - 2.0 x 0.26, 0.15, 1.0
+     - 0.066, 80
+     - right, miss margin 63 mV, 1.022 ns
+     - -73, 43, -147 (key (1,0) read as a miss)
+
+Two stacks give the wired ss_hot corner wrong answers, because SAE comes so late that the hold lets
+the precharge start before the comparators decide, and they leave no slack at tt. Three stacks with a
+VREF that the schematic holds leave the wired miss margin near zero. No VREF serves both netlists,
+so the built design is the sizer's choice on the wired lines, and the schematic rows that it misses
+are listed in signoff/pending until the arrays are extracted.
+
 Still open
 ----------
 
-- The array is not yet re-timed on the wired lines, so the wired searches at ss_hot and ss_cold fail
-  as listed in signoff/pending under didcam:wired.
-- The sizer's own choice on the recorded wiring is not built (didcam:sizer:held_design).
-- The replica row moves to the south edge beside tcam_ctrl with the re-timing, which shortens both
-  replica runs above.
+- The slack at ss_hot and ss_cold, the delay of tcam_16x16 and tcam_32x8 at the slow corners, and the
+  miss and key (1,0) margins listed under didcam:wired.
+- The plain schematics that CI holds miss the match side at the VREF chosen on wired lines; the rows
+  come back on the extracted arrays.
