@@ -33,7 +33,7 @@ SENSE_EXTRA = 30e-3  # beyond the offset, on both sense margins
 HOLD_SNM_TARGET = 0.30  # V at the lowest supply, 1.5 times the 200 mV row
 WRITE_LEVEL = 0.25  # storage node after a write, share of VDD
 CHANNEL_SHARE = 0.5  # of a search device's channel charge drawn through its ML side
-SHORTFALL_TARGET = 10e-3  # V, the precharge's shortfall from VDD at the rising edge
+SHORTFALL_TARGET = 10e-3  # V, the precharge's shortfall from VDD when PREB rises
 SLACK_TARGET = 50e-12  # s, MATCH settled before CLK falls, one clock slew
 KEEPER_DROOP = 0.02  # V of ML droop at which the keeper must supply the all-match leakage
 
@@ -416,8 +416,8 @@ def evaluate(devices, comparator, spec, condition, sizes, wiring):
     i_leak, leak_state = cell_leakage(devices, condition, sizes)
     ratio = (i_on + (bits - 1) * i_leak) / (bits * i_leak)
 
-    # TIMING FROM THE RISING CLK EDGE: the replica ML trips the detector and SAE fires the comparators.
-    # The replica row carries a word's ML with the detector in place of a comparator.
+    # TIMING FROM THE RISING CLK EDGE
+    # timing reads the periphery's widths, and the periphery reads this module, so it is imported here.
     from didcam import timing
     half_period = spec.search_period_ns * 1e-9 / 2
     t_sense = comparator.delay(sizes.w_pair, sizes.l_pair) * devices.gate_scale(condition)
@@ -433,9 +433,8 @@ def evaluate(devices, comparator, spec, condition, sizes, wiring):
                                            path["precharge_end"] - path["precharge_start"])
     precharge_time = c_ml * 0.95 * vdd / devices.mean_pull_up(condition, sizes.w_precharge, L_PRECHARGE)
 
-    # SENSE MARGINS: a one-bit-mismatch ML at SAE below VREF, and a matching ML after droop, charge
-    # sharing, kickback and the precharge's shortfall above it
-    # The comparator's kickback as SAE rises lifts both MLs towards VREF and past it.
+    # SENSE MARGINS
+    # The comparator's kickback as SAE rises lifts both MLs, a one-bit-mismatch ML towards VREF.
     offset = comparator.offset_3sigma(sizes.w_pair, sizes.l_pair, words, C_DECOUPLING)
     kick = comparator.kickback(sizes.w_pair, sizes.l_pair) / c_ml
     mismatch_margin = sizes.k * vdd - path["mismatch_level"] - kick

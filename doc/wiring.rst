@@ -391,9 +391,139 @@ precharge runs while SE is low, every gate of those paths is sized from its own 
 takes VREF, the compare stack, the input pair and the precharge on the wired lines. The figures
 below are from ``signoff sim signoff/wired.toml`` with the eight benches of ``make wired`` at the
 four corners on the netlists of commit 5adca12 (the wired half of ``make wired``; the schematic
-half is CI's at tt, ss_hot and ff_hot). A figure in bold misses its row.
+half is CI's at tt, ss_hot and ff_hot), read from the post scripts' output. The netlists were written
+just before the wiring record was taken again for the 0.25 um compare devices of
+tcam_row8_32x8, which moved tcam_8x8's data-line wiring by under 1 % and nothing else. A figure in
+bold misses its row.
 
-WIRED_TABLES
+.. list-table:: Search bench on the wired arrays, re-timed design
+   :header-rows: 1
+
+   * - array, corner
+     - misses
+     - delay (ns)
+     - slack (ns)
+     - match margin (mV)
+     - miss margin (mV)
+     - key (1,0) margin (mV)
+   * - tcam_8x8, tt
+     - 0
+     - 0.516
+     - 0.159
+     - 98
+     - 125
+     - 85
+   * - tcam_8x8, ss_hot
+     - 0
+     - 0.880
+     - **-0.407**
+     - 98
+     - 98
+     - 77
+   * - tcam_8x8, ff_hot
+     - 0
+     - 0.408
+     - 0.336
+     - 83
+     - 105
+     - **53**
+   * - tcam_8x8, ss_cold
+     - 0
+     - 0.840
+     - **-0.369**
+     - 108
+     - 112
+     - 100
+   * - tcam_16x16, tt
+     - 0
+     - 0.589
+     - 0.071
+     - 105
+     - 83
+     - 98
+   * - tcam_16x16, ss_hot
+     - 0
+     - **1.019**
+     - **-0.564**
+     - 77
+     - **53**
+     - 82
+   * - tcam_16x16, ff_hot
+     - 0
+     - 0.464
+     - 0.256
+     - 92
+     - **61**
+     - **57**
+   * - tcam_16x16, ss_cold
+     - 0
+     - 0.984
+     - **-0.527**
+     - 98
+     - **74**
+     - 116
+   * - tcam_32x8, tt
+     - 0
+     - 0.631
+     - **0.036**
+     - 106
+     - 108
+     - 101
+   * - tcam_32x8, ss_hot
+     - 0
+     - **1.081**
+     - **-0.608**
+     - 110
+     - **-0**
+     - 109
+   * - tcam_32x8, ff_hot
+     - 0
+     - 0.516
+     - 0.228
+     - 87
+     - 90
+     - **65**
+   * - tcam_32x8, ss_cold
+     - 0
+     - **1.028**
+     - **-0.552**
+     - 130
+     - **23**
+     - 126
+
+.. list-table:: Truth, wake-up and random-draw benches on the wired arrays, wrong answers
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - ff_hot
+     - ss_cold
+   * - truth, tcam_8x8 (nine cases, patterns)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - truth, tcam_16x16 (nine cases, patterns)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - wake-up, tcam_8x8
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wake-up, tcam_16x16
+     - 0
+     - 0
+     - 0
+     - 0
+   * - random draw, tcam_16x16 (of 96)
+     - 0
+     - 0
+     - 0
+     - 0
 
 Every answer is right at every corner on every wired array, and SAE rises in every search. The
 search delay holds at 1.0 ns but on tcam_16x16 at ss_hot (1.019 ns) and tcam_32x8 at ss_hot and

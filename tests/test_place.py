@@ -143,13 +143,7 @@ def moved(found, name, dx=0, dy=0):
     (lambda found: found["spec"].pop("bits"), "spec bits = None"),
 ])
 def test_replica_or_frames_past_their_limits_fail(placed, tmp_path, change, message):
-    _, _, path = placed
-    rewrite(path, change)
-    with pytest.raises(place.PlacementError, match=re.escape(message)):
-        place.load(path)
-    with pytest.raises(place.PlacementError):
-        netlist.write(path, tmp_path / "out")
-    assert not (tmp_path / "out").exists()
+    refused(placed, tmp_path, change, message)
 
 
 @pytest.mark.parametrize("order", [list, lambda items: items[::-1]])
@@ -185,6 +179,11 @@ def test_frames_that_abut_pass(placed):
     (lambda found: found.pop("sizing"), "no sizing"),
 ])
 def test_broken_placement_fails(placed, tmp_path, change, message):
+    refused(placed, tmp_path, change, message)
+
+
+def refused(placed, tmp_path, change, message):
+    """The changed placement fails to load with the message, and the netlister writes nothing."""
     _, _, path = placed
     rewrite(path, change)
     with pytest.raises(place.PlacementError, match=re.escape(message)):

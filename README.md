@@ -28,7 +28,7 @@ and sized from the lookup, into build/tcam_16x16/sizing.json and sizing.md, by
 
 `make sizing` sizes every committed spec (doc/sizer.rst, doc/energy_study.rst). The report's section `leaf_cells` gives the W and L of every device of every cell, periphery included.
 
-The row cells are tiled from the placements into build/gds/ by `make tiles` (`didcam tile build/tcam_16x16/placement.json --row tcam_row16`), and `make wiring` extracts them with `signoff extract` and writes their wiring per bit into didcam/data/wiring.json, which the sizer reads and tests/test_wiring.py holds to a fresh extraction. The netlister also writes a wired variant of each array, build/wired/NAME.spice, with that wiring lumped on every line, and `make wired` runs the search, truth, wake-up and random-draw benches on the wired arrays and on the schematics at tt, ss_hot, ff_hot and ss_cold, outside CI (about 326 core-minutes, doc/wiring.rst). The variant is a design aid and is never signed off.
+The row cells are tiled from the placements into build/gds/ by `make tiles` (`didcam tile build/tcam_16x16/placement.json --row tcam_row16`), and `make wiring` extracts them with `signoff extract` and writes their wiring per bit into didcam/data/wiring.json, which the sizer reads and tests/test_wiring.py holds to a fresh extraction. The netlister also writes a wired variant of each array, build/wired/NAME.spice, with that wiring lumped on every line, and `make wired` runs the search, truth, wake-up and random-draw benches on the wired arrays and on the schematics at tt, ss_hot, ff_hot and ss_cold, outside CI (about 326 core-minutes for the held design, doc/wiring.rst). The variant is a design aid and is never signed off.
 
 An array is placed into build/NAME/placement.json and netlisted into build/schematic/NAME.spice by
 
@@ -56,27 +56,25 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit be99ef9, took 1521 s of wall time on 8 cores and 4931 core-seconds (user and system time of the whole run, about 82 core-minutes), and ended SIGNOFF OPEN with the prediction check passing. It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, tiles the three row cells, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 5234ba0, took 1470 s of wall time on 8 cores and 4967 core-seconds (user and system time of the whole run, about 83 core-minutes), and ended SIGNOFF OPEN with the prediction check passing. It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, tiles the three row cells, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
 
 | bench | netlist | runs | core-seconds |
 |---|---|---|---|
-| truth on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 851 |
-| wake-up on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 585 |
-| search on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 557 |
-| the search again for the fault compare_nfet_min_delay | schematic | tt, ss_hot, ff_hot | 553 |
-| search on tcam_32x8 | schematic | tt, ss_hot, ff_hot | 537 |
-| energy on tcam_16x16 | schematic | tt | 455 |
-| search on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 127 |
-| leakage on tcam_16x16 and the kit's SRAM bit cell | schematic | tt and ff_hot at 125 C | 102 |
-| offset on ml_sense | schematic | 40 samples at tt | 91 |
-| the offset again for the fault sense_pair | schematic | 40 samples at tt | 88 |
-| droop on 16 compare cells | extracted | tt, ss_hot, ff_hot | 13 |
-| current ratio on tcam_row16, tcam_row8_8x8 and tcam_row8_32x8 | extracted | ff_hot at 1.08 and 1.32 V | 8 |
-| butterfly on tcam_store | extracted | tt, ss_hot, ff_hot | 2 |
+| truth on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 897 |
+| wake-up on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 655 |
+| search on tcam_32x8 | schematic | tt, ss_hot, ff_hot | 622 |
+| search on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 602 |
+| the search again for the fault compare_nfet_min_delay | schematic | tt, ss_hot, ff_hot | 554 |
+| energy on tcam_16x16 | schematic | tt | 408 |
+| search on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 134 |
+| leakage on tcam_16x16 and the kit's SRAM bit cell | schematic | tt and ff_hot at 125 C | 84 |
+| offset on ml_sense | schematic | 40 samples at tt | 83 |
+| the offset again for the fault sense_pair | schematic | 40 samples at tt | 70 |
+| droop, current ratio and butterfly | extracted | as before | 22 |
 
-The offset bench fell from 612 to 91 core-seconds, and its fault's re-run from 624 to 88, when its 15 companion comparators became one 15 times as wide (doc/benches.rst). The faults ml_short and ml_open add a tiling and an lvs of the row cells each, a few seconds. The rest is the lookup (150 ngspice runs, about 85 core-seconds), the sizer (about 30 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (180 s of wall time, of which the extraction of the row cells in tests/test_wiring.py a few seconds and the C_ML run on the extracted row about 5 s) and signoff's own DRC, LVS and extraction.
+The search benches also print the slack to the falling CLK edge, which the project rows search_slack hold, at no cost of their own. The run of commit be99ef9 took 1521 s and 82 core-minutes, and the same commit under `taskset -c 0,1` (2 cores) 2717 s and 4664 core-seconds, within the 60 minutes that CI allows on 2 cores; the re-timed design was not run on 2 cores.
 
-Commit be99ef9 was run the same way under `taskset -c 0,1`: 2717 s of wall time (45 minutes) on 2 cores and 4664 core-seconds, with the same verdict, within the 60 minutes that CI allows on 2 cores.
+The offset bench fell from 612 to 91 core-seconds, and its fault's re-run from 624 to 88, when its 15 companion comparators became one 15 times as wide (doc/benches.rst). The faults ml_short and ml_open add a tiling and an lvs of the row cells each, a few seconds. The rest is the lookup (150 ngspice runs, about 85 core-seconds), the sizer (30 to 60 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (136 s of wall time, of which the extraction of the row cells in tests/test_wiring.py a few seconds and the C_ML run on the extracted row about 5 s) and signoff's own DRC, LVS and extraction.
 
 ### Budget of the extracted arrays
 
