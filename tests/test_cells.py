@@ -1,4 +1,3 @@
-import itertools
 import json
 import math
 
@@ -7,10 +6,8 @@ import pytest
 
 from didcam import build_cells
 from didcam.cells import tcam_bit, tcam_compare, tcam_store
-from didcam.cells.gates import aoi21, aoi21_sizes
 from didcam.cells.tcam_store import CellSizeError
 from didcam.layout import LAYERS
-from didcam.schematic import NMOS, PMOS
 
 SIZED = {tcam_store.NAME: {"w_access": 0.15, "w_pulldown": 0.15, "w_pullup": 0.15, "length": 0.13},
          tcam_compare.NAME: {"w_search": 0.15, "w_data": 0.15, "length": 0.13}}
@@ -151,47 +148,6 @@ def test_compare_limits():
                    {"w_search": 0.15, "w_data": 0.15, "length": 0.12}):
         with pytest.raises(CellSizeError):
             drawn_widths(params)
-
-
-# GATES
-def test_aoi21_connections():
-    table = aoi21_sizes("PRN", 0.6, 1.2, 0.13)
-    devices = aoi21(table, "PRN", ("CLK", "EN"), "SE", "PRE")
-    connections = {(device.name, device.model, device.drain, device.gate, device.source, device.bulk)
-                   for device in devices}
-    assert connections == {
-        ("NPRNA1", NMOS, "PRE", "CLK", "PRNNA", "VSS"),
-        ("NPRNA2", NMOS, "PRNNA", "EN", "VSS", "VSS"),
-        ("NPRNB", NMOS, "PRE", "SE", "VSS", "VSS"),
-        ("PPRNA1", PMOS, "PRNP", "CLK", "VDD", "VDD"),
-        ("PPRNA2", PMOS, "PRNP", "EN", "VDD", "VDD"),
-        ("PPRNB", PMOS, "PRE", "SE", "PRNP", "VDD"),
-    }
-    assert {device.name: (device.model, device.w, device.l) for device in devices} == table
-
-
-def reaches(devices, levels, start, end):
-    """Whether start connects to end through the devices whose gates turn them on."""
-    on = [(device.drain, device.source) for device in devices
-          if levels[device.gate] == (1 if device.model == NMOS else 0)]
-    found, frontier = {start}, [start]
-    while frontier:
-        net = frontier.pop()
-        for first, second in on:
-            for here, there in ((first, second), (second, first)):
-                if here == net and there not in found:
-                    found.add(there)
-                    frontier.append(there)
-    return end in found
-
-
-@pytest.mark.parametrize("clock, enable, search", list(itertools.product((0, 1), repeat=3)))
-def test_aoi21_logic(clock, enable, search):
-    devices = aoi21(aoi21_sizes("PRN", 0.6, 1.2, 0.13), "PRN", ("CLK", "EN"), "SE", "PRE")
-    levels = {"CLK": clock, "EN": enable, "SE": search}
-    high = not ((clock and enable) or search)
-    assert reaches(devices, levels, "PRE", "VDD") == high
-    assert reaches(devices, levels, "PRE", "VSS") == (not high)
 
 
 # GARBLED REPORTS

@@ -52,16 +52,6 @@ def aoi22(table, name, first, second, y):
     return devices
 
 
-def aoi21(table, name, first, single, y):
-    """y = not ((first[0] and first[1]) or single)."""
-    return [mos(table, f"N{name}A1", NMOS, y, first[0], f"{name}NA"),
-            mos(table, f"N{name}A2", NMOS, f"{name}NA", first[1], "VSS"),
-            mos(table, f"N{name}B", NMOS, y, single, "VSS"),
-            mos(table, f"P{name}A1", PMOS, f"{name}P", first[0], "VDD"),
-            mos(table, f"P{name}A2", PMOS, f"{name}P", first[1], "VDD"),
-            mos(table, f"P{name}B", PMOS, y, single, f"{name}P")]
-
-
 def latch(table, name, d, q, clock, clock_bar):
     """Latch transparent while clock is low, closed while it is high, with q = d.
 
@@ -125,12 +115,6 @@ def aoi22_sizes(name, n_w, p_w, length):
             found[f"N{name}{group}{index}"] = (NMOS, n_w, length)
             found[f"P{name}{group}{index}"] = (PMOS, p_w, length)
     return found
-
-
-def aoi21_sizes(name, n_w, p_w, length):
-    return {f"N{name}A1": (NMOS, n_w, length), f"N{name}A2": (NMOS, n_w, length),
-            f"N{name}B": (NMOS, n_w, length), f"P{name}A1": (PMOS, p_w, length),
-            f"P{name}A2": (PMOS, p_w, length), f"P{name}B": (PMOS, p_w, length)}
 
 
 def latch_sizes(name, sizes):

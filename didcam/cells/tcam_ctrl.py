@@ -1,7 +1,7 @@
 from didcam.cells import dl_driver, sl_driver, tcam_compare
 from didcam.cells.gates import (LATCH_SIZES, aoi22, aoi22_sizes, gate_sizes, inverter,
                                 inverter_sizes, latch, latch_sizes, mos, nand, nor)
-from didcam.schematic import NMOS, RHIGH, Resistor, Schematic, SizeError, sized
+from didcam.schematic import NMOS, RHIGH, Resistor, Schematic, sized
 
 NAME = "tcam_ctrl"
 PORTS = ["EN", "CLK", "WE", "RML", "RSL", "PREB", "SE", "SAE", "WEL", "WOPEN", "WCLOSE", "WEN", "VREF", "VDD", "VSS"]
@@ -99,7 +99,7 @@ def schematic(devices=None, name=NAME, sizes=None):
     placed += nand(devices, "RSN", ["SE", "VDD"], "RSB")
     placed += inverter(devices, "RSD", "RSB", "RSL")
 
-    # REPLICA DETECTOR: one inverter, its pMOS the stronger, trips above VDD/2 on the falling replica
+    # REPLICA DETECTOR: one inverter, its pMOS twice its nMOS, trips near VDD/2 on the falling replica
     # ML and drives SAE itself. SAE falls once the precharge has taken the replica back up. SAB only
     # holds SE until SAE has risen.
     placed += inverter(devices, "DET", "RML", "SAE")
