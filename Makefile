@@ -1,10 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 DIDCAM = $(PYTHON) -m didcam
-CELL_SOURCES := $(wildcard didcam/cells/*.py) didcam/layout.py didcam/schematic.py
-SIZER_SOURCES := didcam/sizer.py didcam/energy.py didcam/energy_budget.py didcam/split_supply.py didcam/report.py \
-                 didcam/periphery.py didcam/comparator_model.py didcam/data/comparator_fit.json didcam/lut.py \
-                 didcam/wiring.py didcam/data/wiring.json
+CELL_SOURCES := $(wildcard didcam/cells/*.py)
+SIZER_SOURCES := $(wildcard didcam/size/*.py) didcam/measure/snm.py didcam/array/split_supply.py didcam/array/wiring.py \
+                 didcam/data/comparator_fit.json didcam/data/wiring.json
 
 .PHONY: all cells tiles wiring lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full energy-terms \
         wired peer clean
@@ -16,8 +15,8 @@ all: cells tiles netlists
 cells: build/cells.stamp
 
 # The drawn bit cell takes its sizes from the report of tcam_16x16.
-build/cells.stamp: build/tcam_16x16/sizing.json $(CELL_SOURCES) didcam/build_cells.py
-	$(PYTHON) -m didcam.build_cells build build/tcam_16x16/sizing.json
+build/cells.stamp: build/tcam_16x16/sizing.json $(CELL_SOURCES)
+	$(PYTHON) -m didcam.cells.build_cells build build/tcam_16x16/sizing.json
 	touch $@
 
 # LOOKUP
@@ -25,8 +24,8 @@ LUT_TABLES := build/lut/sg13_lv_nmos.npz build/lut/sg13_lv_pmos.npz
 
 lut: $(LUT_TABLES)
 
-$(LUT_TABLES) &: didcam/lut_build.py didcam/lut.py
-	$(PYTHON) -m didcam.lut_build build/lut
+$(LUT_TABLES) &: didcam/size/lut_build.py didcam/size/lut.py
+	$(PYTHON) -m didcam.size.lut_build build/lut
 
 # SIZING
 SPECS := $(wildcard specs/*.toml)
@@ -44,14 +43,14 @@ PERIPHERY := ml_precharge ml_sense sl_driver dl_driver wl_driver tcam_ctrl
 
 netlists: $(NETLISTS)
 
-build/%/placement.json: build/%/sizing.json didcam/place.py $(CELL_SOURCES)
+build/%/placement.json: build/%/sizing.json didcam/array/place.py $(CELL_SOURCES)
 	$(DIDCAM) place specs/$*.toml
 
-STIMULUS := $(wildcard didcam/*_vectors.py) didcam/split_supply.py
+STIMULUS := $(wildcard didcam/stimulus/*.py) didcam/array/split_supply.py
 
 # TILED ROW CELLS, each named as the netlister names it
 TILES := build/gds/tcam_row16.gds build/gds/tcam_row8_8x8.gds build/gds/tcam_row8_32x8.gds
-TILER := didcam/tile.py didcam/place.py $(CELL_SOURCES)
+TILER := didcam/array/tile.py didcam/array/place.py $(CELL_SOURCES)
 
 tiles: $(TILES)
 
@@ -68,14 +67,14 @@ build/gds/tcam_row8_32x8.gds: build/tcam_32x8/placement.json $(TILER)
 # didcam/data/wiring.json, which the sizer reads. It is committed; run this after a change of the
 # bit cell's drawing and commit the record with it.
 wiring: $(TILES)
-	$(PYTHON) -m didcam.wiring record
+	$(PYTHON) -m didcam.array.wiring record
 
 # Each array also gives its row cell alone (tcam_row8_8x8), and tcam_16x16 gives tcam_row16 and every
 # periphery cell alone, for sign-off, and its split-supply variant for the energy term check. The wired
 # variant comes from the same placement in the same run.
 row_of = $(if $(filter tcam_16x16,$1),tcam_row16,tcam_row$(lastword $(subst x, ,$1))_$(subst tcam_,,$1))
 
-build/schematic/%.spice build/wired/%.spice: build/%/placement.json didcam/netlist.py didcam/wiring.py \
+build/schematic/%.spice build/wired/%.spice: build/%/placement.json didcam/array/netlist.py didcam/array/wiring.py \
                                              didcam/data/wiring.json $(STIMULUS)
 	$(DIDCAM) netlist $< --row $(call row_of,$*) $(if $(filter tcam_16x16,$*),--leaves --energy) --wired build/wired
 
@@ -88,8 +87,8 @@ check-sizes: $(NETLISTS)
 # KIT'S SRAM BIT CELL, THE LEAKAGE BENCH'S PEER, READ FROM THE KIT IN PLACE
 PEER_NETLIST := build/peer/sram_bitcell.spice
 
-$(PEER_NETLIST): didcam/peer_netlist.py
-	$(PYTHON) -m didcam.peer_netlist $@
+$(PEER_NETLIST): didcam/measure/peer_netlist.py
+	$(PYTHON) -m didcam.measure.peer_netlist $@
 
 # TESTS AND SIGN-OFF
 # predict reads the figures of the signoff run, so it comes after it.
@@ -105,7 +104,7 @@ signoff-full: cells tiles netlists $(PEER_NETLIST)
 	$(SIGNOFF) run signoff/tcam_full.toml
 
 predict:
-	$(PYTHON) -m didcam.predict
+	$(PYTHON) -m didcam.measure.predict
 
 # OFFSET WITH 1000 SAMPLES, OUTSIDE CI
 MC_RUNS := build/signoff/mc-full
@@ -114,12 +113,12 @@ MC_RUNS := build/signoff/mc-full
 # fails where the run of any sample is missing or holds no figure.
 mc-full: cells netlists
 	$(SIGNOFF) sim signoff/tcam.toml offset --schematic --samples 1000 --out $(MC_RUNS) || test $$? -eq 1
-	$(PYTHON) -m didcam.mc_summary $(MC_RUNS)/spec/offset doc/offset_mc.rst
+	$(PYTHON) -m didcam.measure.mc_summary $(MC_RUNS)/spec/offset doc/offset_mc.rst
 
 # ENERGY BY BLOCK, OUTSIDE CI: one run of the split-supply netlist and one of the energy bench, at tt,
-# recorded for the term test of tests/test_energy_bench.py
+# recorded for the term test of tests/measure/test_energy_terms.py
 energy-terms: netlists
-	$(PYTHON) -m didcam.energy_terms
+	$(PYTHON) -m didcam.measure.energy_terms
 
 # WIRED VARIANTS, OUTSIDE CI: the search, random-draw, truth and wake-up benches on the arrays with their recorded
 # wiring and on the plain schematics, at four corners, six ngspice runs at a time. signoff sim exits 1
@@ -134,11 +133,11 @@ wired: $(NETLISTS) $(patsubst %,build/wired/%.spice,$(COMPILED))
 	    || test $$? -eq 1
 	$(SIGNOFF) sim signoff/wired.toml $(WIRED_BENCHES) -D netlist=schematic --corner $(SCHEMATIC_CORNERS) -j 6 \
 	    --out $(WIRED_RUNS)/schematic || test $$? -eq 1
-	$(PYTHON) -m didcam.wired_summary $(WIRED_RUNS) build/wired --benches "$(WIRED_BENCHES)" \
+	$(PYTHON) -m didcam.measure.wired_summary $(WIRED_RUNS) build/wired --benches "$(WIRED_BENCHES)" \
 	    --wired $(WIRED_CORNERS) --schematic $(SCHEMATIC_CORNERS)
 
 peer:
-	$(PYTHON) -m didcam.peer build/signoff/tcam/report.json
+	$(PYTHON) -m didcam.measure.peer build/signoff/tcam/report.json
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from didcam.snm import SnmError, hold_snm, read_butterfly  # noqa: E402
+from didcam.measure.snm import SnmError, hold_snm, read_butterfly  # noqa: E402
 
 # Allowed difference between the supply in the file and the corner's VDD (V)
 SUPPLY_TOLERANCE = 1e-3

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from didcam.search_measure import SearchError, elapsed, load_plan, measure, read_waveforms, signoff_run  # noqa: E402
+from didcam.measure.search_measure import SearchError, elapsed, load_plan, measure, read_waveforms, signoff_run  # noqa: E402
 
 
 def main(argv):

@@ -3,8 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from didcam.search_measure import SearchError, elapsed, read_waveforms, signoff_run  # noqa: E402
-from didcam.wake_measure import load_plan, measure  # noqa: E402
+from didcam.measure.search_measure import SearchError, elapsed, read_waveforms, signoff_run  # noqa: E402
+from didcam.measure.wake_measure import load_plan, measure  # noqa: E402
 
 
 def main(argv):

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from didcam.spec import SpecError, load
+from didcam.size.spec import SpecError, load
 
 
 def check_spec(options):
@@ -16,8 +16,8 @@ def say(text):
 
 
 def size(options):
-    from didcam import energy_budget, periphery, report, sizer
-    from didcam.comparator_model import ComparatorError, ComparatorModel
+    from didcam.size import energy_budget, periphery, report, sizer
+    from didcam.size.comparator_model import ComparatorError, ComparatorModel
 
     spec = load(options.spec)
     try:
@@ -47,7 +47,7 @@ def size(options):
 
 
 def place(options):
-    from didcam import place as placement
+    from didcam.array import place as placement
 
     spec = load(options.spec)
     sizing = Path(options.build) / spec.name / "sizing.json"
@@ -78,20 +78,23 @@ def _sized(path, spec):
 
 
 def netlist(options):
-    from didcam import netlist as netlister
-    from didcam.place import PlacementError
+    """The netlister, and then the stimulus writers on the same placement."""
+    from didcam.array import netlist as netlister
+    from didcam.array.place import PlacementError
+    from didcam.stimulus import inputs
 
     try:
         netlister.write(options.placement, options.out, options.row, options.leaves, options.energy, options.wired,
                         options.wiring, say=say)
-    except (netlister.NetlistError, PlacementError) as error:
+        inputs.write(options.placement, options.row, options.energy, say=say)
+    except (netlister.NetlistError, inputs.StimulusError, PlacementError) as error:
         say(str(error))
         return 1
     return 0
 
 
 def tile(options):
-    from didcam import tile as tiler
+    from didcam.array import tile as tiler
 
     try:
         tiler.tile(options.placement, options.out, options.row, say=say)
@@ -102,14 +105,15 @@ def tile(options):
 
 
 def check_sizes(options):
-    from didcam.check_sizes import main as run
+    from didcam.measure.check_sizes import main as run
 
     return run([str(options.netlist), str(options.sizing)])
 
 
 def compile_spec(options):
-    from didcam import netlist as netlister
-    from didcam.place import PlacementError
+    from didcam.array import netlist as netlister
+    from didcam.array.place import PlacementError
+    from didcam.stimulus import inputs
 
     spec = load(options.spec)
     say(f"{spec.name}: sizing")
@@ -123,7 +127,9 @@ def compile_spec(options):
     row = f"tcam_row{spec.bits}" if options.row else None
     try:
         netlister.write(folder / "placement.json", Path(options.build) / "schematic", row, options.leaves, say=say)
-    except (netlister.NetlistError, PlacementError) as error:
+        say(f"{spec.name}: writing the benches' stimulus")
+        inputs.write(folder / "placement.json", row, say=say)
+    except (netlister.NetlistError, inputs.StimulusError, PlacementError) as error:
         say(str(error))
         return 1
     return 0

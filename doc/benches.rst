@@ -3,7 +3,8 @@ Benches of the arrays and the prediction check
 
 Every bench here is a plain ngspice deck in benches/, run by ``signoff run signoff/tcam.toml`` at
 tt, ss_hot and ff_hot on the schematics until the arrays are tiled. The per-size stimulus is
-written by ``didcam netlist`` beside the placement (build/NAME/*.inc and *.json), and each deck
+written by didcam/stimulus/ beside the placement (build/NAME/*.inc and *.json), which ``didcam
+netlist`` and ``didcam compile`` call after the netlister, and each deck
 prints its figures as ``name = value``, with ``core_s`` from ngspice's own count of its thread's
 seconds. The search bench itself is described in doc/periphery.rst. The figures below are from the
 run of ``.ci/run`` at commit c17f067 unless a paragraph names a scratch run.
@@ -71,7 +72,7 @@ points came out the same, and samples 4, 5 and 8 moved by one bisection step of 
 the 2 mV allowed. ngspice's count of a sample's seconds fell from 18.2 to 1.8 on average, with four
 runs on eight shared cores. The DUT's W, L, delvto and factuo were the same in both decks for
 samples 4 and 8. tests/cases/offset/companion_record.json holds the ten pairs and the commands that
-made them (the last is ``python -m didcam.offset_companion``), and tests/test_offset_companion.py
+made them (the last is ``python -m didcam.measure.offset_companion``), and tests/measure/test_offset_companion.py
 fails when a pair lies more than 2 mV apart.
 
 The planted fault ``sense_pair`` (tests/faults/sense_pair.patch) gives the first ML-side finger of
@@ -86,7 +87,7 @@ Random draw
 -----------
 
 benches/random.sp searches tcam_16x16 with six ternary keys, drawn with seed 16 from 0, 1 and X with
-the unused code (1,0) in three bits, on contents drawn from 0, 1 and X (didcam/random_vectors.py).
+the unused code (1,0) in three bits, on contents drawn from 0, 1 and X (didcam/stimulus/random_vectors.py).
 The draw is repeated until every key has a matching word and a one-bit miss, with the misses on both
 compare stacks. A warm-up search with (1,0) in every column comes first and is not judged, so that
 the first judged search follows a miss. benches/random_post.py reads every MATCH 50 ps before the
@@ -102,7 +103,7 @@ Standby leakage
 benches/leakage.sp holds tcam_16x16 in standby (EN, CLK and every input low, so the VREF divider
 and the clocks are off) with the search plan's words stored, and the kit's SRAM bit cell beside it
 at the same corner, both at 125 C. The SRAM cell is read in place from the kit's CDL netlist by
-``python -m didcam.peer_netlist`` into build/peer/, with its bit lines held at VDD as in a
+``python -m didcam.measure.peer_netlist`` into build/peer/, with its bit lines held at VDD as in a
 precharged array. The latches are set by ``.ic`` and released by a 2 ns transient, because the
 array's operating point ends in gmin stepping, which drops nodesets.
 
@@ -131,7 +132,7 @@ or stacked drivers.
 
 The SRAM figure was compared with the off currents of its three off devices (6.51 nA at ff_hot
 against 7.03 nA simulated, the narrow pMOS leaks more per um), and the TCAM figure with the sum of
-single tcam_bit and periphery cells at their standby bias, within 0.1 % (tests/test_peer_netlist.py).
+single tcam_bit and periphery cells at their standby bias, within 0.1 % (tests/measure/test_peer_netlist.py).
 
 Wake-up
 -------
@@ -189,10 +190,10 @@ Energy bench
 ------------
 
 benches/energy.sp runs tcam_16x16 at tt alone, as its rows ask, for 17 searches of 2 ns. The stored
-words and the keys come from ``didcam/energy_vectors.py`` with a fixed seed (build/tcam_16x16/
+words and the keys come from ``didcam/stimulus/energy_vectors.py`` with a fixed seed (build/tcam_16x16/
 energy.json). Search 0 is the warm-up, searches 1 to 8 have pseudo-random binary keys, and each
 of searches 9 to 16 has the complement of the key before it. Every key matches exactly one word,
-drawn as a random word that agrees with the key wherever it stores no X. didcam/energy_measure.py
+drawn as a random word that agrees with the key wherever it stores no X. didcam/measure/energy_measure.py
 integrates the current of the VDD source from the clock's fall ahead of each stream's first
 precharge to the fall that ends its eighth evaluation, and divides by eight searches and 256 bits:
 ``fj_per_bit`` (row search_energy) for the random keys and ``worst_fj_per_bit`` (stretch row
@@ -217,7 +218,7 @@ no misses, a delay of at most 1.0 ns, 75 mV of each sense margin and a current r
 Prediction check
 ----------------
 
-``make predict`` (``python -m didcam.predict``) runs after the sign-off in CI and reads its
+``make predict`` (``python -m didcam.measure.predict``) runs after the sign-off in CI and reads its
 values (build/signoff/tcam/spec/values.csv), the sizing reports of the three compiled sizes and the
 corners of signoff/tcam.limits.toml. It holds the predicted delay at tt, ss_hot and ff_hot and the
 predicted current ratio at ff_hot, 1.08 and 1.32 V, to the simulated ones: a prediction 1.5 times

@@ -9,7 +9,7 @@ from the leaf_cells section of a sizing report, so we build the cells with
 
 .. code-block:: none
 
-   python -m didcam.build_cells build build/tcam_16x16/sizing.json
+   python -m didcam.cells.build_cells build build/tcam_16x16/sizing.json
 
 which writes build/gds/ and build/schematic/. The schematic of each leaf cell comes from the same
 sizes as its drawing, and the build stops if the report's device list disagrees with its params.
@@ -162,7 +162,7 @@ O2B nets (0.29 fF, of which 0.13 fF lies in the storage cell).
 The mid node shrinks from 0.080 um2 to 0.027 um2 of diffusion, because the 0.15 um data device
 needs no width step and the gates sit at the minimum poly space.
 
-Note that didcam/sizer.py still estimates the ML Metal1 as a strap from ``ML_CONTACT_X`` to its
+Note that didcam/size/sizer.py still estimates the ML Metal1 as a strap from ``ML_CONTACT_X`` to its
 mirror, now 1.96 um, and the search-line coupling onto ML as 0.10 fF per bit against 0.12 fF
 here.
 
@@ -192,7 +192,7 @@ other corners of signoff/tcam_full.toml have not been run on these cells.
 
 The figure is held to a second, independent simulation: Seevinck's rotated-axes method
 (E. Seevinck, F. List, J. Lohstroh, "Static-noise margin analysis of MOS SRAM cells", IEEE JSSC,
-1987), with the latch loop opened in a deck written by didcam/snm_check.py from the same device
+1987), with the latch loop opened in a deck written by didcam/measure/snm_check.py from the same device
 list, one DC sweep along the rotated axis and the SNM taken as the largest diagonal of each lobe.
 On the schematic netlist of the 0.15 um latch at 1.08 V the two methods gave:
 
@@ -212,7 +212,7 @@ On the schematic netlist of the 0.15 um latch at 1.08 V the two methods gave:
      - 384.23
      - 384.23
 
-The test tests/test_snm.py runs both at tt on the first-cut 0.30 um latch and holds them within
+The test tests/measure/test_snm.py runs both at tt on the first-cut 0.30 um latch and holds them within
 5 %. The schematic and extracted figures agree to the printed digit, because the extraction adds
 capacitance only and the hold curves are DC.
 
@@ -255,7 +255,7 @@ Area
 Signoff measures ``tcam_bit`` at 27.2 um2, the bounding box of the cell drawn alone. The tiling
 pitch is 5.76 um x 4.34 um, or 25.0 um2; the rest is n-well that encloses the VDD tie by 0.24 um
 past the cell edge, which the neighbouring row shares in an array. The kit's SRAM bit cell takes
-2.81 um x 1.07 um, or 3.0 um2, in the kit's own arrays (read from its GDS by didcam/peer.py and
+2.81 um x 1.07 um, or 3.0 um2, in the kit's own arrays (read from its GDS by didcam/measure/peer.py and
 printed by ``make peer``), so the TCAM bit is about 8.3 SRAM bits at the pitch.
 
 The stretch row cell_area (18 um2) is missed, and the row stands in signoff/pending. Most of the

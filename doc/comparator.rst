@@ -53,7 +53,7 @@ The inverters are there to avoid a memory. In a first version of the StrongARM c
 sat directly on the comparator's latch nodes, and the input device of a NAND gate loads its node
 with a full channel in one latch state and almost none in the other. The dynamic run then read ML
 10 mV above VREF after a miss as another miss. The inverters load SET and CLEAR equally whatever
-MATCH holds, and every dynamic run of ``python -m didcam.comparator`` checks that each cycle flips
+MATCH holds, and every dynamic run of ``python -m didcam.size.comparator`` checks that each cycle flips
 MATCH.
 
 The names OML, OREF and MATCHB are kept from the StrongARM version. OML and OREF are high in
@@ -262,7 +262,7 @@ the deck once per sample. The deck holds:
   level plus the step under test,
 - one companion comparator on the same VREF node with ML held at VDD (a matched word), the
   ml_sense of tcam_16x16 with every width times 15, which kicks VREF on every SAE edge as the 15
-  other words of a 16-word array do. It is written by the netlister into build/tcam_16x16/offset.inc
+  other words of a 16-word array do. It is written by didcam/stimulus/ into build/tcam_16x16/offset.inc
   and stands after the comparator under test, so each seed gives that comparator the same draw as
   the 15 separate companions did. On ten samples the two benches agree within 0.25 mV, and a
   sample takes 1.85 s in place of 18.2 s (doc/benches.rst).
@@ -284,7 +284,7 @@ signoff cannot run the deck until ml_sense is drawn and extracted.
 
 The kit draws the mismatch of each device instance with ``agauss`` when ngspice reads the
 netlist, in netlist order, from the seed that ``.option seed=N`` sets. The same seed repeats
-every sample exactly and two seeds give different devices (tests/test_comparator.py runs both
+every sample exactly and two seeds give different devices (tests/size/test_comparator.py runs both
 cases). The draw survives ``alter`` of the step source between transients. Because the draws
 follow the netlist order, reordering the devices of ml_sense changes every sample. ML comes from
 an ideal source, so the kickback onto ML is not in the offset. It is a figure of its own below,
@@ -298,7 +298,7 @@ With 1 pF of decoupling the 15 separate companions of the StrongARM cell moved t
 Characterisation
 ----------------
 
-``python -m didcam.comparator fit`` builds the model file didcam/data/comparator_fit.json. For
+``python -m didcam.size.comparator fit`` builds the model file didcam/data/comparator_fit.json. For
 each of four input-pair sizes (1.0 x 0.13, 1.0 x 0.26, 2.0 x 0.26 and 2.6 x 0.5 um) it runs:
 
 - 40 samples of benches/offset.sp at tt, 27 C and 1.2 V with ``.lib cornerMOSlv.lib
@@ -317,7 +317,7 @@ netlist and ``.param vdd``), reads ``offset_mv``, bisects the echoed decisions a
 fails when the two disagree. Every run has its own folder under build/comparator/ with the kit's
 .spiceinit beside the deck, PDK=ihp-sg13g2, OMP_NUM_THREADS=1 and ``option num_threads=1``. Four
 workers share the cores. Any failed run, error line, undecided MATCH or missing figure fails the
-command. ``python -m didcam.comparator run --w W --l L`` does the same for one size and writes no
+command. ``python -m didcam.size.comparator run --w W --l L`` does the same for one size and writes no
 model, and ``--mismatch-in pair|latch|other`` keeps the mismatch of one group of devices only,
 through the kit's ``mm_ok=0`` on the rest. The latch group is the whole second stage (NLAT*,
 PLAT* with PLATTAIL, NCLAMP*).
@@ -330,7 +330,7 @@ the charge that the ML source delivers into ML while SAE is high (from 20 ps bef
 taken on the VREF pin, on the falling edge and from the SAE source. Each measured cycle must flip
 MATCH once while SAE is high and hold it until SAE falls.
 
-The committed fit (``python -m didcam.comparator fit --jobs 4``, 2026-12-23, ngspice-45) took 176
+The committed fit (``python -m didcam.size.comparator fit --jobs 4``, 2026-12-23, ngspice-45) took 176
 ngspice runs, 2779 ngspice core-seconds and 700 s of wall time on 4 workers of 8 cores.
 
 Offset
@@ -500,7 +500,7 @@ scaled with area), which this estimate leaves out.
      - 9.6
 
 The second stage adds a term that does not shrink with the pair, the floor of the fit. To see
-its size, we ran ``python -m didcam.comparator run --w 1.0 --l 0.26 --mismatch-in GROUP`` with
+its size, we ran ``python -m didcam.size.comparator run --w 1.0 --l 0.26 --mismatch-in GROUP`` with
 the same 40 seeds for each group (2026-12-23, 44 runs and 656 to 739 core-seconds each):
 
 .. list-table::

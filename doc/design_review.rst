@@ -108,7 +108,7 @@ First review
        through the divider's source resistance and decoupling, with W − 1
        companion comparators kicking it back.
      - benches/offset.sp, with the companions on the divider's 16 kOhm and
-       10 pF, runs on the ``ml_sense`` schematic through didcam/comparator.py
+       10 pF, runs on the ``ml_sense`` schematic through didcam/size/comparator.py
        (doc/comparator.rst). The 15 companions are now one, 15 times as wide
        (row U3). At 1 pF the companions gave a -26 mV mean, which
        set the 10 pF. Not built yet: the ``ml_sense`` layout, so signoff
@@ -280,7 +280,7 @@ Review of the part 2 plan
      - high
      - Each margin is the least ML - VREF (or VREF - ML) from SAE rising until
        the comparator's output crosses VDD/2.
-     - didcam/search_measure.py, rows ``sense_margin_match``,
+     - didcam/measure/search_measure.py, rows ``sense_margin_match``,
        ``sense_margin_miss`` and ``sense_margin_key10``. A kick of 190 mV was
        measured on 25 fF with the 2 x 0.26 um pair, which is one reason the
        sizer keeps 1.0 x 0.13 um. For the wake-up, benches/wake.sp prints
@@ -314,7 +314,7 @@ Review of the part 2 plan
        (``tcam_compare_16x16``), so the drawn cell keeps its own schematic.
        Nothing is widened for the fault.
      - ``make check-sizes`` on every compiled size and
-       tests/test_check_sizes.py. Both ``compare_nfet_min`` entries are listed
+       tests/measure/test_check_sizes.py. Both ``compare_nfet_min`` entries are listed
        in signoff/pending as not caught, because the data device is already
        at the minimum width.
    * - T4
@@ -327,10 +327,10 @@ Review of the part 2 plan
        same placement, with nine supply pins (bit array with precharge and
        keepers, search-line drivers, input latches, comparators, output
        latches, control and clocks, replica row, VREF divider, write
-       drivers), used for the term check alone. didcam.energy has an
+       drivers), used for the term check alone. didcam.size.energy has an
        input-latch term.
      - ``make energy-terms`` records one run of the split netlist beside one
-       of the energy bench, and tests/test_energy_bench.py holds every term
+       of the energy bench, and tests/measure/test_energy_terms.py holds every term
        of the model for the array as built to its block within 1.5 times,
        and the sum of the blocks to the bench (doc/energy_study.rst).
    * - T5
@@ -373,8 +373,8 @@ Re-timed design).
        extracted wiring per bit goes into a committed record that the sizer reads in place of its
        metal estimate, and the netlister writes a wired variant of each array from it. The design
        stays held at the sizes CI proved until it is re-timed on those lines.
-     - tests/test_wiring.py (the record within 5 % of a fresh extraction in every CI run),
-       tests/test_match_line_capacitance.py (the sizer's C_ML within 1.2 times of ngspice on the
+     - tests/array/test_wiring.py (the record within 5 % of a fresh extraction in every CI run),
+       tests/measure/test_match_line_capacitance.py (the sizer's C_ML within 1.2 times of ngspice on the
        extracted row, 1.17 apart), and ``make wired`` with its figures in doc/wiring.rst. Every
        wired miss is listed under didcam:wired in signoff/pending.
    * - U3
@@ -386,7 +386,7 @@ Re-timed design).
        wide. The ratio bench was timed on the extracted tcam_row16 against its schematic, and a
        search on the row with "rc" against "c", before any array is tiled. The arrays take "c",
        and tcam_row16 keeps "rc".
-     - tests/test_offset_companion.py holds the wide companion to the 15 on ten samples (within
+     - tests/measure/test_offset_companion.py holds the wide companion to the 15 on ten samples (within
        0.25 mV of 2 mV allowed, tests/cases/offset/companion_record.json). The README keeps the
        array budget with the runs that measured it.
    * - U1
@@ -402,7 +402,7 @@ Re-timed design).
        An FO4 inverter takes 127 ps at ss_hot, and the path from CLK to MATCH is about 12 of them,
        so at ss_hot and ss_cold the search still decides after CLK falls, and the hold of SE until
        SAE keeps the answers right there.
-     - tests/test_search.py (the slack figure), tests/test_timing.py (the gate model within a quarter
+     - tests/measure/test_search_measure.py (the slack figure), tests/size/test_timing.py (the gate model within a quarter
        of an FO4 chain in ngspice), the wired runs of doc/wiring.rst; the slack at the slow corners
        is listed in signoff/pending.
    * - U2
@@ -415,8 +415,8 @@ Re-timed design).
        is integrated over the precharge pMOS's current from the time PREB falls (after CLK, or after
        a late SAE) to the next rising edge, and the precharge is the narrowest device that leaves
        at most 10 mV.
-     - tests/test_timing.py (the shortfall against VDD exp(-t/RC) for a resistive pMOS) and
-       tests/test_sizer.py (the match margin falls by the shortfall); the wired margins of
+     - tests/size/test_timing.py (the shortfall against VDD exp(-t/RC) for a resistive pMOS) and
+       tests/size/test_sizer.py (the match margin falls by the shortfall); the wired margins of
        doc/wiring.rst.
    * - U4
      - The replica row north of the array carried the array's height of wiring to the detector,
@@ -425,7 +425,7 @@ Re-timed design).
      - The replica row lies on the south edge under the columns, with RPRE and tcam_ctrl at its east
        end and its three stacks there, so its ML is a word's and RSL is 18.7 um long. On tcam_16x16
        RML went from 28.9 to 19.3 fF and RSL from 32.9 to 4.4 fF.
-     - tests/test_place.py (the replica ML no longer than a word's plus RPRE, RSL no longer than its
+     - tests/array/test_place.py (the replica ML no longer than a word's plus RPRE, RSL no longer than its
        stacks' bits plus one); the wired search of tcam_32x8 at ss_hot in doc/wiring.rst.
    * - U5
      - The comparator would be drawn at 39.7 mV of 3 sigma offset against the sizer's own 33 mV.

@@ -4,7 +4,7 @@ Search energy model
 The array has W words of B bits. Each word discharges its match line ML through the compare
 stacks of its bits, a clocked comparator holds ML against VREF = k VDD when SAE fires, and an
 SR latch keeps the result. The search lines SL1 and SLB2 of each column carry the key, and a
-replica match line times SAE. didcam.energy gives the supply energy of one search cycle
+replica match line times SAE. didcam.size.energy gives the supply energy of one search cycle
 (precharge and evaluate) for the three sensing schemes, term by term, so the sizer can add it to
 its report. The figure per bit is the total divided by W B.
 
@@ -137,7 +137,7 @@ Three inputs default to 0 and add to these terms: c_keeper, the keeper inverter'
 missing word, to the match lines; c_sl_driver, switched in the driver of one column's search lines,
 to the search lines; and c_input_latch, every input latch with its clock, is the input-latch term.
 The sizer takes a first-cut c_input_latch of 100 fF and leaves the other two at 0. For the array as
-built, didcam/energy_budget.py fills every periphery input from the switched capacitance of the
+built, didcam/size/energy_budget.py fills every periphery input from the switched capacitance of the
 sized cells (doc/energy_study.rst), and that version is held to the energy bench.
 
 Every term counts charge drawn from VDD at VDD. Charge returned to VSS costs nothing, so a
@@ -269,6 +269,6 @@ about 7.5 fC per row, a matching ML of about 0.5 V (0.42 VDD) at SAE, which a th
 k VDD with k between 0.7 and 0.8 does not allow (3.11 to 3.25 fJ/bit). The complement stream
 costs 17% more than random keys in scheme 3 and nothing more in schemes 1 and 2.
 
-``pytest tests/test_energy.py`` holds every term to the calculation written in its test and
+``pytest tests/size/test_energy.py`` holds every term to the calculation written in its test and
 holds these budget figures. No simulation has been compared with the model yet. That comparison
 belongs to the energy bench (row ``search_energy``), which is not built.

@@ -71,19 +71,19 @@ line for about 250 ps while SE was still high, which discharged the matching wor
 Energy model against the bench
 ------------------------------
 
-didcam.energy gives the energy of a search term by term, and the sizer uses it with first-cut
+didcam.size.energy gives the energy of a search term by term, and the sizer uses it with first-cut
 figures for the periphery. For the array as built, ``didcam size`` now evaluates the same terms
-with the switched capacitance of the sized periphery (didcam/energy_budget.py): every net of the
+with the switched capacitance of the sized periphery (didcam/size/energy_budget.py): every net of the
 placed periphery cells gets the gate and diffusion capacitance of the lookup at tt, and a count of
 rising edges per search (the clock and enable nets one, a search line of each bit one, a changed
 key bit's latch nodes one, the VREF side of each comparator one, and so on). The report gives the
 terms with and without the ML and search-line wiring (build/tcam_16x16/sizing.md), and the one
 without is held to the schematic. The model has a term for the input latches of KEY, DIN, WSEL and
 WE, and the comparator's energy per decision is its switched capacitance, because the fitted
-figure of ``python -m didcam.comparator`` is taken with ML 10 to 30 mV from VREF and was 1.5 to 1.6
+figure of ``python -m didcam.size.comparator`` is taken with ML 10 to 30 mV from VREF and was 1.5 to 1.6
 times what a comparator draws in the array, where a missing ML lies far below VREF.
 
-tests/test_energy_bench.py holds every term to its block of the recorded split-supply run
+tests/measure/test_energy_terms.py holds every term to its block of the recorded split-supply run
 (tests/cases/energy/split_record.json, written by ``make energy-terms``) and fails a term at 1.5
 times its block or more, either way. The same test holds the sum of the blocks to the one-supply
 bench of the same record. For the record of the built design (random keys, fJ per search):
@@ -248,7 +248,7 @@ in the project.
 Predictions of the sizer
 ------------------------
 
-The sizer ranks its schemes with didcam.energy and the first-cut periphery figures it reports as
+The sizer ranks its schemes with didcam.size.energy and the first-cut periphery figures it reports as
 assumed (build/NAME/sizing.md), with the comparator's fitted energy per decision. The figures are
 from ``make sizing`` at commit d146cec (tt, 27 C, 1.2 V, fJ/bit, each scheme at its own sizes):
 

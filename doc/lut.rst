@@ -2,8 +2,8 @@ gm/ID lookup
 ============
 
 The sizer takes its device figures from a table of ngspice sweeps of sg13_lv_nmos and
-sg13_lv_pmos with the kit's PSP models. ``python -m didcam.lut_build build/lut`` builds it into
-build/lut/sg13_lv_nmos.npz and build/lut/sg13_lv_pmos.npz, and didcam.lut loads a table and
+sg13_lv_pmos with the kit's PSP models. ``python -m didcam.size.lut_build build/lut`` builds it into
+build/lut/sg13_lv_nmos.npz and build/lut/sg13_lv_pmos.npz, and didcam.size.lut loads a table and
 interpolates it.
 
 Sweeps
@@ -133,7 +133,7 @@ Reading a table
 
 .. code-block:: python
 
-    from didcam.lut import load_device
+    from didcam.size.lut import load_device
 
     nmos = load_device("build/lut", "sg13_lv_nmos")
     gm = nmos("gm", "tt", 27, 0.13e-6, 0.3e-6, 0.0, 0.6, 0.6)
@@ -157,7 +157,7 @@ value that is not finite, or has axes that do not rise, also raises LutError.
 Accuracy
 --------
 
-``python -m didcam.lut_build compare build/lut --points 100 --seed 1`` draws 100 points per
+``python -m didcam.size.lut_build compare build/lut --points 100 --seed 1`` draws 100 points per
 device evenly over every axis (L and W on a log scale, VDS from 20 mV) and compares the table
 with direct ngspice operating points. It sorts the points by VGS - vth (subthreshold below
 -0.1 V, strong inversion above +0.1 V). The run on the table of the last build gave:
@@ -213,7 +213,7 @@ The pytest point (tt, 60 C, L = 0.35 um, W = 0.6 um, VSB = 0.1 V, VGS = 0.91 V, 
 gives id -1.75 % and gm -1.83 % for the nMOS, and id +0.30 % and gm +0.67 % for the pMOS
 against ``lut_build.operating_point``. The same comparison at L = 0.15 um gives +2.88 % and
 +3.04 % for the pMOS, and at L = 0.13 um +2.49 % and +1.57 % for the nMOS. These two points were
-tried first and miss the 2 % bound, so they stay in tests/test_lut.py as expected failures and in
+tried first and miss the 2 % bound, so they stay in tests/size/test_lut.py as expected failures and in
 signoff/pending. Adding W = 0.2 um and L = 0.15 um to the grid brought the worst strong-inversion
 error down to 5.6 % (nMOS) and 9.5 % (pMOS) for 167 core-seconds in a trial build with the grid
 changed in a script outside the repository. The grid stays as the architecture sets it until the
@@ -265,7 +265,7 @@ current, VGS = 0 for the off current) come out of the table as follows.
 Build time and CI
 -----------------
 
-Three runs of ``python -m didcam.lut_build build/lut`` on this 8-core machine with the default
+Three runs of ``python -m didcam.size.lut_build build/lut`` on this 8-core machine with the default
 6 workers took 16.1 to 20.1 s of wall time, and their 152 ngspice runs used 91.9 to 116.0
 core-seconds. With ``--jobs 2``, as on a 2-core machine, it took 48.9 s. The nMOS tables of the
 first and the last of these runs are identical bit for bit. CI builds the full grid, about 2 of
@@ -286,9 +286,9 @@ and moved there only after it loads as a whole.
 Tests
 -----
 
-The unit tests in tests/test_lut.py run on tests/cases/lut_slice.npz, a slice of the nMOS table
+The unit tests in tests/size/test_lut.py run on tests/cases/lut_slice.npz, a slice of the nMOS table
 (tt and ss, 27 and 125 C, L of 0.13 and 0.18 um, W of 0.3 and 1.0 um, both VSB, and every sixth
-VGS and VDS point). ``python -m didcam.lut_build slice build/lut/sg13_lv_nmos.npz
+VGS and VDS point). ``python -m didcam.size.lut_build slice build/lut/sg13_lv_nmos.npz
 tests/cases/lut_slice.npz`` wrote it, and its metadata says so. The failure paths of the build
 run against tests/cases/fake_ngspice.py, a stand-in that plants one fault in one chosen deck. The
 tests marked ``lut`` need the full table in build/lut and fail when it is missing.

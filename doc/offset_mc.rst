@@ -14,4 +14,4 @@ largest magnitude       -38.62 mV (sample 138)
 samples beyond 45 mV    0
 ======================  ======================
 
-This file is written by ``python -m didcam.mc_summary`` from the run folders; do not edit it.
+This file is written by ``python -m didcam.measure.mc_summary`` from the run folders; do not edit it.

@@ -109,7 +109,7 @@ latch clocked by CLK alone does, while its nMOS half and feedback take KOPEN or 
 later. A first version clocked the data and word-select latches by a gated clock four gates behind
 CLK, and the truth bench at ss_hot found them taking DIN and WSEL of the next cycle
 (doc/energy_study.rst). The output drivers are sized for a fanout of four from the
-load that each line carries at the typical corner (didcam/periphery.py). For tcam_16x16 the loads
+load that each line carries at the typical corner (didcam/size/periphery.py). For tcam_16x16 the loads
 are 9.6 fF on a search line, 24.1 fF on a word line, 7.3 fF on a data line, 25.2 fF on PREB and
 63.4 fF on SAE (``loads_ff`` in build/tcam_16x16/sizing.json).
 
@@ -130,7 +130,7 @@ through the whole evaluate phase.
 
 VREF is taken from two rhigh resistors of 0.5 um width, 100 kOhm end to end, with an nMOS switch of
 2 um on EN at the bottom. Their lengths (4.73 and 26.35 um for k = 0.85) come from a line through
-three ngspice operating points, R = 3238 ohm/um x L - 320 ohm, and tests/test_periphery.py holds the
+three ngspice operating points, R = 3238 ohm/um x L - 320 ohm, and tests/size/test_periphery.py holds the
 ratio to ngspice within 0.5 % at k = 0.70, 0.72 and 0.80. The decoupling is eight nMOS capacitors of
 10 x 10 um, 9.9 pF in all, against the 10 pF that the comparator fit assumed. Their gate leakage,
 78 nA each at ff, 125 C in an ngspice operating point of one device, lowers VREF by about 12 mV
@@ -188,7 +188,7 @@ Search bench
 benches/search.sp runs tcam_16x16 from stored contents preloaded with ``.ic`` (written by the
 netlister into build/tcam_16x16/search.inc) through four searches, with CLK rising at 1, 3, 5 and
 7 ns and KEY changing 0.1 ns after each rising edge. benches/search_post.py reads the waveforms and
-prints the figures (didcam/search_measure.py).
+prints the figures (didcam/measure/search_measure.py).
 
 .. list-table::
    :header-rows: 1

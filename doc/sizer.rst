@@ -3,7 +3,7 @@ Sizer
 
 ``didcam size specs/tcam_16x16.toml`` reads the spec file, the gm/ID lookup in build/lut and the
 fitted comparator model, and writes build/tcam_16x16/sizing.json and sizing.md. The equations are
-in didcam/sizer.py and take every device figure from the lookup at the condition being evaluated.
+in didcam/size/sizer.py and take every device figure from the lookup at the condition being evaluated.
 
 Conditions
 ----------
@@ -31,8 +31,8 @@ Equations
   and its source at 0 V. This is an upper bound, because the mid node of the real stack rises
   (to 0.9 V at ss, 125 C), and it keeps the stack inside the lookup's body-bias range.
 - ``ratio = (I_ON + (n - 1) I_L) / (n I_L)`` with n = B.
-- Search path (didcam/timing.py). Every gate from the CLK pin to the search lines, the replica
-  search line, the replica detector and SAE is taken at the widths that didcam/periphery.py gives
+- Search path (didcam/size/timing.py). Every gate from the CLK pin to the search lines, the replica
+  search line, the replica detector and SAE is taken at the widths that didcam/size/periphery.py gives
   it, with its load (the next gates' capacitance, its own drains and the recorded or estimated
   wire). A gate's delay is its step response, the load times VDD/2 over the lookup's mean on
   current of its pull-up or pull-down, times SLOPE = 2.0 for the input's own ramp and the Miller
@@ -60,7 +60,7 @@ Equations
   time PREB falls (two gates after CLK falls, or after SAE releases the hold of SE where SAE comes
   later) until PREB rises in the next cycle, integrated over the pMOS current curve at the
   condition. What it lacks of VDD counts on the match side.
-- Energy per search and bit, term by term and per scheme, from didcam/energy.py
+- Energy per search and bit, term by term and per scheme, from didcam/size/energy.py
   (doc/energy_model.rst).
 
 Design margins
@@ -104,7 +104,7 @@ Choices
 
 - The latch is the narrowest of pull-down and access widths of 0.15 and 0.3 um (pull-up 0.15 um)
   that meets the hold SNM and write targets. Its transfer curve is solved from the lookup, and the
-  butterfly is measured by didcam/snm.py, the same code as the butterfly bench's.
+  butterfly is measured by didcam/measure/snm.py, the same code as the butterfly bench's.
 - The keeper is 0.15 um wide and as long as the lookup allows while it still supplies the
   all-match leakage of B cells at 20 mV of droop.
 - The compare stack width (search and data devices equally wide, 0.15 to 0.30 um, as the cell is
@@ -148,7 +148,7 @@ are extracted.
 Checks
 ------
 
-The tests in tests/test_sizer.py hold each kind of figure once to a calculation or a second
+The tests in tests/size/test_sizer.py hold each kind of figure once to a calculation or a second
 simulation. The figures below are from those tests and from single runs of the functions named.
 
 .. list-table::
@@ -166,7 +166,7 @@ simulation. The figures below are from those tests and from single runs of the f
      - 32.15 fF
      - 27.38 fF
      - ngspice on the extracted tcam_row16 with the sized precharge and sense cells, the charge of
-       a 0.1 V step on ML (tests/test_match_line_capacitance.py, within 1.2 times)
+       a 0.1 V step on ML (tests/measure/test_match_line_capacitance.py, within 1.2 times)
    * - I_ON, ss, 125 C, 1.08 V, 0.15/0.15 um
      - 25.242 uA
      - 25.247 uA
@@ -193,7 +193,7 @@ simulation. The figures below are from those tests and from single runs of the f
      - the butterfly bench on the extracted cell at tt, ss_hot and ff_hot
 
 The ratio and delay are checked against their formulas from the sizer's own currents, and the
-energy terms against the calculations in tests/test_energy.py. The predicted C_ML is 1.17 times
+energy terms against the calculations in tests/size/test_energy.py. The predicted C_ML is 1.17 times
 the simulated one. The wiring agrees within 0.1 %, and most of the difference is C_mid (6.2 fF of
 the sum), which a 0.1 V step on ML hardly moves because the conducting search device is near cut-off
 with its mid node at about 0.85 V. The drawn ML drains (0.1005 um2 and 1.34 um each) are larger than

@@ -58,7 +58,7 @@ Wiring record
 -------------
 
 ``make wiring`` runs ``signoff extract`` on the three row cells and writes didcam/data/wiring.json
-(``python -m didcam.wiring record``). For each row it keeps the bit pitch and, for ML, WL, CFOOT and
+(``python -m didcam.array.wiring record``). For each row it keeps the bit pitch and, for ML, WL, CFOOT and
 each column line, the wiring per bit: a row line's total over its bits, a column line's mean over
 its columns. Every capacitor of the extracted netlist that touches a line counts, with the pieces
 of an rc net merged, and the part that couples to each other line is kept beside the total.
@@ -125,7 +125,7 @@ Device capacitance is not in it.
      - 0.059
 
 The 8-bit rows give the same figures within 0.1 %, but D1 and D2B at 1.239 fF, because the end bits
-of a row lack the neighbour whose data line couples to them. tests/test_wiring.py extracts the three
+of a row lack the neighbour whose data line couples to them. tests/array/test_wiring.py extracts the three
 rows afresh in every CI run and fails when any line differs from the record by more than 5 %, or
 when the record is missing or garbled. After a change of the bit cell's drawing the record is written
 again with ``make wiring`` and committed with the change.
@@ -141,7 +141,7 @@ bits, or the longest row. With it the sizer's C_ML of tcam_16x16 is 32.7 fF at s
 
 The sizer re-sizes the array on that wiring (doc/sizer.rst), and the design it chooses is built.
 
-tests/test_match_line_capacitance.py holds the sizer's C_ML of tcam_16x16 at tt to a second
+tests/measure/test_match_line_capacitance.py holds the sizer's C_ML of tcam_16x16 at tt to a second
 simulation: ngspice on the extracted tcam_row16 with the sized precharge and sense cells on its ML,
 every bit storing 0 under key 0, and the charge that ML takes from a 0.1 V step below VDD.
 
@@ -189,7 +189,7 @@ and RSL crosses RPRE and the three stacks' bits. The RML figure exceeds a word's
 RPRE, which a word's ML crosses as well but which the row's own figure leaves out. The table gives
 the runs of this placement, from the comments of build/wired/NAME.spice. The first wired runs below
 were taken with the replica row north of the array, where it carried 28.9 fF on RML and 32.9 fF on
-RSL on tcam_16x16. tests/test_place.py holds the replica ML to a word's length plus RPRE, and RSL to
+RSL on tcam_16x16. tests/array/test_place.py holds the replica ML to a word's length plus RPRE, and RSL to
 one bit more than its stacks. The KEY and DIN inputs of every column now cross the replica row, and
 they may change during evaluate; their coupling onto RML is small but is not in the wired variant.
 
@@ -225,7 +225,7 @@ The variant is a design aid and is never signed off. ``make wired`` runs the sea
 wired array and the truth, wake-up and random-draw benches on the wired tcam_8x8 and tcam_16x16 (the
 random draw on tcam_16x16 alone) at tt, ss_hot, ff_hot and ss_cold through ``signoff sim
 signoff/wired.toml``, then the same benches on the plain schematics (``-D netlist=schematic``), and
-``python -m didcam.wired_summary`` writes build/wired/summary.rst and summary.json.
+``python -m didcam.measure.wired_summary`` writes build/wired/summary.rst and summary.json.
 
 First wired runs
 ----------------
@@ -362,7 +362,7 @@ about three times the capacitance, the match margins double on the wired lines.
 On the schematics every run holds at all four corners, ss_cold included. The wake-up margins on the
 wired lines are 237 mV (match) and 403 mV (miss) at least where the run decides, and VREF stays
 within 4.9 mV above k VDD. The random draw is the project's own (seed 16 of
-didcam/random_vectors.py), so its count differs from the review's draw (19 wrong of 96 at ss_hot
+didcam/stimulus/random_vectors.py), so its count differs from the review's draw (19 wrong of 96 at ss_hot
 and 6 at ss_cold), but it fails at the same two corners. Every wired miss is listed under
 didcam:wired in signoff/pending.
 

@@ -1,12 +1,15 @@
+import json
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
+from didcam.size.periphery import CELLS, SCHEME
+
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "ngspice: runs ngspice with the IHP SG13G2 models")
-    config.addinivalue_line("markers", "lut: needs the full table built by python -m didcam.lut_build build/lut")
+    config.addinivalue_line("markers", "lut: needs the full table built by python -m didcam.size.lut_build build/lut")
 
 
 def ngspice_output(folder, text, name="deck.sp"):
@@ -20,3 +23,17 @@ def ngspice_output(folder, text, name="deck.sp"):
                          text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     return run.stdout
+
+
+def report_with_defaults(spec_name, path):
+    """A sizing report with only what the netlister and the stimulus writers read, every cell at its
+    generator's own sizes."""
+    cells = {}
+    for name, module in CELLS.items():
+        params = module.DRAWN if name in ("tcam_store", "tcam_compare") else None
+        cells[name] = {"params": {"wake_up_ns": 1110.0} if name == "tcam_ctrl" else {},
+                       "devices": {device: {"model": model, "w_um": w, "l_um": l}
+                                   for device, (model, w, l) in module.device_sizes(params).items()}}
+    path.write_text(json.dumps({"spec": {"name": spec_name}, "leaf_cells": cells, "built_scheme": SCHEME,
+                                "schemes": {SCHEME: {"sizes": {"k": 0.72}}}}))
+    return path

@@ -1,6 +1,6 @@
 from didcam.cells import tcam_store
 from didcam.cells.gates import LATCH_SIZES, gated_latch, gated_latch_sizes, inverter, inverter_sizes
-from didcam.schematic import Schematic
+from didcam.cells.schematic import Schematic
 
 NAME = "dl_driver"
 PORTS = ["DIN1", "DIN2", "CLK", "WOPEN", "WCLOSE", "WEN", "D1", "D1B", "D2", "D2B", "VDD", "VSS"]

@@ -1,4 +1,4 @@
-from didcam.schematic import NMOS, PMOS, Device, sized
+from didcam.cells.schematic import NMOS, PMOS, Device, sized
 
 # Each gate comes twice: as devices, with every size looked up by name in the cell's size table,
 # and as the entries of that table. The size table goes into the sizing report and the devices

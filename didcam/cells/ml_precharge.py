@@ -1,6 +1,6 @@
 from didcam.cells import tcam_bit, tcam_compare
 from didcam.cells.gates import inverter, inverter_sizes, mos
-from didcam.schematic import PMOS, Schematic
+from didcam.cells.schematic import PMOS, Schematic
 
 NAME = "ml_precharge"
 PORTS = ["ML", "PREB", "VDD", "VSS"]

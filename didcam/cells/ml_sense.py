@@ -1,5 +1,5 @@
 from didcam.cells import tcam_bit, tcam_compare
-from didcam.schematic import NMOS, PMOS, Device, Schematic, SizeError, sized
+from didcam.cells.schematic import NMOS, PMOS, Device, Schematic, SizeError, sized
 
 NAME = "ml_sense"
 PORTS = ["ML", "VREF", "SAE", "MATCH", "VDD", "VSS"]

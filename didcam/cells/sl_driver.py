@@ -1,7 +1,7 @@
 from didcam.cells import tcam_compare
 from didcam.cells.gates import (LATCH_SIZES, gate_sizes, gated_latch, gated_latch_sizes, inverter, inverter_sizes, nand,
                                 nor)
-from didcam.schematic import Schematic
+from didcam.cells.schematic import Schematic
 
 NAME = "sl_driver"
 PORTS = ["KEY1", "KEY2", "CLK", "SE", "SL1", "SLB2", "VDD", "VSS"]

@@ -1,6 +1,6 @@
 from didcam.cells import tcam_compare, tcam_store
-from didcam.layout import Drawing
-from didcam.schematic import Instance, Schematic
+from didcam.cells.layout import Drawing
+from didcam.cells.schematic import Instance, Schematic
 
 NAME = "tcam_bit"
 PORTS = ["WL", "ML", "SL1", "SLB2", "D1", "D1B", "D2", "D2B", "CFOOT", "VDD", "VSS"]

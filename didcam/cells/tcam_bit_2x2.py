@@ -1,6 +1,6 @@
 from didcam.cells import tcam_bit, tcam_compare, tcam_store
-from didcam.layout import Drawing
-from didcam.schematic import Instance, Schematic
+from didcam.cells.layout import Drawing
+from didcam.cells.schematic import Instance, Schematic
 
 NAME = "tcam_bit_2x2"
 ROWS = 2

@@ -1,7 +1,7 @@
 from didcam.cells import tcam_store
+from didcam.cells.layout import Drawing
+from didcam.cells.schematic import NMOS, Device, Schematic, sized
 from didcam.cells.tcam_store import CellSizeError, draw_rails, drawn_nm, report_params
-from didcam.layout import Drawing
-from didcam.schematic import NMOS, Device, Schematic, sized
 
 NAME = "tcam_compare"
 PORTS = ["ML", "SL1", "SLB2", "O1", "O2B", "CFOOT", "VSS"]

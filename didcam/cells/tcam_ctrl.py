@@ -1,7 +1,7 @@
 from didcam.cells import dl_driver, sl_driver, tcam_compare
 from didcam.cells.gates import (LATCH_SIZES, aoi22, aoi22_sizes, gate_sizes, inverter,
                                 inverter_sizes, latch, latch_sizes, mos, nand, nor)
-from didcam.schematic import NMOS, RHIGH, Resistor, Schematic, sized
+from didcam.cells.schematic import NMOS, RHIGH, Resistor, Schematic, sized
 
 NAME = "tcam_ctrl"
 PORTS = ["EN", "CLK", "WE", "RML", "RSL", "PREB", "SE", "SAE", "WEL", "WOPEN", "WCLOSE", "WEN", "VREF", "VDD", "VSS"]

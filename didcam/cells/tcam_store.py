@@ -2,8 +2,8 @@ import json
 import math
 from pathlib import Path
 
-from didcam.layout import Drawing
-from didcam.schematic import NMOS, PMOS, Device, Schematic, sized
+from didcam.cells.layout import Drawing
+from didcam.cells.schematic import NMOS, PMOS, Device, Schematic, sized
 
 NAME = "tcam_store"
 PORTS = ["WL", "D1", "D1B", "D2", "D2B", "O1", "O1B", "O2", "O2B", "VDD", "VSS"]

@@ -1,7 +1,7 @@
 from didcam.cells import tcam_bit, tcam_store
 from didcam.cells.gates import (LATCH_SIZES, gate_sizes, gated_latch, gated_latch_sizes, inverter, inverter_sizes,
                                 nand)
-from didcam.schematic import Schematic
+from didcam.cells.schematic import Schematic
 
 NAME = "wl_driver"
 PORTS = ["WSEL", "WEL", "CLK", "WOPEN", "WCLOSE", "WEN", "WL", "VDD", "VSS"]
