@@ -54,8 +54,8 @@ Offset
 benches/offset.sp finds the signed trip point of ML - VREF by bisection on ``ml_sense``, while the
 other 15 words of tcam_16x16 kick back onto VREF through the divider's resistance and decoupling.
 One companion comparator, ``ml_sense_companion``, stands in for them. It is the sized ml_sense of
-tcam_16x16 with every width 15 times as large, the same lengths and the same ports, and the
-netlister writes it from the sizing report into build/tcam_16x16/offset.inc, which the deck
+tcam_16x16 with every width 15 times as large, the same lengths and the same ports, and
+didcam/stimulus/ writes it from the sizing report into build/tcam_16x16/offset.inc, which the deck
 includes. It therefore follows every re-sizing, and signoff keeps it in each run's deck because it
 is not a listed cell. The DUT stays the first instance, because the kit draws mismatch in netlist
 order, so a seed gives the DUT the same devices with one companion as with 15. signoff runs the

@@ -185,8 +185,8 @@ within 1 % (``make check-sizes``).
 Search bench
 ------------
 
-benches/search.sp runs tcam_16x16 from stored contents preloaded with ``.ic`` (written by the
-netlister into build/tcam_16x16/search.inc) through four searches, with CLK rising at 1, 3, 5 and
+benches/search.sp runs tcam_16x16 from stored contents preloaded with ``.ic`` (written by
+didcam/stimulus/ into build/tcam_16x16/search.inc) through four searches, with CLK rising at 1, 3, 5 and
 7 ns and KEY changing 0.1 ns after each rising edge. benches/search_post.py reads the waveforms and
 prints the figures (didcam/measure/search_measure.py).
 
