@@ -5,7 +5,7 @@ CELL_SOURCES := $(wildcard didcam/cells/*.py)
 SIZER_SOURCES := $(wildcard didcam/size/*.py) didcam/measure/snm.py didcam/array/split_supply.py didcam/array/wiring.py \
                  didcam/data/comparator_fit.json didcam/data/wiring.json
 
-.PHONY: all cells tiles wiring lut sizing netlists check-sizes test pytest signoff signoff-full predict mc-full energy-terms \
+.PHONY: all cells tiles wiring lut sizing netlists check-sizes check-layout test pytest signoff signoff-full predict mc-full mc-full-schematic energy-terms \
         wired peer clean
 .SECONDARY:
 
@@ -84,6 +84,12 @@ check-sizes: $(NETLISTS)
 	set -e; for name in tcam_row16 $(PERIPHERY); do $(DIDCAM) check-sizes build/schematic/$$name.spice build/tcam_16x16/sizing.json; done
 	set -e; for name in 8x8 32x8; do $(DIDCAM) check-sizes build/schematic/tcam_row8_$$name.spice build/tcam_$$name/sizing.json; done
 
+# LAYOUT RULE OF THE SENSE AMPLIFIER: tap rings and input-pair dummies of every ml_sense in these GDS
+SENSE_GDS := build/gds/ml_sense.gds
+
+check-layout: cells $(filter $(TILES),$(SENSE_GDS))
+	$(PYTHON) -m didcam.rules.sense_amplifier $(SENSE_GDS)
+
 # KIT'S SRAM BIT CELL, THE LEAKAGE BENCH'S PEER, READ FROM THE KIT IN PLACE
 PEER_NETLIST := build/peer/sram_bitcell.spice
 
@@ -92,7 +98,7 @@ $(PEER_NETLIST): didcam/measure/peer_netlist.py
 
 # TESTS AND SIGN-OFF
 # predict reads the figures of the signoff run, so it comes after it.
-test: pytest check-sizes signoff predict
+test: pytest check-sizes check-layout signoff predict
 
 pytest: cells tiles lut netlists
 	$(PYTHON) -m pytest -q
@@ -107,13 +113,19 @@ predict:
 	$(PYTHON) -m didcam.measure.predict
 
 # OFFSET WITH 1000 SAMPLES, OUTSIDE CI
+# mc-full runs the drawn cell's extracted netlist and mc-full-schematic its schematic; each writes its own section
+# of doc/offset_mc.rst. signoff sim exits 1 when a row is missed, as the 1000 samples are expected to show. The
+# summary fails where the run of any sample is missing or holds no figure.
 MC_RUNS := build/signoff/mc-full
 
-# signoff sim exits 1 when a row is missed, as the 1000 samples are expected to show. The summary
-# fails where the run of any sample is missing or holds no figure.
 mc-full: cells netlists
-	$(SIGNOFF) sim signoff/tcam.toml offset --schematic --samples 1000 --out $(MC_RUNS) || test $$? -eq 1
-	$(PYTHON) -m didcam.measure.mc_summary $(MC_RUNS)/spec/offset doc/offset_mc.rst
+	$(SIGNOFF) sim signoff/tcam.toml offset --samples 1000 --out $(MC_RUNS)/extracted || test $$? -eq 1
+	$(PYTHON) -m didcam.measure.mc_summary $(MC_RUNS)/extracted/spec/offset doc/offset_mc.rst --netlist extracted
+
+mc-full-schematic: cells netlists
+	$(SIGNOFF) sim signoff/tcam.toml offset --schematic --samples 1000 --out $(MC_RUNS)/schematic || test $$? -eq 1
+	$(PYTHON) -m didcam.measure.mc_summary $(MC_RUNS)/schematic/spec/offset doc/offset_mc.rst --netlist schematic \
+	    --command "make mc-full-schematic"
 
 # ENERGY BY BLOCK, OUTSIDE CI: one run of the split-supply netlist and one of the energy bench, at tt,
 # recorded for the term test of tests/measure/test_energy_terms.py

@@ -60,11 +60,11 @@ includes. It therefore follows every re-sizing, and signoff keeps it in each run
 is not a listed cell. The DUT stays the first instance, because the kit draws mismatch in netlist
 order, so a seed gives the DUT the same devices with one companion as with 15. signoff runs the
 deck with 40 fixed-seed mismatch samples at tt for ``sense_offset`` (3 sigma about the
-mean) and ``sense_offset_worst`` (every sample). ``make mc-full`` runs the same deck with 1000
-samples outside CI and writes its summary to doc/offset_mc.rst. Its run gave a mean of -0.4 mV and
-a sigma of 17.5 mV, so 52.8 mV at 3 sigma against the 45 mV limit (48.3 mV from the 40 samples of
-CI), and 7 of the 1000 samples lie beyond 45 mV, the largest at -65.9 mV. The 40 samples of CI meet
-``sense_offset_worst`` only because none of those seven is among them.
+mean) and ``sense_offset_worst`` (every sample). Now that ml_sense is drawn, signoff runs the deck on
+its extracted netlist, where no sample decides within the deck's 1.1 ns at tt (doc/comparator.rst,
+section Layout). ``make mc-full`` runs the same deck with 1000 samples on the extracted cell and
+``make mc-full-schematic`` on the schematic, outside CI, and each writes its section of
+doc/offset_mc.rst.
 
 We held the one companion to 15 separate ml_sense companions on ten samples, in a scratch run of
 ``signoff sim signoff/tcam.toml offset --schematic --samples 10 -j 4`` with each deck. Seven trip
@@ -77,11 +77,11 @@ fails when a pair lies more than 2 mV apart.
 
 The planted fault ``sense_pair`` (tests/faults/sense_pair.patch) gives the first ML-side finger of
 the input pair the minimum 0.15 x 0.13 um in a copy. Without mismatch it moves the trip point from
--1.1 mV to +16.1 mV at tt in a scratch run. The fault entry expects ``sense_offset_worst/schematic``
-to fail. With the double-tail cell and the wide companion it does so with room: in the run of
-``.ci/run`` at commit 37cb2e5, 8 of the 40 samples lay outside 45 mV, the largest 71.6 mV (sample 28,
-which gives 38.4 mV without the fault). That run gave 39.8 mV for ``sense_offset`` and 38.4 mV for
-``sense_offset_worst``, as the 15 separate companions did before.
+-1.1 mV to +16.1 mV at tt in a scratch run. On the schematic the fault failed ``sense_offset_worst/schematic`` with room: in the run of
+``.ci/run`` at commit 37cb2e5, 8 of the 40 samples lay outside 45 mV, the largest 71.6 mV. The patch
+now changes the drawn finger and the schematic together, and the fault entry expects
+``sense_offset_worst`` on the extracted cell to fail; it cannot show while that row fails without
+the fault (signoff/pending).
 
 Random draw
 -----------

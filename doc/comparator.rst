@@ -63,8 +63,10 @@ probe, and MATCHB is the node they initialise.
 Devices
 -------
 
-The input pair is one row of fingers of at most 1 um, ML and VREF interleaved ABBA, with a
-shorted dummy of the same size at each end. Its width and length are what the sizer chooses.
+The input pair is one row of fingers of at most 1 um, four a side or a multiple of four,
+interleaved ABBA in units of two fingers that share a drain (ML ML VREF VREF VREF VREF ML ML), so
+that FML and FREF each have two drain diffusions and both ends of the row are on TAIL. A dummy of
+the same size stands at each end, sharing the TAIL diffusion, with its gate and outer side on VSS. Its width and length are what the sizer chooses.
 The other devices are fixed, and every characterisation below used them.
 
 .. list-table::
@@ -134,6 +136,53 @@ The other devices are fixed, and every characterisation below used them.
 The first-stage tail is weak so that the pair works near threshold, where its gm/ID and so the
 gain ahead of the latch are higher. The clamps and the latch pMOS are larger than minimum
 because their mismatch, divided by that gain, is the second part of the offset (see below).
+
+Layout
+------
+
+``make cells`` draws the cell in build/gds/ml_sense.gds from the sizing report of tcam_16x16, each
+device from the list that the schematic is built from, so a change of the generator changes both.
+The frame is 21.57 um wide and one row pitch of tcam_bit (4.34 um) high, with the VSS rail on its
+bottom edge and the VDD rail on its top edge, centred on the edges as the bits' rails are, so that
+mirrored rows share them.
+
+=======  ======================  ========================================
+pin      position (um)           drawn as
+=======  ======================  ========================================
+ML       (0, 1.06)               Metal3 on the west edge, at the bit's ML
+VREF     x = 0.69                Metal2 through the whole height
+SAE      x = 17.08               Metal2 through the whole height
+MATCH    (21.57, 2.30)           Metal3 on the east edge
+VDD      top edge                Metal1 rail
+VSS      bottom edge             Metal1 rail
+=======  ======================  ========================================
+
+The input pair lies at the west end in one diffusion row, its nodes running VSS, TAIL, FML, TAIL,
+FREF, TAIL, FREF, TAIL, FML, TAIL, VSS, so that FML and FREF have two inner drain diffusions each
+and the two dummies share the TAIL diffusion at the row's ends at the fingers' pitch. The second
+stage sits in the middle, drawn point-symmetric, with SET and CLEAR on equal lengths of Metal1
+and Metal2 and FML and FREF on equal Metal3 tracks; the tail, the stop devices, the SAEB inverter
+and the SR latch follow to the east. A closed ptap ring on VSS encloses every nMOS and a closed
+ntap ring on VDD every pMOS; the rings' sides on the frame's edges are the rails.
+
+signoff's drc, lvs and pex pass on the cell (36 devices, 29.3 fF of wiring, 105.9 um2 of drawn
+extent). The extracted wiring per net is FML 2.75, FREF 2.81, SET 2.48, CLEAR 2.38, OML 3.45,
+OREF 2.88, LTOP 1.93 and TAIL 3.76 fF. A first drawing, 15.8 um long with every net on long Metal3
+and Metal4 tracks, had 4.9 and 5.2 fF on SET and CLEAR.
+
+The project's own layout rule, ``make check-layout`` (didcam/rules/sense_amplifier.py), checks every
+ml_sense in a GDS: both rings closed around their devices and joined to their supplies, and a dummy
+gate on VSS at exactly the fingers' pitch beyond each end of the pair. It names the instance and
+what is missing, and fails on a GDS that it cannot read or that holds no ml_sense. The planted fault
+``ml_sense_ring_gap`` opens the substrate ring in a copy and must fail it.
+
+On its extracted netlist the cell does not decide in time. benches/offset.sp allows 1.1 ns per
+decision; at tt no run decides within it near its trip point, at ss_hot even 128 mV does not flip
+MATCH in time, and only ff_hot gives a trip point (+3.1 mV without mismatch). The second stage's
+minimum devices drive 2.4 to 3.8 fF of wiring on each node, about three times their own
+capacitance, so the latch regenerates too slowly. With its wiring removed the same extracted
+devices decide at every corner. A stronger second stage and tail are the next step, through the
+sizer and a new fit, so the offset rows stand in signoff/pending.
 
 Design study
 ------------
@@ -292,7 +341,7 @@ and the sizer turns it into a droop with its ML capacitance.
 
 With 1 pF of decoupling the 15 separate companions of the StrongARM cell moved the trip point by
 -10 to -26 mV, which led to the 10 pF. The fit in didcam/data/comparator_fit.json was made with the
-15 separate companions; ``offset_deck`` now builds the wide companion at the pair size under test. At 10 pF they move the trip point of this cell by less than
+wide companion, which ``offset_deck`` builds at the pair size under test. At 10 pF they move the trip point of this cell by less than
 1 mV (the nominal trip points below).
 
 Characterisation
@@ -330,8 +379,10 @@ the charge that the ML source delivers into ML while SAE is high (from 20 ps bef
 taken on the VREF pin, on the falling edge and from the SAE source. Each measured cycle must flip
 MATCH once while SAE is high and hold it until SAE falls.
 
-The committed fit (``python -m didcam.size.comparator fit --jobs 4``, 2026-12-23, ngspice-45) took 176
-ngspice runs, 2779 ngspice core-seconds and 700 s of wall time on 4 workers of 8 cores.
+The committed fit (``python -m didcam.size.comparator fit --jobs 4``, 2026-12-24, ngspice-45) took 176
+ngspice runs, 401 ngspice core-seconds and 102 s of wall time on 4 workers of 8 cores, with the one wide
+companion of the offset bench. It was made for the drawn pair: four fingers a side, interleaved ABBA in
+two-finger units, with the dummies on TAIL (section Devices).
 
 Offset
 ------
@@ -348,41 +399,40 @@ The committed fit gave, in mV (sigma with n - 1, as signoff takes it):
      - mean - 3 sigma / mean + 3 sigma
      - worst sample
      - trip point, no mismatch, with companions / alone
-   * - 1.0 x 0.13, 2
-     - +3.44
-     - 16.25
-     - 48.8
-     - -45.3 / +52.2
-     - +47.4 (seed 28)
-     - -0.62 / -0.12
-   * - 1.0 x 0.26, 2
-     - +2.42
-     - 12.42
-     - 37.3
-     - -34.8 / +39.7
-     - +38.1 (seed 28)
-     - -0.62 / -0.38
-   * - 2.0 x 0.26, 2
-     - +1.49
-     - 9.50
-     - 28.5
-     - -27.0 / +30.0
-     - +31.1 (seed 28)
-     - -0.62 / +0.12
-   * - 2.6 x 0.5, 4
+   * - 1 x 0.13, 4
      - +0.56
-     - 9.61
-     - 28.8
-     - -28.3 / +29.4
-     - +22.1 (seed 34)
-     - -1.12 / -0.12
+     - 15.69
+     - 47.1
+     - -46.5 / +47.6
+     - -36.1 (seed 39)
+     - -0.38 / -0.12
+   * - 1 x 0.26, 4
+     - +0.64
+     - 12.44
+     - 37.3
+     - -36.7 / +38.0
+     - -25.6 (seed 39)
+     - -0.38 / -0.12
+   * - 2 x 0.26, 4
+     - +0.33
+     - 9.23
+     - 27.7
+     - -27.4 / +28.0
+     - +20.4 (seed 31)
+     - -0.38 / +0.12
+   * - 2.6 x 0.5, 4
+     - +0.30
+     - 7.72
+     - 23.2
+     - -22.9 / +23.5
+     - +18.9 (seed 31)
+     - -0.62 / -0.12
 
 The three larger sizes hold both 45 mV rows, and the two largest also hold the sizer's 33 mV.
-The 1.0 x 0.26 samples are the signoff samples of design (c) above, as the netlists are the
-same device for device. The mean is positive at every size, while the trip point without
-mismatch is within 1.2 mV of zero, so it is not the companions' kickback. It is fitted as
-+4.41 - 1.48 W mV. Sigma is fitted as sqrt(A^2 / (W L) + floor^2) with A = 5.15 mV um and a
-floor of 7.49 mV (the single-term A_off is 6.40 mV um). The sizer reads both, and scales the
+The mean is within 0.7 mV of zero at every size, and the trip point without mismatch within
+0.7 mV. With the earlier pair (two fingers a side, dummies on VSS) the mean was +0.6 to +3.4 mV.
+It is fitted as +0.79 - 0.20 W mV. Sigma is fitted as sqrt(A^2 / (W L) + floor^2) with
+A = 5.23 mV um and a floor of 6.25 mV (the single-term A_off is 6.15 mV um). The sizer reads both, and scales the
 mean to the array's word count and VREF decoupling.
 
 Fitted models
@@ -399,28 +449,28 @@ figure the fit a_w + b_w W is stored beside it.
      - model
      - residuals at the four sizes
    * - offset sigma
-     - A_off / sqrt(W L), A_off = 6.40 mV um
-     - -1.49, -0.13, +0.63, +4.00 mV
+     - A_off / sqrt(W L), A_off = 6.15 mV um
+     - -1.36, +0.38, +0.71, +2.33 mV
    * - offset sigma with a floor
-     - sqrt(A^2 / (W L) + floor^2), A = 5.15 mV um, floor = 7.49 mV
-     - +0.14, -0.15, -0.84, +0.87 mV
+     - sqrt(A^2 / (W L) + floor^2), A = 5.23 mV um, floor = 6.25 mV
+     - -0.11, +0.43, -0.34, -0.03 mV
    * - offset mean
-     - +4.41 - 1.48 W mV
-     - +0.51, -0.52, +0.03, -0.02 mV
+     - +0.79 - 0.20 W mV
+     - -0.03, +0.05, -0.06, +0.03 mV
    * - input capacitance
-     - 0.82 + 2.48 W L fF
-     - -0.05, -0.22, +0.36, -0.10 fF
+     - 0.87 + 2.52 W L fF
+     - -0.05, -0.23, +0.38, -0.10 fF
    * - energy per decision from VDD
-     - 17.3 + 8.8 W L fJ
-     - -0.2, -0.4, +0.8, -0.2 fJ
+     - 17.7 + 8.9 W L fJ
+     - -0.3, -0.4, +1.0, -0.3 fJ
    * - delay at 30 mV
-     - 290 + 89 W L ps
-     - +1.6, -5.0, +4.2, -0.8 ps
+     - 294 + 92 W L ps
+     - -0.0, -5.3, +7.1, -1.8 ps
    * - kickback onto ML
-     - 0.99 + 1.54 W L fC
-     - -0.14, +0.04, +0.16, -0.06 fC
+     - 0.95 + 1.54 W L fC
+     - -0.14, +0.05, +0.16, -0.06 fC
    * - SAE load
-     - 1.52 - 0.12 W L fF
+     - 1.51 - 0.11 W L fF
      - within 0.04 fF
 
 The per-size figures are in the file under ``sizes``.
@@ -435,33 +485,33 @@ The per-size figures are in the file under ``sizes``.
      - delay at +-10 mV (ps)
      - kickback on ML / VREF at SAE rising (fC)
      - SAE load (fF)
-   * - 1.0 x 0.13
-     - 1.09 / 1.10
-     - 18.3 / 18.3
-     - 269 / 303
-     - 320 / 353
-     - 1.05 / 1.03
-     - 1.53
-   * - 1.0 x 0.26
-     - 1.25 / 1.25
-     - 19.2 / 19.2
-     - 276 / 308
-     - 327 / 359
-     - 1.42 / 1.36
-     - 1.50
-   * - 2.0 x 0.26
-     - 2.47 / 2.47
-     - 22.8 / 22.6
-     - 308 / 340
-     - 358 / 391
-     - 1.94 / 1.84
+   * - 1 x 0.13
+     - 1.14 / 1.15
+     - 18.6 / 18.6
+     - 271 / 306
+     - 322 / 355
+     - 1.01 / 0.99
+     - 1.52
+   * - 1 x 0.26
+     - 1.30 / 1.30
+     - 19.6 / 19.6
+     - 280 / 312
+     - 331 / 363
+     - 1.40 / 1.34
+     - 1.49
+   * - 2 x 0.26
+     - 2.56 / 2.55
+     - 23.4 / 23.2
+     - 316 / 349
+     - 366 / 398
+     - 1.91 / 1.80
      - 1.42
    * - 2.6 x 0.5
-     - 3.95 / 3.92
-     - 28.9 / 28.2
-     - 375 / 404
-     - 428 / 459
-     - 2.93 / 2.64
+     - 4.04 / 3.95
+     - 29.3 / 28.7
+     - 381 / 411
+     - 434 / 466
+     - 2.90 / 2.61
      - 1.38
 
 A miss (ML below VREF) is about 30 ps slower than a match, because MATCH falls through the series
@@ -591,8 +641,6 @@ Open points
   latch tail on later, once FML or FREF has fallen, is the next step (see the design study).
 - At ff_hot the winning clamp draws a static current while SAE is high (35.4 fJ per decision
   there, 31.8 fJ with the clamp cut of the design study).
-- The offset rows hold by 5.3 mV (sense_offset) and 6.9 mV (the worst sample) at 1.0 x 0.26 um.
-  The systematic mean of +2.4 mV is not from the companions and has not been traced.
+- The drawn cell does not decide within the offset testbench's 1.1 ns at tt and ss_hot (section
+  Layout), so sense_offset and sense_offset_worst stand in signoff/pending.
 - tcam_ctrl must provide the 10 pF of VREF decoupling that the offset testbench assumes.
-- The layout, with the dummies drawn here and the guard rings, is not drawn, so signoff holds
-  sense_offset and sense_offset_worst pending.

@@ -432,6 +432,9 @@ Re-timed design).
      - medium
      - The sizer takes the input pair from the fitted sizes that meet 33 mV: 2.0 x 0.26 um on
        tcam_8x8 and tcam_16x16 (32.5 mV predicted for 16 words) and 2.6 x 0.5 um on tcam_32x8.
-       ``make mc-full`` ran on the re-sized schematic (doc/offset_mc.rst); its run on the drawn cell
-       waits for the layout.
-     - doc/offset_mc.rst; the offset rows of CI on the schematic.
+       The pair is now four fingers a side, ABBA in two-finger units with the dummies on TAIL, as
+       drawn, and the fit was made again on it (A_off 6.15 mV um); every compiled size takes
+       2.0 x 0.26 um. ``make mc-full-schematic`` ran on that schematic (doc/offset_mc.rst). The
+       drawn cell does not decide in time on its extracted netlist, so ``make mc-full`` on it gives
+       no figure yet (doc/comparator.rst, section Layout).
+     - doc/offset_mc.rst; the offset rows of CI, now on the extracted cell and pending.

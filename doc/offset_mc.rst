@@ -1,6 +1,9 @@
 Sense-amplifier offset, 1000-sample Monte Carlo
 ===============================================
 
+Schematic
+---------
+
 The offset bench (benches/offset.sp) was run on the ml_sense schematic at tt with 1000 fixed-seed mismatch samples by ``make mc-full``, on 2026-12-24 at commit 5adca12 with local changes. Each sample is the signed trip point of ML - VREF from the bench's bisection.
 
 ======================  ======================

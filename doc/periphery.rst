@@ -120,7 +120,7 @@ off. The detector is one inverter, its pMOS twice its nMOS, sized for SAE at a f
 its gate is a small part of the replica ML, and it drives SAE itself. Three conducting stacks take
 the replica ML to its threshold, near VDD/2, when a one-bit-mismatch ML is about VDD/6 down, and the
 detector's own delay on that slow ramp brings SAE at about VDD/4, where the sizer's VREF (0.82, 0.85
-and 0.77 VDD for tcam_8x8, tcam_16x16 and tcam_32x8) leaves the mismatch side its margin. The
+and 0.82 VDD for tcam_8x8, tcam_16x16 and tcam_32x8) leaves the mismatch side its margin. The
 first cut had two stacks, a north replica row and two SAE buffers behind the detector, and on the
 wired lines it fired after CLK fell at ss_hot (doc/wiring.rst). Two detectors that trip near VREF with one conducting stack were tried first
 on tcam_8x8. A skewed inverter (nMOS 0.15 / 1.0 um, pMOS 1.0 / 0.13 um) switched only once the

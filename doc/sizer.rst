@@ -128,9 +128,11 @@ The output latch (2.8 fF per row), clock nets (80 fF), divider (100 kOhm) and fo
 are taken from the first-cut budget and listed in every report as assumed. The search path's gates
 are no longer assumed: they are the periphery's own.
 
-On the recorded wiring the sizer chooses, for tcam_8x8, tcam_16x16 and tcam_32x8, VREF of 0.82,
-0.85 and 0.77 VDD, compare devices of 0.15, 0.15 and 0.25 um, input pairs of 2.0 x 0.26, 2.0 x 0.26
-and 2.6 x 0.5 um, and precharge devices of 0.5, 0.8 and 0.5 um. Its own limits and margins are
+On the recorded wiring and the comparator fit of the drawn pair the sizer chooses, for tcam_8x8,
+tcam_16x16 and tcam_32x8, VREF of 0.82, 0.85 and 0.82 VDD, compare devices of 0.15 um, an input pair
+of 2.0 x 0.26 um (four 0.5 um fingers a side) and precharge devices of 0.5, 0.8 and 0.5 um. With the
+previous fit (two fingers a side, dummies on VSS) tcam_32x8 took VREF 0.77 VDD, 0.25 um compare
+devices and a 2.6 x 0.5 um pair; the wired runs of doc/wiring.rst are of that design. Its own limits and margins are
 missed where the sizing reports say: the slack at ss and 1.08 V (-0.38 to -0.58 ns), and the
 mismatch and key (1,0) margins at sf, 125 C, 1.08 V and ff, 125 C, 1.08 V. The wired runs at the
 four corners of doc/wiring.rst are the figures that count. The design held at commit 938fa7f is

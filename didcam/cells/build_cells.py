@@ -7,6 +7,7 @@ from didcam.cells.tcam_store import CellSizeError
 
 LEAVES = ["tcam_store", "tcam_compare"]
 CELLS = LEAVES + ["tcam_bit", "tcam_bit_2x2"]
+PERIPHERY = ["ml_sense"]  # drawn here; didcam netlist writes their schematics from the placement
 USAGE = "usage: python -m didcam.cells.build_cells ROOT SIZING (for example build build/tcam_16x16/sizing.json)"
 
 
@@ -14,6 +15,12 @@ def leaf_sizes(sizing):
     """params of both leaf cells, read from a sizing report."""
     from didcam.cells import tcam_compare, tcam_store
     return {tcam_store.NAME: tcam_store.report_sizes(sizing), tcam_compare.NAME: tcam_compare.report_sizes(sizing)}
+
+
+def periphery_sizes(sizing):
+    """params of the drawn periphery cells, read from a sizing report."""
+    from didcam.cells import ml_sense
+    return {ml_sense.NAME: ml_sense.report_sizes(sizing)}
 
 
 def schematics(sizes):
@@ -24,24 +31,25 @@ def schematics(sizes):
     return library
 
 
-def layout(sizes):
-    from didcam.cells import tcam_bit, tcam_bit_2x2, tcam_compare, tcam_store
+def layout(sizes, periphery):
+    from didcam.cells import ml_sense, tcam_bit, tcam_bit_2x2, tcam_compare, tcam_store
     drawn = new_layout()
     store = tcam_store.draw(drawn, sizes[tcam_store.NAME])
     compare = tcam_compare.draw(drawn, sizes[tcam_compare.NAME])
     bit = tcam_bit.draw(drawn, store, compare)
     tcam_bit_2x2.draw(drawn, bit)
+    ml_sense.draw(drawn, periphery[ml_sense.NAME])
     return drawn
 
 
 def build(root, sizing):
     sizes = leaf_sizes(sizing)
     library = schematics(sizes)
-    drawn = layout(sizes)
+    drawn = layout(sizes, periphery_sizes(sizing))
     root = Path(root)
     (root / "gds").mkdir(parents=True, exist_ok=True)
     (root / "schematic").mkdir(parents=True, exist_ok=True)
-    for name in CELLS:
+    for name in CELLS + PERIPHERY:
         write_gds(drawn, name, root / "gds" / f"{name}.gds")
     for name in CELLS:
         (root / "schematic" / f"{name}.spice").write_text(netlist(library[name], library))

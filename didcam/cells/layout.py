@@ -18,6 +18,8 @@ LAYERS = {
     "metal3_pin": (30, 2),
     "metal3_text": (30, 25),
     "nwell": (31, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
 }
 
 # RULES (nm)

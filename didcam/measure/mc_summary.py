@@ -53,7 +53,14 @@ def summary(offsets):
             "beyond_limit": sum(abs(value) > LIMIT_MV for value in values)}
 
 
-def note(figures, commit, date, command):
+TITLE = "Sense-amplifier offset, 1000-sample Monte Carlo"
+FOOTER = "This file is written by ``python -m didcam.measure.mc_summary`` from the run folders; do not edit it."
+# Section of the note for each netlist, in the order they stand
+NETLISTS = {"extracted": "Drawn cell, extracted netlist", "schematic": "Schematic"}
+WHERE = {"extracted": "the extracted netlist of the drawn ml_sense", "schematic": "the ml_sense schematic"}
+
+
+def section(figures, netlist, commit, date, command):
     rows = [("samples", f"{figures['samples']}"), ("mean", f"{figures['mean_mv']:.2f} mV"),
             ("sigma", f"{figures['sigma_mv']:.2f} mV"),
             ("3 sigma about the mean", f"{figures['three_sigma_mv']:.2f} mV (limit {LIMIT_MV:g} mV)"),
@@ -63,12 +70,42 @@ def note(figures, commit, date, command):
     value_width = max(len(value) for _, value in rows)
     rule = f"{'=' * width}  {'=' * value_width}"
     table = [rule, f"{'figure':<{width}}  value", rule] + [f"{name:<{width}}  {value}" for name, value in rows] + [rule]
+    heading = NETLISTS[netlist]
     return "\n".join([
-        "Sense-amplifier offset, 1000-sample Monte Carlo", "=" * 47, "",
-        f"The offset bench (benches/offset.sp) was run on the ml_sense schematic at tt with {figures['samples']} "
+        heading, "-" * len(heading), "",
+        f"The offset bench (benches/offset.sp) was run on {WHERE[netlist]} at tt with {figures['samples']} "
         f"fixed-seed mismatch samples by ``{command}``, on {date} at commit {commit}. Each sample is the signed trip "
-        "point of ML - VREF from the bench's bisection.", "", *table, "",
-        "This file is written by ``python -m didcam.measure.mc_summary`` from the run folders; do not edit it.", ""])
+        "point of ML - VREF from the bench's bisection.", "", *table])
+
+
+def read_sections(path):
+    """The sections of an existing note by netlist; none where there is no note yet."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    lines = path.read_text().split("\n")
+    if lines[:1] != [TITLE] or FOOTER not in lines:
+        raise SummaryError(f"{path}: not a note of this summary; move it away or delete it")
+    headings = {heading: netlist for netlist, heading in NETLISTS.items()}
+    found, current = {}, None
+    for index, line in enumerate(lines[2:lines.index(FOOTER)], start=2):
+        if line in headings and lines[index + 1:index + 2] == ["-" * len(line)]:
+            current = headings[line]
+            found[current] = []
+        if current:
+            found[current].append(line)
+    if not found:
+        raise SummaryError(f"{path}: no section of {' or '.join(NETLISTS.values())}")
+    return {netlist: "\n".join(text).rstrip("\n") for netlist, text in found.items()}
+
+
+def note(sections):
+    """The whole note from its sections, by netlist."""
+    parts = [TITLE, "=" * len(TITLE), ""]
+    for netlist in NETLISTS:
+        if netlist in sections:
+            parts += [sections[netlist], ""]
+    return "\n".join(parts + [FOOTER, ""])
 
 
 def commit_of(root):
@@ -84,20 +121,25 @@ def commit_of(root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m didcam.measure.mc_summary",
-                                     description="Summarise the 1000-sample offset run into a note")
+                                     description="Summarise a 1000-sample offset run into its section of a note")
     parser.add_argument("runs", type=Path, help="folder of the tt_sample_N runs of the offset bench")
-    parser.add_argument("out", type=Path, help="note to write (reStructuredText)")
+    parser.add_argument("out", type=Path, help="note to write (reStructuredText); its other section is kept")
+    parser.add_argument("--netlist", choices=list(NETLISTS), required=True, help="netlist that the runs simulated")
     parser.add_argument("--samples", type=int, default=1000)
     parser.add_argument("--command", default="make mc-full")
+    parser.add_argument("--commit", help="commit of the runs (default: the working tree's)")
+    parser.add_argument("--date", help="date of the runs (default: today)")
     options = parser.parse_args(argv)
     try:
         figures = summary(read_offsets(options.runs, options.samples))
-        text = note(figures, commit_of(Path.cwd()), datetime.date.today().isoformat(), options.command)
+        sections = read_sections(options.out)
+        sections[options.netlist] = section(figures, options.netlist, options.commit or commit_of(Path.cwd()),
+                                            options.date or datetime.date.today().isoformat(), options.command)
     except SummaryError as error:
         print(f"mc_summary: {error}", file=sys.stderr)
         return 1
-    options.out.write_text(text)
-    print(f"mc_summary: wrote {options.out}")
+    options.out.write_text(note(sections))
+    print(f"mc_summary: wrote the {options.netlist} section of {options.out}")
     return 0
 
 

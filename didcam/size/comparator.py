@@ -277,10 +277,10 @@ def linear_fit(x, values):
 
 # SIZES
 def pair_fingers(width):
-    """Fewest fingers, in pairs, of at most FINGER_MAX each."""
-    count = 2
+    """Fewest fingers a side, in fours (ml_sense interleaves two-finger units ABBA), of at most FINGER_MAX each."""
+    count = 4
     while width / count > FINGER_MAX + 1e-9:
-        count += 2
+        count += 4
     return count
 
 

@@ -121,7 +121,7 @@ def moved(found, name, dx=0, dy=0):
                     for bit, net, gate in ((4, "RSL", "VDD"), (7, "VSS", "VSS"))],
      "RSL runs 24480 nm to the replica's stacks"),
     (lambda found: moved(found, "CTRL", dx=-1), "the frames of RPRE [54080, 0, 56960, 4340] and CTRL"),
-    (lambda found: found["leaves"]["tcam_ctrl"].update(height_nm=15691), "and SA0 [56960, 15690, 68960, 20030] overlap"),
+    (lambda found: found["leaves"]["tcam_ctrl"].update(height_nm=15691), "and SA0 [56960, 15690, 78530, 20030] overlap"),
     (lambda found: moved(found, "ROW1", dy=-1), "the frames of ROW0 [8000, 15690, 54080, 20030] and ROW1"),
     (lambda found: moved(found, "RBIT0", dy=-1), "RBIT0 at [8000, -1, 13760, 1689] nm lies outside the cell's frame"),
     (lambda found: found["cells"][-1].update(width_nm=found["cells"][-1]["width_nm"] - 1), "CTRL at [56960, 0, 148960"),

@@ -5,19 +5,21 @@ import klayout.db as db
 import pytest
 
 from didcam.cells import build_cells
-from didcam.cells import tcam_bit, tcam_compare, tcam_store
+from didcam.cells import ml_sense, tcam_bit, tcam_compare, tcam_store
 from didcam.cells.layout import LAYERS
 from didcam.cells.tcam_store import CellSizeError
 
 SIZED = {tcam_store.NAME: {"w_access": 0.15, "w_pulldown": 0.15, "w_pullup": 0.15, "length": 0.13},
          tcam_compare.NAME: {"w_search": 0.15, "w_data": 0.15, "length": 0.13}}
-MODULES = {tcam_store.NAME: tcam_store, tcam_compare.NAME: tcam_compare}
+SENSE = dict(ml_sense.SIZES, pair_w=2.0)
+MODULES = {tcam_store.NAME: tcam_store, tcam_compare.NAME: tcam_compare, ml_sense.NAME: ml_sense}
 
 
 def write_report(path, params=SIZED):
-    """A sizing report with the leaf_cells section only, its devices following its params."""
+    """A sizing report with the leaf_cells section only, its devices following its params; ml_sense at
+    the sizer's pair of 2 x 1.0 um unless params give it."""
     cells = {}
-    for name, values in params.items():
+    for name, values in {ml_sense.NAME: SENSE, **params}.items():
         table = MODULES[name].device_sizes(values)
         cells[name] = {"params": dict(values), "devices": {device: {"model": model, "w_um": w, "l_um": l}
                                                            for device, (model, w, l) in table.items()}}

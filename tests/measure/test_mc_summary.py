@@ -59,5 +59,49 @@ def test_one_sample_fails():
 
 def test_main_writes_nothing_on_a_missing_run(tmp_path):
     out = tmp_path / "note.rst"
-    assert mc_summary.main([str(tmp_path / "absent"), str(out), "--samples", "2"]) == 1
+    assert mc_summary.main([str(tmp_path / "absent"), str(out), "--samples", "2", "--netlist", "extracted"]) == 1
     assert not out.exists()
+
+
+# NOTE WITH ONE SECTION PER NETLIST
+def write_note(tmp_path, netlist, values, out):
+    folder = runs(tmp_path / netlist, values)
+    return mc_summary.main([str(folder), str(out), "--samples", str(len(values)), "--netlist", netlist,
+                            "--commit", "abc1234", "--date", "2026-12-24"])
+
+
+def test_each_netlist_keeps_the_other_section(tmp_path):
+    out = tmp_path / "note.rst"
+    assert write_note(tmp_path, "schematic", ["-8.0", "10.0"], out) == 0
+    assert write_note(tmp_path, "extracted", ["5.0", "-20.0"], out) == 0
+    text = out.read_text()
+    assert text.index("Drawn cell, extracted netlist") < text.index("Schematic\n---")
+    assert "-20.00 mV (sample 2)" in text and "10.00 mV (sample 2)" in text
+    sections = mc_summary.read_sections(out)
+    assert set(sections) == {"schematic", "extracted"}
+    assert "the extracted netlist of the drawn ml_sense" in sections["extracted"]
+    assert "the ml_sense schematic" in sections["schematic"]
+
+
+def test_a_new_run_replaces_its_own_section(tmp_path):
+    out = tmp_path / "note.rst"
+    write_note(tmp_path / "first", "extracted", ["1.0", "2.0"], out)
+    write_note(tmp_path / "second", "extracted", ["3.0", "-4.0"], out)
+    text = out.read_text()
+    assert text.count("Drawn cell, extracted netlist") == 1 and "-4.00 mV (sample 2)" in text
+    assert "2.00 mV (sample 2)" not in text
+
+
+@pytest.mark.parametrize("text", ["", "Offset\n======\n\nsome other note\n",
+                                  mc_summary.TITLE + "\n\nno sections\n\n" + mc_summary.FOOTER + "\n"])
+def test_note_of_another_kind_fails_and_is_kept(tmp_path, text):
+    out = tmp_path / "note.rst"
+    out.write_text(text)
+    assert write_note(tmp_path, "extracted", ["1.0", "2.0"], out) == 1
+    assert out.read_text() == text
+
+
+def test_netlist_must_be_named(tmp_path):
+    folder = runs(tmp_path, ["1.0", "2.0"])
+    with pytest.raises(SystemExit):
+        mc_summary.main([str(folder), str(tmp_path / "note.rst"), "--samples", "2"])

@@ -182,10 +182,10 @@ def test_deck_with_companions_holds_the_companion_of_the_sizes_under_test():
         [15 * width for width in widths], rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("group, kept", [("all", 32), ("pair", 4), ("latch", 7), ("other", 21)])
+@pytest.mark.parametrize("group, kept", [("all", 36), ("pair", 8), ("latch", 7), ("other", 21)])
 def test_mismatch_kept_in_one_group(group, kept):
     lines = comparator.cell_netlist(ml_sense.SIZES, group).split("\n")[1:-1]
-    assert len(lines) == 32
+    assert len(lines) == 36
     assert sum(not line.endswith(" mm_ok=0") for line in lines) == kept
 
 
@@ -324,10 +324,11 @@ def test_schematic_ports_and_dummies():
     pair = [device for device in schematic.devices if device.name.startswith(("NIN", "NDUM"))]
     assert pair[0].name == "NDUMA" and pair[-1].name == "NDUMB"
     for dummy in (pair[0], pair[-1]):
-        assert (dummy.drain, dummy.gate, dummy.source, dummy.bulk) == ("VSS",) * 4
+        assert (dummy.drain, dummy.gate, dummy.source, dummy.bulk) == ("TAIL", "VSS", "VSS", "VSS")
         assert (dummy.w, dummy.l) == (pair[1].w, pair[1].l)
-    gates = [device.gate for device in pair[1:-1]]
-    assert gates == ["ML", "VREF", "VREF", "ML"]
+    assert [device.gate for device in pair[1:-1]] == ["ML", "ML", "VREF", "VREF", "VREF", "VREF", "ML", "ML"]
+    assert [device.drain for device in pair[1:-1]] == ["FML", "FML", "FREF", "FREF", "FREF", "FREF", "FML", "FML"]
+    assert {device.source for device in pair[1:-1]} == {"TAIL"}
     assert "m=" not in schematic.subckt()
 
 
@@ -356,22 +357,22 @@ def test_second_stage_sides():
 
 
 def test_schematic_repeats_fingers():
-    sizes = {"pair_w": 4.0, "pair_l": 0.13, "pair_fingers": 4}
+    sizes = {"pair_w": 4.0, "pair_l": 0.13, "pair_fingers": 8}
     schematic = ml_sense.schematic(ml_sense.device_sizes(sizes), sizes=sizes)
     fingers = [device for device in schematic.devices if device.name.startswith("NIN")]
-    assert [device.gate for device in fingers] == ["ML", "VREF", "VREF", "ML"] * 2
-    assert all(device.w == 1.0 and device.l == 0.13 for device in fingers)
+    assert [device.gate for device in fingers] == ["ML", "ML", "VREF", "VREF", "VREF", "VREF", "ML", "ML"] * 2
+    assert all(device.w == 0.5 and device.l == 0.13 for device in fingers)
 
 
-@pytest.mark.parametrize("sizes", [{"pair_fingers": 3}, {"pair_w": 0.29, "pair_fingers": 2}, {"pair_w": 2.005},
-                                   {"pair_l": 0.12}, {"pair_l": 0.255}, {"reset_w": 0.14}, {"pair_fingers": 2.0}, {"pair_width": 2.0},
+@pytest.mark.parametrize("sizes", [{"pair_fingers": 3}, {"pair_fingers": 2}, {"pair_fingers": 6},
+                                   {"pair_w": 0.59, "pair_fingers": 4}, {"pair_w": 2.005}, {"pair_l": 0.12}, {"pair_l": 0.255}, {"reset_w": 0.14}, {"pair_fingers": 2.0}, {"pair_width": 2.0},
                                    {"clamp_l": 0.12}, {"latch_p_l": 0.255}, {"stop_w": 0.14}, {"latch_tail_w": 0.305}])
 def test_schematic_refuses_sizes(sizes):
     with pytest.raises(ml_sense.SizeError):
         ml_sense.device_sizes(sizes)
 
 
-@pytest.mark.parametrize("width, fingers", [(1.0, 2), (2.0, 2), (2.02, 4), (2.6, 4), (4.0, 4), (4.02, 6)])
+@pytest.mark.parametrize("width, fingers", [(1.0, 4), (2.0, 4), (2.6, 4), (4.0, 4), (4.02, 8), (8.0, 8), (8.02, 12)])
 def test_fingers_of_at_most_one_micron(width, fingers):
     assert comparator.pair_fingers(width) == fingers
 
@@ -405,8 +406,13 @@ def test_short_monte_carlo(tmp_path):
     with ThreadPoolExecutor(max_workers=comparator.MAX_JOBS) as pool:
         offsets = list(pool.map(lambda run: comparator.offset_run(kit, run[1], bench, sizes, run[0]), runs))
     assert offsets[4] == offsets[0]
-    assert len(set(offsets[:4])) == 4
     assert all(math.isfinite(offset) and abs(offset) < 100 for offset in offsets)
+
+    # Two seeds may trip in the same bisection step, so the devices are told apart by the decisions' levels.
+    decisions = [tuple(line for line in (folder / "ngspice.log").read_text().split("\n") if line.startswith("decision"))
+                 for _, folder in runs]
+    assert decisions[4] == decisions[0]
+    assert len(set(decisions[:4])) == 4
 
 
 @pytest.mark.ngspice

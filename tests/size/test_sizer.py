@@ -301,8 +301,8 @@ def test_comparator_model_lines():
 def test_sae_capacitance_of_the_model(tmp_path):
     model = ComparatorModel.load(MODEL)
     assert model.sae_capacitance(1.0, 0.26) == pytest.approx(3.6e-15 + 0.02e-15 * 0.26, rel=1e-6, abs=0)
-    # The committed fit, 1.524 fF less 0.122 fF per um2 of the pair
-    assert ComparatorModel.load().sae_capacitance(1.0, 0.13) == pytest.approx(1.508e-15, rel=1e-3, abs=0)
+    # The committed fit, 1.512 fF less 0.113 fF per um2 of the pair
+    assert ComparatorModel.load().sae_capacitance(1.0, 0.13) == pytest.approx(1.498e-15, rel=1e-3, abs=0)
     data = json.loads(MODEL.read_text())
     del data["sae_capacitance"]
     path = tmp_path / "model.json"
@@ -316,13 +316,13 @@ def test_sae_capacitance_of_the_model(tmp_path):
 
 
 def test_fitted_mean_scales_with_words_and_decoupling():
-    """The committed fit: mean = 4.413 - 1.477 W mV with 15 companions on 10 pF."""
+    """The committed fit: mean = 0.792 - 0.203 W mV with 15 companions on 10 pF."""
     model = ComparatorModel.load()
-    assert model.offset_mean(2.0, 16, 10e-12) == pytest.approx(1.459e-3, rel=2e-3, abs=0)
-    assert model.offset_mean(2.0, 16, 1e-12) == pytest.approx(14.59e-3, rel=2e-3, abs=0)
-    assert model.offset_mean(2.0, 8, 10e-12) == pytest.approx(1.459e-3 * 7 / 15, rel=2e-3, abs=0)
-    # with the latch floor, sigma at 2.0 x 0.26 is sqrt(5.15^2 / 0.52 + 7.49^2) = 10.34 mV
-    assert model.sigma(2.0, 0.26) == pytest.approx(10.34e-3, rel=2e-3, abs=0)
+    assert model.offset_mean(2.0, 16, 10e-12) == pytest.approx(0.3869e-3, rel=2e-3, abs=0)
+    assert model.offset_mean(2.0, 16, 1e-12) == pytest.approx(3.869e-3, rel=2e-3, abs=0)
+    assert model.offset_mean(2.0, 8, 10e-12) == pytest.approx(0.3869e-3 * 7 / 15, rel=2e-3, abs=0)
+    # with the latch floor, sigma at 2.0 x 0.26 is sqrt(5.23^2 / 0.52 + 6.25^2) = 9.575 mV
+    assert model.sigma(2.0, 0.26) == pytest.approx(9.575e-3, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("content", ["", "{not json", '{"offset": {}}', '{"offset": {"a_off": -1, "mean": 0}}'])

@@ -14,7 +14,7 @@ This installs what the project uses (a Python venv in .venv with numpy, scipy, k
 
     PATH=$PWD/.venv/bin:$PATH make test
 
-which is pytest, `make check-sizes`, `signoff run signoff/tcam.toml` (the whole CI configuration) and `make predict`, which reads the sign-off's figures and holds the sizer's predictions to them (`python -m didcam.measure.predict`). `make signoff-full` runs the ten-corner table of signoff/tcam_full.toml outside CI, and `make mc-full` runs the offset bench with 1000 samples and writes its summary to doc/offset_mc.rst. `make energy-terms` runs the split-supply variant of tcam_16x16 beside the energy bench at tt (about 730 core-seconds in two threads) and records both in tests/cases/energy/split_record.json, which the term test of tests/measure/test_energy_terms.py reads; it must be run again whenever the netlist of tcam_16x16 changes, and that test says so.
+which is pytest, `make check-sizes`, `make check-layout` (the project's layout rule on every GDS that holds ml_sense: both tap rings closed and joined to their supplies, and a tied-off dummy at each end of the input pair at the fingers' pitch), `signoff run signoff/tcam.toml` (the whole CI configuration) and `make predict`, which reads the sign-off's figures and holds the sizer's predictions to them (`python -m didcam.measure.predict`). `make signoff-full` runs the ten-corner table of signoff/tcam_full.toml outside CI, and `make mc-full` runs the offset bench with 1000 samples on the drawn ml_sense's extracted netlist (`make mc-full-schematic` on its schematic) and writes its summary to doc/offset_mc.rst. `make energy-terms` runs the split-supply variant of tcam_16x16 beside the energy bench at tt (about 730 core-seconds in two threads) and records both in tests/cases/energy/split_record.json, which the term test of tests/measure/test_energy_terms.py reads; it must be run again whenever the netlist of tcam_16x16 changes, and that test says so.
 
 `make lut` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice into the gm/ID lookup in build/lut (doc/lut.rst). It took 16 to 20 s of wall time on 8 cores with 6 workers and 49 s with 2 workers, about 2 core-minutes either way, so CI builds the whole grid before the tests.
 
@@ -53,6 +53,7 @@ The project needs these tools of the machine, which no package registry serves: 
 | didcam/array/ | the placement, the netlister with its split-supply and wired variants, the wiring record, the tiler |
 | didcam/stimulus/ | the inputs of every bench (search, truth, ratio, standby, wake-up, random draw, offset, energy), written from the placement by inputs.py |
 | didcam/measure/ | post-processing of bench output, and the project's own checks: check-sizes, predict, SNM, the offset summary, the peer |
+| didcam/rules/ | the project's own layout rules: the tap rings and input-pair dummies of every ml_sense (`make check-layout`) |
 | benches/ | ngspice testbenches run by signoff, with their post-processing scripts |
 | signoff/ | tcam.toml (CI) and tcam_full.toml (every corner), their locked limits, the shared cell and bench list, and pending |
 | tests/ | pytest, in the package's stage folders (size/, cells/, array/, stimulus/, measure/); cases/ holds inputs written here, fixtures/ files taken from elsewhere, faults/ the planted faults |
