@@ -181,8 +181,18 @@ decision; at tt no run decides within it near its trip point, at ss_hot even 128
 MATCH in time, and only ff_hot gives a trip point (+3.1 mV without mismatch). The second stage's
 minimum devices drive 2.4 to 3.8 fF of wiring on each node, about three times their own
 capacitance, so the latch regenerates too slowly. With its wiring removed the same extracted
-devices decide at every corner. A stronger second stage and tail are the next step, through the
-sizer and a new fit, so the offset rows stand in signoff/pending.
+devices decide at every corner. In scratch runs on the extracted netlist of ten mismatch samples at
+tt, with the second stage's widths (latch, latch tail, output inverters and SR latch) scaled and the
+tail and stop devices doubled, twice the widths decided 5 of the 10 samples and four times 8 of 10,
+but then the trip points spread to 35 mV, as the clamps no longer hold the larger latch until the
+first stage has spoken. With the clamps four times as wide as well, all ten decided within
+-12.6 to +10.6 mV. That design (latch, latch tail, inverters and SR latch four times, clamps four
+or two times, tail and stop twice) was then tried in the schematic fit, and there samples of the
+1.0 x 0.13 um pair no longer decided within 1.1 ns (sample 7 with the clamps at 0.8 um, sample 30
+at 0.4 um): the strong latch tail starts the latch before the first stage has built its
+difference. The second stage, its clamps and the tail must be sized together against both
+netlists, through the sizer and a new fit, and then drawn again, so the offset rows stand in
+signoff/pending.
 
 Design study
 ------------
@@ -643,4 +653,7 @@ Open points
   there, 31.8 fJ with the clamp cut of the design study).
 - The drawn cell does not decide within the offset testbench's 1.1 ns at tt and ss_hot (section
   Layout), so sense_offset and sense_offset_worst stand in signoff/pending.
+- The schematic, too, left one of 1000 samples undecided in that window (sample 415, MATCH at
+  0.63 VDD, on 71613a9); the other 999 gave 31.7 mV at 3 sigma about the mean and -34.1 mV at
+  worst. The summary of doc/offset_mc.rst refuses such a run, so that note keeps the run of 5adca12.
 - tcam_ctrl must provide the 10 pF of VREF decoupling that the offset testbench assumes.

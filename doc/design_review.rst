@@ -434,7 +434,8 @@ Re-timed design).
        tcam_8x8 and tcam_16x16 (32.5 mV predicted for 16 words) and 2.6 x 0.5 um on tcam_32x8.
        The pair is now four fingers a side, ABBA in two-finger units with the dummies on TAIL, as
        drawn, and the fit was made again on it (A_off 6.15 mV um); every compiled size takes
-       2.0 x 0.26 um. ``make mc-full-schematic`` ran on that schematic (doc/offset_mc.rst). The
-       drawn cell does not decide in time on its extracted netlist, so ``make mc-full`` on it gives
-       no figure yet (doc/comparator.rst, section Layout).
+       2.0 x 0.26 um. Its 1000-sample run on that schematic left sample 415 undecided (31.7 mV at
+       3 sigma over the other 999), so doc/offset_mc.rst keeps the run of 5adca12. The drawn cell
+       does not decide in time on its extracted netlist, so ``make mc-full`` on it gives no figure
+       yet (doc/comparator.rst, sections Layout and Open points).
      - doc/offset_mc.rst; the offset rows of CI, now on the extracted cell and pending.
