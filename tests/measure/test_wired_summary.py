@@ -5,34 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from didcam.array import place
 from didcam.measure import wired_summary
-from didcam.size.periphery import CELLS, SCHEME
-from didcam.size.spec import load
 
 REPO = Path(__file__).resolve().parents[2]
-
-
-def default_report(spec_name, path):
-    """A sizing report with what the netlister reads, every cell at its generator's own sizes."""
-    cells = {}
-    for name, module in CELLS.items():
-        params = module.DRAWN if name in ("tcam_store", "tcam_compare") else None
-        cells[name] = {"params": {"wake_up_ns": 1110.0} if name == "tcam_ctrl" else {},
-                       "devices": {device: {"model": model, "w_um": w, "l_um": l}
-                                   for device, (model, w, l) in module.device_sizes(params).items()}}
-    path.write_text(json.dumps({"spec": {"name": spec_name}, "leaf_cells": cells, "built_scheme": SCHEME,
-                                "schemes": {SCHEME: {"sizes": {"k": 0.72}}}}))
-    return path
-
-
-@pytest.fixture
-def placed(tmp_path):
-    spec = load(REPO / "specs" / "tcam_8x8.toml")
-    found = place.placement(spec, default_report(spec.name, tmp_path / "sizing.json"))
-    path = tmp_path / "placement.json"
-    place.write(found, path)
-    return found, path
 
 
 # CONFIGURATION
