@@ -62,25 +62,25 @@ The project needs these tools of the machine, which no package registry serves: 
 
 ## CI budget
 
-CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit 5234ba0, took 1470 s of wall time on 8 cores and 4967 core-seconds (user and system time of the whole run, about 83 core-minutes), and ended SIGNOFF OPEN with the prediction check passing. It builds the lookup, sizes the four specs, places and netlists the three compiled sizes, tiles the three row cells, runs pytest and the size check, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
+CI must finish within 100 core-minutes. `.ci/run` on a clean clone with an empty HOME, at commit ccddb6d, took 1683 s of wall time on 8 cores and 5716 core-seconds (user and system time of the whole run, about 95 core-minutes), and ended SIGNOFF OPEN with the prediction check passing. It builds the lookup, sizes the four specs, draws the cells, places and netlists the three compiled sizes, tiles the three row cells, runs pytest, the size check and the layout rule, runs the whole CI sign-off with its planted faults, and then the prediction check. The benches of that run, from ngspice's own count of each run's seconds (one thread each; eight cores were shared, so a run waits on the others):
 
 | bench | netlist | runs | core-seconds |
 |---|---|---|---|
-| truth on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 897 |
-| wake-up on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 655 |
-| search on tcam_32x8 | schematic | tt, ss_hot, ff_hot | 622 |
-| search on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 602 |
-| the search again for the fault compare_nfet_min_delay | schematic | tt, ss_hot, ff_hot | 554 |
-| energy on tcam_16x16 | schematic | tt | 408 |
-| search on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 134 |
-| leakage on tcam_16x16 and the kit's SRAM bit cell | schematic | tt and ff_hot at 125 C | 84 |
-| offset on ml_sense | schematic | 40 samples at tt | 83 |
-| the offset again for the fault sense_pair | schematic | 40 samples at tt | 70 |
-| droop, current ratio and butterfly | extracted | as before | 22 |
+| truth on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 962 |
+| search on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 714 |
+| wake-up on tcam_16x16 | schematic | tt, ss_hot, ff_hot | 699 |
+| the search again for the fault compare_nfet_min_delay | schematic | tt, ss_hot, ff_hot | 633 |
+| search on tcam_32x8 | schematic | tt, ss_hot, ff_hot | 614 |
+| energy on tcam_16x16 | schematic | tt | 479 |
+| search on tcam_8x8 | schematic | tt, ss_hot, ff_hot | 139 |
+| offset on ml_sense | extracted | 40 samples at tt | 119 |
+| the offset again for the fault sense_pair | extracted | 40 samples at tt | 100 |
+| leakage on tcam_16x16 and the kit's SRAM bit cell | schematic | tt and ff_hot at 125 C | 100 |
+| droop, current ratio and butterfly | extracted | as before | 29 |
 
-The search benches also print the slack to the falling CLK edge, which the project rows search_slack hold, at no cost of their own. The run of commit be99ef9 took 1521 s and 82 core-minutes, and the same commit under `taskset -c 0,1` (2 cores) 2717 s and 4664 core-seconds, within the 60 minutes that CI allows on 2 cores; the re-timed design was not run on 2 cores.
+The budget is now close: the run before the drawn ml_sense (commit faff5f4) took 4562 core-seconds, and this one adds the drawn cell's extraction, the layout rule and its fault's copy, the larger comparator in every array netlist, and the offset bench on the extracted cell. The run of 71613a9, with a 1000-sample offset run and scratch simulations sharing the cores, took 6157 core-seconds, so CI must run alone to stay within 100 core-minutes. The search benches also print the slack to the falling CLK edge, which the project rows search_slack hold, at no cost of their own. The run of commit be99ef9 took 1521 s and 82 core-minutes, and the same commit under `taskset -c 0,1` (2 cores) 2717 s and 4664 core-seconds, within the 60 minutes that CI allows on 2 cores; neither the re-timed design nor the drawn ml_sense was run on 2 cores.
 
-The offset bench fell from 612 to 91 core-seconds, and its fault's re-run from 624 to 88, when its 15 companion comparators became one 15 times as wide (doc/benches.rst). The faults ml_short and ml_open add a tiling and an lvs of the row cells each, a few seconds. The rest is the lookup (150 ngspice runs, about 85 core-seconds), the sizer (30 to 60 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (136 s of wall time, of which the extraction of the row cells in tests/array/test_wiring.py a few seconds and the C_ML run on the extracted row about 5 s) and signoff's own DRC, LVS and extraction.
+The offset bench fell from 612 to 91 core-seconds, and its fault's re-run from 624 to 88, when its 15 companion comparators became one 15 times as wide (doc/benches.rst). The faults ml_short and ml_open add a tiling and an lvs of the row cells each, and ml_sense_ring_gap a drawing of the cells and the layout rule, a few seconds each. The rest is the lookup (150 ngspice runs, about 85 core-seconds), the sizer (30 to 60 s for each of the four specs, and again for the three compiled sizes in each fault copy), pytest (149 s of wall time in the run of ccddb6d, of which the extraction of the row cells in tests/array/test_wiring.py a few seconds and the C_ML run on the extracted row about 5 s) and signoff's own DRC, LVS and extraction.
 
 ### Budget of the extracted arrays
 
