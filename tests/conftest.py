@@ -4,7 +4,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from didcam.array import place
 from didcam.size.periphery import CELLS, SCHEME
+from didcam.size.spec import load
+
+SPECS = Path(__file__).resolve().parents[1] / "specs"
 
 
 def pytest_configure(config):
@@ -37,3 +41,12 @@ def report_with_defaults(spec_name, path):
     path.write_text(json.dumps({"spec": {"name": spec_name}, "leaf_cells": cells, "built_scheme": SCHEME,
                                 "schemes": {SCHEME: {"sizes": {"k": 0.72}}}}))
     return path
+
+
+def placed_with_defaults(spec_name, folder):
+    """The spec, placement and placement file of a committed spec, placed from report_with_defaults in folder."""
+    spec = load(SPECS / f"{spec_name}.toml")
+    found = place.placement(spec, report_with_defaults(spec.name, Path(folder) / "sizing.json"))
+    path = Path(folder) / "placement.json"
+    place.write(found, path)
+    return spec, found, path

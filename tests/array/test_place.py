@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import report_with_defaults
+from conftest import placed_with_defaults, report_with_defaults
 
 from didcam import cli
 from didcam.array import netlist, place
@@ -16,12 +16,7 @@ SPECS = REPO / "specs"
 
 @pytest.fixture
 def placed(tmp_path):
-    spec = load(SPECS / "tcam_8x8.toml")
-    sizing = report_with_defaults(spec.name, tmp_path / "sizing.json")
-    found = place.placement(spec, sizing)
-    path = tmp_path / "placement.json"
-    place.write(found, path)
-    return spec, found, path
+    return placed_with_defaults("tcam_8x8", tmp_path)
 
 
 def rewrite(path, change):

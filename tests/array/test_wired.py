@@ -3,11 +3,10 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import report_with_defaults
+from conftest import placed_with_defaults
 
 from didcam import cli
-from didcam.array import netlist, place
-from didcam.size.spec import load
+from didcam.array import netlist
 
 REPO = Path(__file__).resolve().parents[2]
 RECORD = REPO / "tests" / "cases" / "wired" / "record.json"
@@ -15,11 +14,7 @@ RECORD = REPO / "tests" / "cases" / "wired" / "record.json"
 
 @pytest.fixture
 def placed(tmp_path):
-    spec = load(REPO / "specs" / "tcam_8x8.toml")
-    found = place.placement(spec, report_with_defaults(spec.name, tmp_path / "sizing.json"))
-    path = tmp_path / "placement.json"
-    place.write(found, path)
-    return found, path
+    return placed_with_defaults("tcam_8x8", tmp_path)[1:]
 
 
 def capacitors(text):

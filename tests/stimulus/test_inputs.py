@@ -2,14 +2,12 @@ import json
 from pathlib import Path
 
 import pytest
-from conftest import report_with_defaults
+from conftest import placed_with_defaults
 
-from didcam.array import netlist, place
+from didcam.array import netlist
 from didcam.array.place import PlacementError
-from didcam.size.spec import load
 from didcam.stimulus import inputs
 
-REPO = Path(__file__).resolve().parents[2]
 EVERY_BENCH = {"search.inc", "search.json", "ratio.inc", "standby.inc", "truth.inc", "truth.json", "random.inc",
                "random.json", "offset.inc", "wake.inc", "wake.json"}
 ENERGY = {"energy.inc", "energy.json", "energy_split.inc", "energy_split.json"}
@@ -17,11 +15,7 @@ ENERGY = {"energy.inc", "energy.json", "energy_split.inc", "energy_split.json"}
 
 @pytest.fixture
 def placed(tmp_path):
-    spec = load(REPO / "specs" / "tcam_16x16.toml")
-    found = place.placement(spec, report_with_defaults(spec.name, tmp_path / "sizing.json"))
-    path = tmp_path / "placement.json"
-    place.write(found, path)
-    return found, path
+    return placed_with_defaults("tcam_16x16", tmp_path)[1:]
 
 
 def test_every_bench_gets_its_stimulus_beside_the_placement(placed):
