@@ -522,7 +522,7 @@ def path(drawing, row, side, x1, x2, west=130, east=130):
 
 
 def path_via(drawing, row, side, x):
-    """A via1 on a pad row's Metal1 at x, and its height of the via."""
+    """A via1 on a pad row's Metal1 at x; returns the via's height."""
     y = pad_row(row, side)
     y_via = y + VIA_OFF[row, side]
     box(drawing, "metal1", x - 145, min(y - 80, y_via - 105), x + 145, max(y + 80, y_via + 105))
