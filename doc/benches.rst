@@ -141,8 +141,8 @@ When EN rises, VREF falls from VDD to k VDD through the divider's source resista
 decoupling. ``tcam_ctrl`` states the wake-up time in the sizing report (``leaf_cells``, parameter
 ``wake_up_ns``): the time for VREF to come within 5 mV of k VDD at the highest supply, with the
 divider at the kit's res_wcs sheet resistance (1700 against 1360 ohm/sq). For tcam_16x16 the
-divider's 28.0 and 72.0 kOhm give 20.2 kOhm, on 9.9 pF a time constant of 200 ns at res_typ and
-250 ns at res_wcs, and 4.3 time constants come to 1110 ns.
+sizing report gives a divider of 4.73 and 26.35 um of rhigh, 0.5 um wide, for k = 0.85, and a
+wake-up time of 610 ns.
 
 benches/wake.sp starts from the operating point with EN low, raises EN at 1 ns and keeps CLK low
 until the stated time, when one search is made. Its key holds 0 in bit 0, 1 in bit 15 and X in bit

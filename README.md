@@ -2,7 +2,7 @@
 
 didcam is a sizing tool and array compiler for NOR-type ternary CAM on IHP SG13G2, built from the thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) at 1.2 V. A spec file goes in, and a sizing report, a SPICE netlist, a GDS built by make, LEF, Liberty per corner, a behavioural Verilog model and a datasheet come out. Every compiled array is signed off on what the build has just produced.
 
-The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`, and the row cells `tcam_row16`, `tcam_row8_8x8` and `tcam_row8_32x8`, which the tiler draws from the placements of the compiled sizes. The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The sizer reads the extracted wiring of the row cells from a committed record and times the search path from the periphery's own gates, and the array is sized and re-timed on those wired lines (doc/sizer.rst, doc/wiring.rst); the plain schematics that CI holds lack that wiring, and the rows they miss are listed in signoff/pending. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics (the current ratio on the extracted rows), and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 6.78 fJ per bit against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The periphery layouts and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches, doc/wiring.rst for the tiled rows and the wired arrays).
+The first cells of the array are drawn and signed off: the storage cell `tcam_store` (two 6T latches on one word line), the compare stacks `tcam_compare`, the bit `tcam_bit` and the abutment check `tcam_bit_2x2`, and the row cells `tcam_row16`, `tcam_row8_8x8` and `tcam_row8_32x8`, which the tiler draws from the placements of the compiled sizes. The match-line comparator `ml_sense` is drawn too and passes drc, lvs and pex, but with its extracted netlist on the extracted rows tcam_16x16 fails ternary_search and search_delay, because the drawn latch regenerates slowly and the sizer's SAE load leaves out the cell's SAE wiring (doc/comparator.rst, section Layout). The gm/ID lookup, the sizer, the schematic of every periphery cell, and the netlists of tcam_8x8, tcam_16x16 and tcam_32x8 from one placement each exist. The sizer reads the extracted wiring of the row cells from a committed record and times the search path from the periphery's own gates, and the array is sized and re-timed on those wired lines (doc/sizer.rst, doc/wiring.rst); the plain schematics that CI holds lack that wiring, and the rows they miss are listed in signoff/pending. The search, truth, current-ratio, offset, standby-leakage, wake-up and energy benches hold the arrays on their schematics (the current ratio on the extracted rows, the offset on the drawn ml_sense's extracted netlist), and `make predict` holds the sizer's predicted delay and current ratio to them on every compiled size. The search energy is 6.78 fJ per bit against the 3.0 of the row search_energy, which is missed after three recorded attempts (doc/energy_study.rst). The other periphery layouts and the views are not built yet; signoff/pending lists every part of the specification that is still open. The design notes are in doc/ (doc/periphery.rst for the array, doc/benches.rst for the benches, doc/wiring.rst for the tiled rows and the wired arrays).
 
 ## Setting up and running
 
