@@ -218,8 +218,8 @@ pseudo-random contents. Every MATCH is read just before the next rising edge and
 equation.
 
 - ``misses``: wrong MATCH values, the key (1,0) word aside; ``key10_misses`` counts that one.
-- ``delay_ns``: search-line edge (50 %) to MATCH (50 %), with MATCH unloaded, the slowest one-bit mismatch in bit 0 that
-  takes MATCH from high to low (stack A and stack B both occur).
+- ``delay_ns``: search-line edge (50 %) to MATCH (50 %), with MATCH unloaded, the slowest one-bit
+  mismatch in bit 0 that takes MATCH from high to low (stack A and stack B both occur).
 - ``match_margin_mv``, ``miss_margin_mv``, ``key10_margin_mv``: the least ML - VREF (or VREF - ML)
   from SAE rising until the comparator's output crosses VDD/2, over every word that matches after
   a miss, every one-bit miss after a match, and the key (1,0) word.
