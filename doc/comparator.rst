@@ -194,14 +194,15 @@ difference. The second stage, its clamps and the tail must be sized together aga
 netlists, through the sizer and a new fit, and then drawn again, so the offset rows stand in
 signoff/pending.
 
-With this extracted netlist in every word of tcam_16x16, on the extracted rows, the array fails
-ternary_search and search_delay as well. It gives wrong answers at ss_hot and, with MATCH driving a
-kit buffer, a delay over 1.0 ns at tt. One cause is the slow latch above. The other is SAE. The
-sizer sizes the replica detector that drives SAE for a sense_enable load that leaves out the drawn
-cell's own wiring on SAE, so SAE rises late and the comparators decide late. SE is then held and the
-precharge starts late, and SAE is still high at the next rising edge, so the comparators are not
-reset before the next search. The project's search, truth and wake-up benches run the schematic
-comparator, so none of them holds these failures yet, and both rows stand in signoff/pending.
+In a run outside the project's benches, with this extracted netlist in every word of tcam_16x16 on
+the extracted rows, the array failed ternary_search and search_delay as well. It gave wrong answers
+at ss_hot and, with MATCH driving a kit buffer, a delay over 1.0 ns at tt. One cause is the slow
+latch above. The other is SAE. The sizer sizes the replica detector that drives SAE for a
+sense_enable load that leaves out the drawn cell's own wiring on SAE, so SAE rises late and the
+comparators decide late. SE is then held and the precharge starts late, and SAE is still high at the
+next rising edge, so the comparators are not reset before the next search. The project's search,
+truth and wake-up benches run the schematic comparator, so none of them holds these failures yet,
+and both rows stand in signoff/pending.
 
 Design study
 ------------
